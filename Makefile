@@ -1,0 +1,28 @@
+# Humlad build
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := humlad_buf_n humlad_buf_p humlad_bias humlad_ladder humlad_divider humlad_mux2 humlad_lvlshift
+NETLISTS := $(CELLS:%=build/%.spice)
+
+.PHONY: all netlists test clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# Netlist one leaf cell
+# The cell is netlisted below a one-instance wrapper, because only a hierarchical
+# netlist carries the symbol's parameters on the .subckt line.
+build/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/xschem $(HOME)/.xschem
+	@printf 'v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\nC {%s.sym} 0 0 0 0 {name=x1}\n' $* > build/xschem/wrap_$*.sch
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
+	  -o $(CURDIR)/build/xschem -N wrap_$*.spice build/xschem/wrap_$*.sch
+	awk 'BEGIN{IGNORECASE=1} /^\.subckt /{keep=1} keep{print} /^\.ends/{keep=0}' build/xschem/wrap_$*.spice > $@.tmp
+	@grep -qi '^\.subckt $* ' $@.tmp || { echo "no .subckt $* in the netlist"; rm -f $@.tmp; exit 1; }
+	@mv $@.tmp $@
+
+clean:
+	rm -rf build
