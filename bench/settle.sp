@@ -1,0 +1,108 @@
+* Humlad settle bench: worst-load row steps at the far end of the drawn column
+
+.param fast=1 ncol=132
+.param row={fast > 0.5 ? 40u : 90u}
+.param t0=2u t1={t0+row} t2={t0+2*row} t3={t0+3*row} tend={t0+4*row}
+
+.include $ROOT/spice/humlad_mux.spice
+.include $ROOT/spice/humlad_core.spice
+.include $ROOT/spice/humlad.spice
+.include $ROOT/bench/loads.spice
+
+* Supplies
+vdd vdd 0 {vdd}
+vddl vddl 0 {vddl}
+
+* References through their source resistance
+vr0 r0 0 2.7
+vr1 r1 0 2.425
+vr2 r2 0 2.075
+vr3 r3 0 1.775
+vr4 r4 0 1.2
+vr5 r5 0 0.9
+vr6 r6 0 0.55
+vr7 r7 0 0.3
+rin0 r0 vin0 1k
+rin1 r1 vin1 1k
+rin2 r2 vin2 1k
+rin3 r3 vin3 1k
+rin4 r4 vin4 1k
+rin5 r5 vin5 1k
+rin6 r6 vin6 1k
+rin7 r7 vin7 1k
+
+* Logic stimulus, one clock pulse at each load
+* Codes 63, 26, 0, 37 split into bits 5, 2, 0 (1 0 0 1) and bits 4, 3, 1 (1 1 0 0).
+vrst rst 0 pwl(0 {vddl} 100n {vddl} 102n 0 300n 0 302n {vddl})
+vclk clk 0 pwl(0 0 {t0} 0 {t0+2n} {vddl} {t0+50n} {vddl} {t0+52n} 0
++ {t1} 0 {t1+2n} {vddl} {t1+50n} {vddl} {t1+52n} 0
++ {t2} 0 {t2+2n} {vddl} {t2+50n} {vddl} {t2+52n} 0
++ {t3} 0 {t3+2n} {vddl} {t3+50n} {vddl} {t3+52n} 0)
+vload load 0 pwl(0 0 {t0-100n} 0 {t0-98n} {vddl} {t0+100n} {vddl} {t0+102n} 0
++ {t1-100n} 0 {t1-98n} {vddl} {t1+100n} {vddl} {t1+102n} 0
++ {t2-100n} 0 {t2-98n} {vddl} {t2+100n} {vddl} {t2+102n} 0
++ {t3-100n} 0 {t3-98n} {vddl} {t3+100n} {vddl} {t3+102n} 0)
+vbita bita 0 pwl(0 {vddl} {t1-200n} {vddl} {t1-198n} 0 {t3-200n} 0 {t3-198n} {vddl})
+vbitb bitb 0 pwl(0 {vddl} {t2-200n} {vddl} {t2-198n} 0)
+vfastin fastin 0 {fast*vddl}
+
+* Control register in Icarus
+.model tologic adc_bridge(in_low={0.3*vddl} in_high={0.7*vddl})
+.model tovddl dac_bridge(out_low=0 out_high={vddl} t_rise=2n t_fall=2n)
+.model tovdd dac_bridge(out_low=0 out_high={vdd} t_rise=2n t_fall=2n)
+.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/humlad_ctrl.vvp"]
+.model tovddinv dac_bridge(out_low={vdd} out_high=0 t_rise=2n t_fall=2n)
+aclk [clk rst load bita bitb bitb bita bitb bita fastin] [dclk drst dload dc5 dc4 dc3 dc2 dc1 dc0 dfastin] tologic
+actrl [dclk drst dload dc5 dc4 dc3 dc2 dc1 dc0 dfastin] [ds5 ds4 ds3 ds2 ds1 ds0 dfast] ctrl
+asel [ds5 ds4 ds3 ds2 ds1 ds0 dfast] [sel5d sel4d sel3d sel2d sel1d sel0d fastd] tovddl
+rsel0 sel0d sel0 2k
+rsel1 sel1d sel1 2k
+rsel2 sel2d sel2 2k
+rsel3 sel3d sel3 2k
+rsel4 sel4d sel4 2k
+rsel5 sel5d sel5 2k
+rfast fastd fast 2k
+
+* Macro
+xdut vdd 0 vddl vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 sel0 sel1 sel2 sel3 sel4 sel5 fast col
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25
++ t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49
++ t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 humlad
+
+* Drawn column
+xcol col colfar 0 column_line
+
+* Other columns, with their own select drivers
+.if (ncol > 1)
+aosel [ds5 ds4 ds3 ds2 ds1 ds0] [os5d os4d os3d os2d os1d os0d] tovdd
+aoselb [ds5 ds4 ds3 ds2 ds1 ds0] [os5bd os4bd os3bd os2bd os1bd os0bd] tovddinv
+ros0 os0d os0 100
+ros0b os0bd os0b 100
+ros1 os1d os1 100
+ros1b os1bd os1b 100
+ros2 os2d os2 100
+ros2b os2bd os2b 100
+ros3 os3d os3 100
+ros3b os3bd os3b 100
+ros4 os4d os4 100
+ros4b os4bd os4b 100
+ros5 os5d os5 100
+ros5b os5bd os5b 100
+xothers t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24
++ t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48
++ t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 ocol os0 os0b os1 os1b os2 os2b os3
++ os3b os4 os4b os5 os5b vdd 0 others_mux64
+xothercol ocol ocolfar 0 others_line
+.endif
+
+.options reltol=1e-4 method=gear
+.tran 20n {tend} 0 200n
+.control
+save v(colfar) v(clk) v(t26) v(t37) v(col)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata settle.txt v(clk) v(colfar) v(col) v(t26) v(t37)
+.endc
+
+.end

@@ -1,0 +1,184 @@
+"""Humlad measurements"""
+
+import math
+
+# Units of 80 Ohm between tap k and tap k + 1
+SEGMENT_UNITS = [22] + [4] * 7 + [2] * 47 + [4] * 7 + [20]
+
+# First-stage drive points and their design voltages
+REFERENCE_TAPS = {0: 2.700, 1: 2.425, 8: 2.075, 20: 1.775, 43: 1.200, 55: 0.900, 62: 0.550, 63: 0.300}
+
+# Second-stage drive points: tap, upper and lower first-stage taps, ntop, nbot
+DIVIDER_TAPS = [(4, 1, 8, 3, 4), (14, 8, 20, 6, 6), (32, 20, 43, 12, 11), (49, 43, 55, 6, 6), (59, 55, 62, 4, 3)]
+
+SETTLE_BAND = 0.002
+LEVEL_WINDOW = 0.020
+MOVED_SHARE = 0.9
+STARTUP_BAND = 0.05
+STARTUP_WINDOW = 0.30
+STARTUP_CROSSING = 2.7
+
+
+class MeasurementError(Exception):
+    """A waveform or table that can't be measured."""
+
+
+def tap_positions():
+    """Units from T0 down to each tap."""
+    position = [0]
+    for units in SEGMENT_UNITS:
+        position.append(position[-1] + units)
+    return position
+
+
+def design_voltages():
+    """Design voltage of each of the 64 taps."""
+    if len(SEGMENT_UNITS) != 63 or sum(SEGMENT_UNITS) != 192:
+        raise MeasurementError("tap map does not hold 192 units in 63 segments")
+    position = tap_positions()
+    drive = dict(REFERENCE_TAPS)
+
+    # Apply each divider's ideal ratio to its first-stage voltages
+    for tap, upper, lower, ntop, nbot in DIVIDER_TAPS:
+        drive[tap] = drive[lower] + (drive[upper] - drive[lower]) * nbot / (ntop + nbot)
+
+    # Interpolate by unit count between adjacent drive points
+    points = sorted(drive)
+    voltages = []
+    for tap in range(64):
+        if tap in drive:
+            voltages.append(drive[tap])
+            continue
+        upper = max(p for p in points if p < tap)
+        lower = min(p for p in points if p > tap)
+        share = (position[tap] - position[upper]) / (position[lower] - position[upper])
+        voltages.append(drive[upper] + (drive[lower] - drive[upper]) * share)
+    return voltages
+
+
+def read_table(path, columns):
+    """Read a wrdata file with a header line and return the named columns as lists."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"can't read {path}: {error}") from error
+    if len(lines) < 3:
+        raise MeasurementError(f"{path} holds fewer than two samples")
+    header = lines[0]
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise MeasurementError(f"{path} has no column {', '.join(missing)}")
+    index = [header.index(name) for name in columns]
+    table = {name: [] for name in columns}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise MeasurementError(f"{path} line {number} has {len(fields)} fields, not {len(header)}")
+        try:
+            values = [float(fields[k]) for k in index]
+        except ValueError as error:
+            raise MeasurementError(f"{path} line {number} is not numeric") from error
+        if not all(math.isfinite(value) for value in values):
+            raise MeasurementError(f"{path} line {number} is not finite")
+        for name, value in zip(columns, values):
+            table[name].append(value)
+    time = table[columns[0]]
+    if any(b < a for a, b in zip(time, time[1:])):
+        raise MeasurementError(f"{path} time runs backwards")
+    return table
+
+
+def value_at(time, values, when):
+    """Linear interpolation of a sampled waveform."""
+    if not time or when < time[0] or when > time[-1]:
+        raise MeasurementError(f"time {when:g} lies outside the waveform")
+    for k in range(1, len(time)):
+        if time[k] >= when:
+            if time[k] == time[k - 1]:
+                return values[k]
+            share = (when - time[k - 1]) / (time[k] - time[k - 1])
+            return values[k - 1] + share * (values[k] - values[k - 1])
+    return values[-1]
+
+
+def rising_edges(time, values, threshold):
+    """Times at which a waveform rises through the threshold."""
+    edges = []
+    for k in range(1, len(time)):
+        if values[k - 1] < threshold <= values[k]:
+            share = (threshold - values[k - 1]) / (values[k] - values[k - 1])
+            edges.append(time[k - 1] + share * (time[k] - time[k - 1]))
+    return edges
+
+
+def last_exit(time, values, start, end, center, band):
+    """Last time within [start, end] at which a waveform leaves a band around center."""
+    last = None
+    for k in range(len(time)):
+        if start <= time[k] <= end and abs(values[k] - center) > band:
+            last = k
+    if last is None:
+        return start
+    if last + 1 == len(time):
+        return time[last]
+
+    # Interpolate the return into the band
+    a, b = abs(values[last] - center), abs(values[last + 1] - center)
+    share = (a - band) / (a - b) if a > b else 0.0
+    return max(start, time[last] + share * (time[last + 1] - time[last]))
+
+
+def settling(time, values, start, end, from_design, to_design):
+    """Settling of one row step.
+
+    Returns (seconds, valid). The band is 0.2 % of the design step around the
+    column's value at the row end. A row whose column ends more than 20 mV from
+    its design voltage, or moved less than 90 % of the design step, is not
+    valid and returns the row length.
+    """
+    if end <= start:
+        raise MeasurementError("row ends before it starts")
+    step = to_design - from_design
+    if step == 0:
+        raise MeasurementError("design step is zero")
+    final = value_at(time, values, end)
+    moved = (final - value_at(time, values, start)) / step
+    if abs(final - to_design) > LEVEL_WINDOW or moved < MOVED_SHARE:
+        return end - start, False
+    band = SETTLE_BAND * abs(step)
+    return last_exit(time, values, start, end, final, band) - start, True
+
+
+def startup(time, supply, legs, design):
+    """Start-up time of the bias legs from the supply crossing 2.7 V.
+
+    legs maps a name to its current waveform, design maps it to its design
+    current. Returns (seconds, valid). A run whose final leg currents are not
+    all within 30 % of design is not valid and returns the time from the
+    crossing to the end of the run.
+    """
+    if not legs:
+        raise MeasurementError("no leg currents")
+    crossing = rising_edges(time, supply, STARTUP_CROSSING)
+    if not crossing:
+        raise MeasurementError("supply never crosses 2.7 V")
+    start = crossing[0]
+    length = time[-1] - start
+    valid = True
+    settled = start
+    for name, current in legs.items():
+        final = current[-1]
+        if abs(final - design[name]) > STARTUP_WINDOW * abs(design[name]):
+            valid = False
+            continue
+        settled = max(settled, last_exit(time, current, start, time[-1], final, STARTUP_BAND * abs(final)))
+    if not valid:
+        return length, False
+    return settled - start, True
+
+
+def worst(values):
+    """Largest magnitude, keeping its sign."""
+    if not values:
+        raise MeasurementError("nothing to pick a worst from")
+    return max(values, key=abs)
