@@ -4,12 +4,29 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := humlad_buf_n humlad_buf_p humlad_bias humlad_ladder humlad_divider humlad_mux2 humlad_lvlshift
 NETLISTS := $(CELLS:%=build/%.spice)
+LOGIC := build/humlad_ctrl.vvp
 
-.PHONY: all netlists test clean
+.PHONY: all netlists logic test unit signoff clean
 
-all: netlists
+all: netlists logic
 
 netlists: $(NETLISTS)
+
+logic: $(LOGIC)
+
+# Compile the control register for d_cosim
+build/humlad_ctrl.vvp: rtl/humlad_ctrl.sv
+	@mkdir -p build
+	iverilog -g2012 -Wall -o $@ $<
+
+# Run the measurement tests, then the sign-off
+test: unit signoff
+
+unit:
+	python3 -m unittest discover -s tests -v
+
+signoff: all
+	signoff run signoff/humlad.toml
 
 # Netlist one leaf cell
 # The cell is netlisted below a one-instance wrapper, because only a hierarchical

@@ -48,10 +48,10 @@ vfastin fastin 0 {fast*vddl}
 
 * Control register in Icarus
 .model tologic adc_bridge(in_low={0.3*vddl} in_high={0.7*vddl})
-.model tovddl dac_bridge(out_low=0 out_high={vddl} t_rise=2n t_fall=2n)
-.model tovdd dac_bridge(out_low=0 out_high={vdd} t_rise=2n t_fall=2n)
+.model tovddl dac_bridge(out_low=0 out_high={vddl} out_undef=0 t_rise=2n t_fall=2n)
+.model tovdd dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=2n t_fall=2n)
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/humlad_ctrl.vvp"]
-.model tovddinv dac_bridge(out_low={vdd} out_high=0 t_rise=2n t_fall=2n)
+.model tovddinv dac_bridge(out_low={vdd} out_high=0 out_undef={vdd} t_rise=2n t_fall=2n)
 aclk [clk rst load bita bitb bitb bita bitb bita fastin] [dclk drst dload dc5 dc4 dc3 dc2 dc1 dc0 dfastin] tologic
 actrl [dclk drst dload dc5 dc4 dc3 dc2 dc1 dc0 dfastin] [ds5 ds4 ds3 ds2 ds1 ds0 dfast] ctrl
 asel [ds5 ds4 ds3 ds2 ds1 ds0 dfast] [sel5d sel4d sel3d sel2d sel1d sel0d fastd] tovddl
@@ -95,7 +95,7 @@ xothers t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t2
 xothercol ocol ocolfar 0 others_line
 .endif
 
-.options reltol=1e-4 method=gear
+.options reltol=1e-4 method=gear klu
 .tran 20n {tend} 0 200n
 .control
 save v(colfar) v(clk) v(t26) v(t37) v(col)

@@ -1,6 +1,7 @@
 * Humlad stability bench: loop gain of each buffer in place
 
 .param fast=1 ncol=132
+.param probe=0 code=0
 
 .include $ROOT/spice/humlad_mux.spice
 .include $ROOT/spice/humlad_core.spice
@@ -33,33 +34,33 @@ xcore vdd 0 fasth vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 fb0 fb1 fb2 fb3 fb4 fb
 + fb10 fb11 fb12 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22
 + t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46
 + t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 humlad_core
-vprobe0 fb0 t0 dc 0 ac 0
-vprobe1 fb1 t1 dc 0 ac 0
-vprobe2 fb2 t4 dc 0 ac 0
-vprobe3 fb3 t8 dc 0 ac 0
-vprobe4 fb4 t14 dc 0 ac 0
-vprobe5 fb5 t20 dc 0 ac 0
-vprobe6 fb6 t32 dc 0 ac 0
-vprobe7 fb7 t43 dc 0 ac 0
-vprobe8 fb8 t49 dc 0 ac 0
-vprobe9 fb9 t55 dc 0 ac 0
-vprobe10 fb10 t59 dc 0 ac 0
-vprobe11 fb11 t62 dc 0 ac 0
-vprobe12 fb12 t63 dc 0 ac 0
+vprobe0 fb0 t0 dc 0 ac {probe == 0 ? 1 : 0}
+vprobe1 fb1 t1 dc 0 ac {probe == 1 ? 1 : 0}
+vprobe2 fb2 t4 dc 0 ac {probe == 2 ? 1 : 0}
+vprobe3 fb3 t8 dc 0 ac {probe == 3 ? 1 : 0}
+vprobe4 fb4 t14 dc 0 ac {probe == 4 ? 1 : 0}
+vprobe5 fb5 t20 dc 0 ac {probe == 5 ? 1 : 0}
+vprobe6 fb6 t32 dc 0 ac {probe == 6 ? 1 : 0}
+vprobe7 fb7 t43 dc 0 ac {probe == 7 ? 1 : 0}
+vprobe8 fb8 t49 dc 0 ac {probe == 8 ? 1 : 0}
+vprobe9 fb9 t55 dc 0 ac {probe == 9 ? 1 : 0}
+vprobe10 fb10 t59 dc 0 ac {probe == 10 ? 1 : 0}
+vprobe11 fb11 t62 dc 0 ac {probe == 11 ? 1 : 0}
+vprobe12 fb12 t63 dc 0 ac {probe == 12 ? 1 : 0}
 
 * Channel select at VDD level, from the code of the probed buffer's tap
-vsel0 s0 0 0
-vselb0 s0b 0 {vdd}
-vsel1 s1 0 0
-vselb1 s1b 0 {vdd}
-vsel2 s2 0 0
-vselb2 s2b 0 {vdd}
-vsel3 s3 0 0
-vselb3 s3b 0 {vdd}
-vsel4 s4 0 0
-vselb4 s4b 0 {vdd}
-vsel5 s5 0 0
-vselb5 s5b 0 {vdd}
+vsel0 s0 0 {vdd*(floor(code/1) - 2*floor(code/2))}
+vselb0 s0b 0 {vdd - vdd*(floor(code/1) - 2*floor(code/2))}
+vsel1 s1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vselb1 s1b 0 {vdd - vdd*(floor(code/2) - 2*floor(code/4))}
+vsel2 s2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vselb2 s2b 0 {vdd - vdd*(floor(code/4) - 2*floor(code/8))}
+vsel3 s3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+vselb3 s3b 0 {vdd - vdd*(floor(code/8) - 2*floor(code/16))}
+vsel4 s4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+vselb4 s4b 0 {vdd - vdd*(floor(code/16) - 2*floor(code/32))}
+vsel5 s5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
+vselb5 s5b 0 {vdd - vdd*(floor(code/32) - 2*floor(code/64))}
 
 * Drawn channel and column
 xmux t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25
@@ -77,260 +78,127 @@ xothers t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t2
 xothercol ocol ocolfar 0 others_line
 .endif
 
-.options reltol=1e-4 gminsteps=0 itl1=500
+.options klu
 .control
 set wr_singlescale
 set wr_vecnames
 
-* Find the operating point once, since the taps hold it for every select code
-op
-let high = v(vdd)
-
 * Loop of the buffer on T0
-alter vprobe0 acmag = 1
-alter vsel0 dc = 0
-alter vselb0 dc = $&high
-alter vsel1 dc = 0
-alter vselb1 dc = $&high
-alter vsel2 dc = 0
-alter vselb2 dc = $&high
-alter vsel3 dc = 0
-alter vselb3 dc = $&high
-alter vsel4 dc = 0
-alter vselb4 dc = $&high
-alter vsel5 dc = 0
-alter vselb5 dc = $&high
-ac dec 20 10 100meg
+alterparam probe = 0
+alterparam code = 0
+reset
+ac dec 20 10 10meg
 let loop = -v(t0)/v(fb0)
 wrdata loop0.txt loop
+destroy all
 
 * Loop of the buffer on T1
-alter vprobe0 acmag = 0
-alter vprobe1 acmag = 1
-alter vsel0 dc = $&high
-alter vselb0 dc = 0
-alter vsel1 dc = 0
-alter vselb1 dc = $&high
-alter vsel2 dc = 0
-alter vselb2 dc = $&high
-alter vsel3 dc = 0
-alter vselb3 dc = $&high
-alter vsel4 dc = 0
-alter vselb4 dc = $&high
-alter vsel5 dc = 0
-alter vselb5 dc = $&high
-ac dec 20 10 100meg
+alterparam probe = 1
+alterparam code = 1
+reset
+ac dec 20 10 10meg
 let loop = -v(t1)/v(fb1)
 wrdata loop1.txt loop
+destroy all
 
 * Loop of the buffer on T4
-alter vprobe1 acmag = 0
-alter vprobe2 acmag = 1
-alter vsel0 dc = 0
-alter vselb0 dc = $&high
-alter vsel1 dc = 0
-alter vselb1 dc = $&high
-alter vsel2 dc = $&high
-alter vselb2 dc = 0
-alter vsel3 dc = 0
-alter vselb3 dc = $&high
-alter vsel4 dc = 0
-alter vselb4 dc = $&high
-alter vsel5 dc = 0
-alter vselb5 dc = $&high
-ac dec 20 10 100meg
+alterparam probe = 2
+alterparam code = 4
+reset
+ac dec 20 10 10meg
 let loop = -v(t4)/v(fb2)
 wrdata loop2.txt loop
+destroy all
 
 * Loop of the buffer on T8
-alter vprobe2 acmag = 0
-alter vprobe3 acmag = 1
-alter vsel0 dc = 0
-alter vselb0 dc = $&high
-alter vsel1 dc = 0
-alter vselb1 dc = $&high
-alter vsel2 dc = 0
-alter vselb2 dc = $&high
-alter vsel3 dc = $&high
-alter vselb3 dc = 0
-alter vsel4 dc = 0
-alter vselb4 dc = $&high
-alter vsel5 dc = 0
-alter vselb5 dc = $&high
-ac dec 20 10 100meg
+alterparam probe = 3
+alterparam code = 8
+reset
+ac dec 20 10 10meg
 let loop = -v(t8)/v(fb3)
 wrdata loop3.txt loop
+destroy all
 
 * Loop of the buffer on T14
-alter vprobe3 acmag = 0
-alter vprobe4 acmag = 1
-alter vsel0 dc = 0
-alter vselb0 dc = $&high
-alter vsel1 dc = $&high
-alter vselb1 dc = 0
-alter vsel2 dc = $&high
-alter vselb2 dc = 0
-alter vsel3 dc = $&high
-alter vselb3 dc = 0
-alter vsel4 dc = 0
-alter vselb4 dc = $&high
-alter vsel5 dc = 0
-alter vselb5 dc = $&high
-ac dec 20 10 100meg
+alterparam probe = 4
+alterparam code = 14
+reset
+ac dec 20 10 10meg
 let loop = -v(t14)/v(fb4)
 wrdata loop4.txt loop
+destroy all
 
 * Loop of the buffer on T20
-alter vprobe4 acmag = 0
-alter vprobe5 acmag = 1
-alter vsel0 dc = 0
-alter vselb0 dc = $&high
-alter vsel1 dc = 0
-alter vselb1 dc = $&high
-alter vsel2 dc = $&high
-alter vselb2 dc = 0
-alter vsel3 dc = 0
-alter vselb3 dc = $&high
-alter vsel4 dc = $&high
-alter vselb4 dc = 0
-alter vsel5 dc = 0
-alter vselb5 dc = $&high
-ac dec 20 10 100meg
+alterparam probe = 5
+alterparam code = 20
+reset
+ac dec 20 10 10meg
 let loop = -v(t20)/v(fb5)
 wrdata loop5.txt loop
+destroy all
 
 * Loop of the buffer on T32
-alter vprobe5 acmag = 0
-alter vprobe6 acmag = 1
-alter vsel0 dc = 0
-alter vselb0 dc = $&high
-alter vsel1 dc = 0
-alter vselb1 dc = $&high
-alter vsel2 dc = 0
-alter vselb2 dc = $&high
-alter vsel3 dc = 0
-alter vselb3 dc = $&high
-alter vsel4 dc = 0
-alter vselb4 dc = $&high
-alter vsel5 dc = $&high
-alter vselb5 dc = 0
-ac dec 20 10 100meg
+alterparam probe = 6
+alterparam code = 32
+reset
+ac dec 20 10 10meg
 let loop = -v(t32)/v(fb6)
 wrdata loop6.txt loop
+destroy all
 
 * Loop of the buffer on T43
-alter vprobe6 acmag = 0
-alter vprobe7 acmag = 1
-alter vsel0 dc = $&high
-alter vselb0 dc = 0
-alter vsel1 dc = $&high
-alter vselb1 dc = 0
-alter vsel2 dc = 0
-alter vselb2 dc = $&high
-alter vsel3 dc = $&high
-alter vselb3 dc = 0
-alter vsel4 dc = 0
-alter vselb4 dc = $&high
-alter vsel5 dc = $&high
-alter vselb5 dc = 0
-ac dec 20 10 100meg
+alterparam probe = 7
+alterparam code = 43
+reset
+ac dec 20 10 10meg
 let loop = -v(t43)/v(fb7)
 wrdata loop7.txt loop
+destroy all
 
 * Loop of the buffer on T49
-alter vprobe7 acmag = 0
-alter vprobe8 acmag = 1
-alter vsel0 dc = $&high
-alter vselb0 dc = 0
-alter vsel1 dc = 0
-alter vselb1 dc = $&high
-alter vsel2 dc = 0
-alter vselb2 dc = $&high
-alter vsel3 dc = 0
-alter vselb3 dc = $&high
-alter vsel4 dc = $&high
-alter vselb4 dc = 0
-alter vsel5 dc = $&high
-alter vselb5 dc = 0
-ac dec 20 10 100meg
+alterparam probe = 8
+alterparam code = 49
+reset
+ac dec 20 10 10meg
 let loop = -v(t49)/v(fb8)
 wrdata loop8.txt loop
+destroy all
 
 * Loop of the buffer on T55
-alter vprobe8 acmag = 0
-alter vprobe9 acmag = 1
-alter vsel0 dc = $&high
-alter vselb0 dc = 0
-alter vsel1 dc = $&high
-alter vselb1 dc = 0
-alter vsel2 dc = $&high
-alter vselb2 dc = 0
-alter vsel3 dc = 0
-alter vselb3 dc = $&high
-alter vsel4 dc = $&high
-alter vselb4 dc = 0
-alter vsel5 dc = $&high
-alter vselb5 dc = 0
-ac dec 20 10 100meg
+alterparam probe = 9
+alterparam code = 55
+reset
+ac dec 20 10 10meg
 let loop = -v(t55)/v(fb9)
 wrdata loop9.txt loop
+destroy all
 
 * Loop of the buffer on T59
-alter vprobe9 acmag = 0
-alter vprobe10 acmag = 1
-alter vsel0 dc = $&high
-alter vselb0 dc = 0
-alter vsel1 dc = $&high
-alter vselb1 dc = 0
-alter vsel2 dc = 0
-alter vselb2 dc = $&high
-alter vsel3 dc = $&high
-alter vselb3 dc = 0
-alter vsel4 dc = $&high
-alter vselb4 dc = 0
-alter vsel5 dc = $&high
-alter vselb5 dc = 0
-ac dec 20 10 100meg
+alterparam probe = 10
+alterparam code = 59
+reset
+ac dec 20 10 10meg
 let loop = -v(t59)/v(fb10)
 wrdata loop10.txt loop
+destroy all
 
 * Loop of the buffer on T62
-alter vprobe10 acmag = 0
-alter vprobe11 acmag = 1
-alter vsel0 dc = 0
-alter vselb0 dc = $&high
-alter vsel1 dc = $&high
-alter vselb1 dc = 0
-alter vsel2 dc = $&high
-alter vselb2 dc = 0
-alter vsel3 dc = $&high
-alter vselb3 dc = 0
-alter vsel4 dc = $&high
-alter vselb4 dc = 0
-alter vsel5 dc = $&high
-alter vselb5 dc = 0
-ac dec 20 10 100meg
+alterparam probe = 11
+alterparam code = 62
+reset
+ac dec 20 10 10meg
 let loop = -v(t62)/v(fb11)
 wrdata loop11.txt loop
+destroy all
 
 * Loop of the buffer on T63
-alter vprobe11 acmag = 0
-alter vprobe12 acmag = 1
-alter vsel0 dc = $&high
-alter vselb0 dc = 0
-alter vsel1 dc = $&high
-alter vselb1 dc = 0
-alter vsel2 dc = $&high
-alter vselb2 dc = 0
-alter vsel3 dc = $&high
-alter vselb3 dc = 0
-alter vsel4 dc = $&high
-alter vselb4 dc = 0
-alter vsel5 dc = $&high
-alter vselb5 dc = 0
-ac dec 20 10 100meg
+alterparam probe = 12
+alterparam code = 63
+reset
+ac dec 20 10 10meg
 let loop = -v(t63)/v(fb12)
 wrdata loop12.txt loop
+destroy all
 .endc
 
 .end

@@ -175,8 +175,8 @@ cload_lp6 loutp6 0 100p
 * Start every node from 0 V with uic
 * The operating point at t=0 has no supply but driven loads, which back-power vdd through
 * the output junctions and fail to converge at the cold corners.
-.options reltol=1e-4 method=gear
-.tran 0.2u {ramp_us*1u+61u} 0 0.2u uic
+.options reltol=1e-4 method=gear klu
+.tran 0.2u {ramp_us*1u+61u} 0 {ramp_us > 10 ? 0.5e-6 : 0.2e-6} uic
 
 .control
 run

@@ -182,3 +182,80 @@ def worst(values):
     if not values:
         raise MeasurementError("nothing to pick a worst from")
     return max(values, key=abs)
+
+
+def read_complex(path):
+    """Read a wrdata file of one complex vector: frequency, real, imaginary."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"can't read {path}: {error}") from error
+    if len(lines) < 3 or len(lines[0]) != 3:
+        raise MeasurementError(f"{path} is not a table of one complex vector")
+    frequency, response = [], []
+    for number, fields in enumerate(lines[1:], start=2):
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise MeasurementError(f"{path} line {number} is not numeric") from error
+        if len(values) != 3 or not all(math.isfinite(value) for value in values):
+            raise MeasurementError(f"{path} line {number} is not three finite numbers")
+        frequency.append(values[0])
+        response.append(complex(values[1], values[2]))
+    if any(b <= a for a, b in zip(frequency, frequency[1:])):
+        raise MeasurementError(f"{path} frequency does not rise")
+    return frequency, response
+
+
+def phase_margin(frequency, loop):
+    """Phase margin and unity-gain frequency of a loop gain.
+
+    The phase is unwrapped from the lowest frequency, where a negative-feedback
+    loop gain is positive and real. Where the magnitude falls through 1 more
+    than once, the smallest margin is returned.
+    """
+    if abs(loop[0]) <= 1:
+        raise MeasurementError("loop gain is below 1 at the lowest frequency")
+    if loop[0].real <= 0:
+        raise MeasurementError("loop gain is not positive at the lowest frequency")
+    phase = [math.degrees(math.atan2(loop[0].imag, loop[0].real))]
+    for value in loop[1:]:
+        step = math.degrees(math.atan2(value.imag, value.real)) - phase[-1] % 360
+        step = (step + 180) % 360 - 180
+        phase.append(phase[-1] + step)
+    margins = []
+    for k in range(1, len(loop)):
+        a, b = abs(loop[k - 1]), abs(loop[k])
+        if a >= 1 > b:
+            share = math.log(a) / (math.log(a) - math.log(b))
+            ugf = math.exp(math.log(frequency[k - 1]) + share * (math.log(frequency[k]) - math.log(frequency[k - 1])))
+            margins.append((180 + phase[k - 1] + share * (phase[k] - phase[k - 1]), ugf))
+    if not margins:
+        raise MeasurementError("loop gain never falls through 1")
+    return min(margins)
+
+
+def read_point(path, columns):
+    """Read an operating point written by wrdata: a header and one row."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"can't read {path}: {error}") from error
+    if len(lines) != 2 or len(lines[0]) != len(lines[1]):
+        raise MeasurementError(f"{path} is not one header and one row of equal length")
+    missing = [name for name in columns if name not in lines[0]]
+    if missing:
+        raise MeasurementError(f"{path} has no column {', '.join(missing)}")
+    point = {}
+    for name in columns:
+        field = lines[1][lines[0].index(name)]
+        try:
+            value = float(field)
+        except ValueError as error:
+            raise MeasurementError(f"{path} value of {name} is not numeric") from error
+        if not math.isfinite(value):
+            raise MeasurementError(f"{path} value of {name} is not finite")
+        point[name] = value
+    return point

@@ -1,0 +1,296 @@
+"""Tests of the Humlad measurements and bench post scripts"""
+
+import cmath
+import math
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+CASES = os.path.join(HERE, "cases")
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+
+import humlad_measure as measure  # noqa: E402
+
+
+def exponential(start, final, tau, t0, stop, points=4000):
+    """Sampled first-order step from start to final at t0."""
+    time = [stop * k / points for k in range(points + 1)]
+    values = [start if t < t0 else final + (start - final) * math.exp(-(t - t0) / tau) for t in time]
+    return time, values
+
+
+def run_post(script, files):
+    """Run a bench post script on a folder holding the given files."""
+    folder = tempfile.mkdtemp()
+    try:
+        for name, source in files.items():
+            if callable(source):
+                source(os.path.join(folder, name))
+            else:
+                shutil.copy(source, os.path.join(folder, name))
+        result = subprocess.run([sys.executable, os.path.join(ROOT, "bench", script)],
+                                env=dict(os.environ, SIGNOFF_DIR=folder), capture_output=True, text=True)
+    finally:
+        shutil.rmtree(folder)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, sep, value = line.partition(" = ")
+        if sep and " " not in name:
+            figures[name] = float(value)
+    return result.returncode, figures
+
+
+DELAY = 0.2e-6
+
+
+def write_settle(path, rise_tau, fall_tau, row=40e-6, t0=2e-6):
+    """A settle table whose rising and falling rows are first-order steps."""
+    design = measure.design_voltages()
+    edges = [t0 + k * row for k in range(4)]
+    codes = [63, 26, 0, 37]
+    taus = [1e-6, rise_tau, 0.5e-6, fall_tau]
+    points = 2000
+    with open(path, "w") as handle:
+        handle.write(" time v(clk) v(colfar)\n")
+        level = design[63]
+        for k in range(points * 4 + 1):
+            t = t0 * 0.5 + (edges[-1] + row - t0 * 0.5) * k / (points * 4)
+            clock = 1.2 if any(e <= t < e + 50e-9 for e in edges) else 0.0
+            value = level
+            for edge, code, tau in zip(edges, codes, taus):
+                # Move the column 0.2 us after the clock edge, as the logic and mux delay it
+                if t >= edge + DELAY:
+                    start = value if edge == edges[0] else design[codes[codes.index(code) - 1]]
+                    value = design[code] + (start - design[code]) * math.exp(-(t - edge - DELAY) / tau)
+            handle.write(f" {t:.9e} {clock:.6e} {value:.9e}\n")
+    return edges
+
+
+class DesignVoltages(unittest.TestCase):
+    def test_known_taps(self):
+        design = measure.design_voltages()
+        self.assertEqual(len(design), 64)
+        for tap, volts in {0: 2.7, 4: 2.275, 14: 1.925, 26: 1.625, 32: 1.475, 37: 1.35, 49: 1.05, 59: 0.7, 63: 0.3}.items():
+            self.assertAlmostEqual(design[tap], volts, places=9, msg=f"T{tap}")
+
+    def test_falls_monotonically(self):
+        design = measure.design_voltages()
+        self.assertTrue(all(a > b for a, b in zip(design, design[1:])))
+
+
+class Settling(unittest.TestCase):
+    def test_rc_step_is_6_21_tau(self):
+        tau = 1.5e-6
+        time, values = exponential(0.3, 1.625, tau, 2e-6, 42e-6)
+        seconds, valid = measure.settling(time, values, 2e-6, 42e-6, 0.3, 1.625)
+        self.assertTrue(valid)
+        self.assertAlmostEqual(seconds / tau, math.log(500), delta=0.02)
+
+    def test_falling_step(self):
+        tau = 1.0e-6
+        time, values = exponential(2.7, 1.35, tau, 2e-6, 42e-6)
+        seconds, valid = measure.settling(time, values, 2e-6, 42e-6, 2.7, 1.35)
+        self.assertTrue(valid)
+        self.assertAlmostEqual(seconds / tau, math.log(500), delta=0.02)
+
+    def test_flat_column_fails(self):
+        time = [k * 1e-7 for k in range(401)]
+        values = [0.3] * len(time)
+        seconds, valid = measure.settling(time, values, 0.0, time[-1], 0.3, 1.625)
+        self.assertFalse(valid)
+        self.assertAlmostEqual(seconds, time[-1])
+
+    def test_wrong_final_level_fails(self):
+        time, values = exponential(0.3, 1.6, 1e-6, 0.0, 40e-6)
+        seconds, valid = measure.settling(time, values, 0.0, 40e-6, 0.3, 1.625)
+        self.assertFalse(valid)
+        self.assertAlmostEqual(seconds, 40e-6)
+
+    def test_short_move_fails(self):
+        time, values = exponential(1.5, 1.625, 1e-6, 0.0, 40e-6)
+        seconds, valid = measure.settling(time, values, 0.0, 40e-6, 0.3, 1.625)
+        self.assertFalse(valid)
+
+
+class StartUp(unittest.TestCase):
+    def ramp(self, tau, current):
+        time = [k * 0.05e-6 for k in range(1201)]
+        supply = [min(3.3, t / 1e-6 * 3.3) for t in time]
+        crossing = 2.7 / 3.3 * 1e-6
+        legs = {"n0": [0.0 if t < crossing else current * (1 - math.exp(-(t - crossing) / tau)) for t in time]}
+        return time, supply, legs, crossing
+
+    def test_exponential_start_is_ln20_tau(self):
+        tau = 2e-6
+        time, supply, legs, _ = self.ramp(tau, 2.5e-6)
+        seconds, valid = measure.startup(time, supply, legs, {"n0": 2.5e-6})
+        self.assertTrue(valid)
+        self.assertAlmostEqual(seconds / tau, math.log(20), delta=0.03)
+
+    def test_zero_current_fails(self):
+        time, supply, legs, crossing = self.ramp(1e-6, 0.0)
+        seconds, valid = measure.startup(time, supply, legs, {"n0": 2.5e-6})
+        self.assertFalse(valid)
+        self.assertAlmostEqual(seconds, time[-1] - crossing, delta=1e-9)
+
+    def test_half_current_fails(self):
+        time, supply, legs, _ = self.ramp(1e-6, 1.2e-6)
+        _, valid = measure.startup(time, supply, legs, {"n0": 2.5e-6})
+        self.assertFalse(valid)
+
+    def test_supply_never_crossing_fails(self):
+        time = [k * 1e-7 for k in range(100)]
+        with self.assertRaises(measure.MeasurementError):
+            measure.startup(time, [2.5] * 100, {"n0": [2.5e-6] * 100}, {"n0": 2.5e-6})
+
+
+class Worst(unittest.TestCase):
+    def test_both_orders(self):
+        self.assertEqual(measure.worst([1e-3, -3e-3]), -3e-3)
+        self.assertEqual(measure.worst([-3e-3, 1e-3]), -3e-3)
+        self.assertEqual(measure.worst([2e-3, 5e-3]), 5e-3)
+        self.assertEqual(measure.worst([5e-3, 2e-3]), 5e-3)
+
+    def test_empty_fails(self):
+        with self.assertRaises(measure.MeasurementError):
+            measure.worst([])
+
+
+class PhaseMargin(unittest.TestCase):
+    def loop(self, gain, pole1, pole2):
+        frequency = [10 ** (1 + k / 40) for k in range(241)]
+        return frequency, [gain / (1 + 1j * f / pole1) / (1 + 1j * f / pole2) for f in frequency]
+
+    def test_two_pole_known_answer(self):
+        frequency, loop = self.loop(1000, 100, 100e3)
+        margin, unity = measure.phase_margin(frequency, loop)
+        # |T| = 1 at 78.6 kHz, where the phase is -90 - atan(0.786) degrees
+        self.assertAlmostEqual(unity, 78.6e3, delta=0.5e3)
+        self.assertAlmostEqual(margin, 90 - math.degrees(math.atan(0.786)), delta=0.3)
+
+    def test_inverted_loop_fails(self):
+        frequency, loop = self.loop(1000, 100, 100e3)
+        with self.assertRaises(measure.MeasurementError):
+            measure.phase_margin(frequency, [-value for value in loop])
+
+    def test_no_crossing_fails(self):
+        frequency, loop = self.loop(1000, 100, 100e3)
+        with self.assertRaises(measure.MeasurementError):
+            measure.phase_margin(frequency[:40], loop[:40])
+
+    def test_three_poles_phase_past_180(self):
+        frequency = [10 ** (1 + k / 40) for k in range(241)]
+        loop = [1000 / (1 + 1j * f / 100) / (1 + 1j * f / 20e3) ** 2 for f in frequency]
+        margin, _ = measure.phase_margin(frequency, loop)
+        self.assertLess(margin, 0)
+
+
+class Files(unittest.TestCase):
+    def test_missing_file_fails(self):
+        with self.assertRaises(measure.MeasurementError):
+            measure.read_table(os.path.join(CASES, "no_such_file.txt"), ["time"])
+
+    def test_garbled_table_fails(self):
+        with self.assertRaises(measure.MeasurementError):
+            measure.read_table(os.path.join(CASES, "settle_garbled.txt"), ["time", "v(clk)", "v(colfar)"])
+
+    def test_missing_column_fails(self):
+        with self.assertRaises(measure.MeasurementError):
+            measure.read_table(os.path.join(CASES, "settle_flat.txt"), ["time", "v(nothing)"])
+
+
+class SettlePost(unittest.TestCase):
+    def test_rise_and_fall_in_both_orders(self):
+        for rise, fall in [(1.0e-6, 2.0e-6), (2.0e-6, 1.0e-6)]:
+            code, figures = run_post("settle_post.py", {"settle.txt": lambda path: write_settle(path, rise, fall)})
+            self.assertEqual(code, 0)
+            self.assertAlmostEqual(figures["ts_rise_us"], (rise * math.log(500) + DELAY) * 1e6, delta=0.1)
+            self.assertAlmostEqual(figures["ts_fall_us"], (fall * math.log(500) + DELAY) * 1e6, delta=0.1)
+            self.assertAlmostEqual(figures["ts_us"], (2e-6 * math.log(500) + DELAY) * 1e6, delta=0.1)
+            self.assertLess(figures["level_error_mv"], 0.1)
+
+    def test_flat_column_fails(self):
+        code, figures = run_post("settle_post.py", {"settle.txt": os.path.join(CASES, "settle_flat.txt")})
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["ts_us"], 40.0, delta=0.01)
+        self.assertGreater(figures["ts_us"], 20)
+        self.assertAlmostEqual(figures["level_error_mv"], 2400.0, delta=0.1)
+
+    def test_garbled_table_fails(self):
+        code, figures = run_post("settle_post.py", {"settle.txt": os.path.join(CASES, "settle_garbled.txt")})
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("ts_us", figures)
+
+    def test_missing_table_fails(self):
+        code, figures = run_post("settle_post.py", {})
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("ts_us", figures)
+
+
+class StartupPost(unittest.TestCase):
+    def test_dead_bias_fails(self):
+        code, figures = run_post("startup_post.py", {"startup.txt": os.path.join(CASES, "startup_dead.txt")})
+        self.assertEqual(code, 0)
+        self.assertGreater(figures["time_us"], 20)
+
+    def test_missing_table_fails(self):
+        code, figures = run_post("startup_post.py", {})
+        self.assertNotEqual(code, 0)
+
+
+class TapsPost(unittest.TestCase):
+    def write(self, path, offsets):
+        design = measure.design_voltages()
+        names = ["vdd"] + [f"v(t{k})" for k in range(64)]
+        values = [3.3] + [design[k] + offsets.get(k, 0.0) for k in range(64)]
+        with open(path, "w") as handle:
+            handle.write(" ".join(names) + "\n" + " ".join(f"{v:.9e}" for v in values) + "\n")
+
+    def test_worst_tap_in_both_orders(self):
+        for offsets in [{10: 4e-3, 40: -7e-3}, {10: -7e-3, 40: 4e-3}]:
+            code, figures = run_post("taps_post.py", {"taps.txt": lambda path: self.write(path, offsets)})
+            self.assertEqual(code, 0)
+            self.assertAlmostEqual(figures["error_mv"], 7.0, delta=1e-3)
+
+    def test_missing_tap_fails(self):
+        def write(path):
+            with open(path, "w") as handle:
+                handle.write("vdd v(t0)\n3.3 2.7\n")
+        code, figures = run_post("taps_post.py", {"taps.txt": write})
+        self.assertNotEqual(code, 0)
+
+
+class StabilityPost(unittest.TestCase):
+    def test_smallest_margin_in_both_orders(self):
+        def writer(pole2):
+            def write(path):
+                frequency = [10 ** (1 + k / 40) for k in range(241)]
+                with open(path, "w") as handle:
+                    handle.write(" frequency loop loop\n")
+                    for f in frequency:
+                        value = 1000 / (1 + 1j * f / 100) / (1 + 1j * f / pole2)
+                        handle.write(f" {f:.9e} {value.real:.9e} {value.imag:.9e}\n")
+            return write
+        for first, second in [(100e3, 50e3), (50e3, 100e3)]:
+            files = {f"loop{k}.txt": writer(100e3) for k in range(13)}
+            files["loop0.txt"] = writer(first)
+            files["loop12.txt"] = writer(second)
+            code, figures = run_post("stability_post.py", files)
+            self.assertEqual(code, 0)
+            frequency = [10 ** (1 + k / 40) for k in range(241)]
+            expected, _ = measure.phase_margin(frequency, [1000 / (1 + 1j * f / 100) / (1 + 1j * f / 50e3) for f in frequency])
+            self.assertAlmostEqual(figures["pm_deg"], expected, delta=0.01)
+
+    def test_missing_loop_fails(self):
+        code, figures = run_post("stability_post.py", {})
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("pm_deg", figures)
+
+
+if __name__ == "__main__":
+    unittest.main(verbosity=2)
