@@ -6,7 +6,7 @@ CELLS := humlad_buf_n humlad_buf_p humlad_bias humlad_ladder humlad_divider huml
 NETLISTS := $(CELLS:%=build/%.spice)
 LOGIC := build/humlad_ctrl.vvp
 
-.PHONY: all netlists logic test unit signoff clean
+.PHONY: all netlists logic test unit signoff settle-tt clean
 
 all: netlists logic
 
@@ -40,6 +40,11 @@ build/%.spice: xschem/%.sch xschem/%.sym
 	awk 'BEGIN{IGNORECASE=1} /^\.subckt /{keep=1} keep{print} /^\.ends/{keep=0}' build/xschem/wrap_$*.spice > $@.tmp
 	@grep -qi '^\.subckt $* ' $@.tmp || { echo "no .subckt $* in the netlist"; rm -f $@.tmp; exit 1; }
 	@mv $@.tmp $@
+
+# Run the settle bench at the typical corner and plot the fast-range row steps
+settle-tt: all
+	signoff sim signoff/humlad.toml settle --corner tt
+	python3 tools/plot_settle.py build/signoff/humlad.sim.settle/spec/settle/tt_fast_1/settle.txt build/settle_tt.png
 
 clean:
 	rm -rf build

@@ -95,7 +95,7 @@ xothers t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t2
 xothercol ocol ocolfar 0 others_line
 .endif
 
-.options reltol=1e-4 method=gear klu
+.options reltol=1e-4 method=gear klu rshunt=1e12
 .tran 20n {tend} 0 200n
 .control
 save v(colfar) v(clk) v(t26) v(t37) v(col)

@@ -78,7 +78,7 @@ xothers t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t2
 xothercol ocol ocolfar 0 others_line
 .endif
 
-.options klu
+.options klu rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames

@@ -52,7 +52,7 @@ xdut vdd 0 vddl vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 sel0 sel1 sel2 sel3 sel4
 + t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 humlad
 xcol col colfar 0 column_line
 
-.options klu
+.options klu rshunt=1e12
 .control
 op
 set wr_singlescale
