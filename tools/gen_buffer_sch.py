@@ -34,10 +34,22 @@ STACK_P2 = (15, 0.5, 3)
 FLOAT_P = (5, 0.5, 1)
 
 # Input pairs and first-stage loads
-PAIR_N = (3.2, 14, 1)
-PAIR_P = (4, 5, 1)
-LOAD_P = (8, 4, 1)
-LOAD_N = (4, 4, 1)
+PAIR_N = (6.4, 28, 2)
+PAIR_P = (8, 10, 2)
+LOAD_P = (20, 10, 2)
+LOAD_N = (24, 24, 4)
+
+# Floating-pair sources, stack sources and their references
+# Any mismatch between the source into gp and the sink from gn flows in the
+# first stage and is divided only by gm1, so these devices are large. Those
+# mirrored from the IB diode keep its W/L per unit, and the others are long.
+# The PMOS set in buf_p stays at three plain units. A 48/8 version lowered
+# its share of the offset, but the macro then lost its operating point in an
+# ss_cold sample that converges with plain units.
+UNIT_SRC_N = (48, 16, 4)
+UNIT_SRC_P = (24, 4, 3)
+LONG_SRC_N = (12, 24, 2)
+LONG_SRC_P = (12, 24, 2)
 
 # Miller capacitors, one from each output gate
 CAP_SIDE = 55
@@ -54,18 +66,18 @@ def buffer_n():
         ("MIBC", "nmos", dict(D="IB", G="IB", S="nbias", B="VSS"), unit("nmos", 5), "cascode bias, 5 units"),
         ("MIB", "nmos", dict(D="nbias", G="nbias", S="VSS", B="VSS"), unit("nmos", 5), "IB diode, 5 units of 0.5 uA"),
         ("MTAIL", "nmos", dict(D="tail", G="nbias", S="VSS", B="VSS"), unit("nmos", 8), "tail 4 uA"),
-        ("MBOT", "nmos", dict(D="gn", G="nbias", S="VSS", B="VSS"), unit("nmos", 3), "floating pair sink 1.5 uA"),
-        ("MREF", "nmos", dict(D="refc", G="nbias", S="VSS", B="VSS"), unit("nmos", 3), "PMOS reference 1.5 uA"),
+        ("MBOT", "nmos", dict(D="gn", G="nbias", S="VSS", B="VSS"), UNIT_SRC_N, "floating pair sink, 768 um2 to match MREF"),
+        ("MREF", "nmos", dict(D="refc", G="nbias", S="VSS", B="VSS"), UNIT_SRC_N, "PMOS reference, 768 um2 to match MBOT"),
         ("MREFC", "nmos", dict(D="pref", G="IB", S="refc", B="VSS"), unit("nmos", 3), "cascode keeps MTOP equal to MBOT"),
-        ("MSINKP", "nmos", dict(D="sinkc", G="nbias", S="VSS", B="VSS"), unit("nmos", 3), "P stack 1.5 uA"),
+        ("MSINKP", "nmos", dict(D="sinkc", G="nbias", S="VSS", B="VSS"), UNIT_SRC_N, "P stack, same as MBOT"),
         ("MSINKPC", "nmos", dict(D="vbp", G="IB", S="sinkc", B="VSS"), unit("nmos", 3), "cascode"),
-        ("MPREF", "pmos", dict(D="pref", G="pref", S="VDD", B="VDD"), unit("pmos", 3), "PMOS mirror diode"),
-        ("MTOP", "pmos", dict(D="gp", G="pref", S="VDD", B="VDD"), unit("pmos", 3), "floating pair source 1.5 uA"),
-        ("MSRCN", "pmos", dict(D="vbn", G="pref", S="VDD", B="VDD"), unit("pmos", 3), "N stack 1.5 uA"),
-        ("M1", "nmos", dict(D="mir", G="INN", S="tail", B="VSS"), PAIR_N, "45 um2, low gm/Id sets gm1"),
-        ("M2", "nmos", dict(D="gp", G="INP", S="tail", B="VSS"), PAIR_N, "45 um2, low gm/Id sets gm1"),
-        ("M3", "pmos", dict(D="mir", G="mir", S="VDD", B="VDD"), LOAD_P, "long load for gain"),
-        ("M4", "pmos", dict(D="gp", G="mir", S="VDD", B="VDD"), LOAD_P, "long load for gain"),
+        ("MPREF", "pmos", dict(D="pref", G="pref", S="VDD", B="VDD"), LONG_SRC_P, "PMOS mirror diode, long for low gm/Id"),
+        ("MTOP", "pmos", dict(D="gp", G="pref", S="VDD", B="VDD"), LONG_SRC_P, "floating pair source, long for low gm/Id"),
+        ("MSRCN", "pmos", dict(D="vbn", G="pref", S="VDD", B="VDD"), LONG_SRC_P, "N stack, same as MTOP"),
+        ("M1", "nmos", dict(D="mir", G="INN", S="tail", B="VSS"), PAIR_N, "179 um2 for 0.75 mV sigma, low gm/Id sets gm1"),
+        ("M2", "nmos", dict(D="gp", G="INP", S="tail", B="VSS"), PAIR_N, "179 um2 for 0.75 mV sigma, low gm/Id sets gm1"),
+        ("M3", "pmos", dict(D="mir", G="mir", S="VDD", B="VDD"), LOAD_P, "200 um2 load, its mismatch divided by gm1 only"),
+        ("M4", "pmos", dict(D="gp", G="mir", S="VDD", B="VDD"), LOAD_P, "200 um2 load, its mismatch divided by gm1 only"),
     ] + output_stage()
 
 
@@ -75,17 +87,17 @@ def buffer_p():
         ("MIBC", "pmos", dict(D="IB", G="IB", S="pbias", B="VDD"), unit("pmos", 5), "cascode bias, 5 units"),
         ("MIB", "pmos", dict(D="pbias", G="pbias", S="VDD", B="VDD"), unit("pmos", 5), "IB diode, 5 units of 0.5 uA"),
         ("MTAIL", "pmos", dict(D="tail", G="pbias", S="VDD", B="VDD"), unit("pmos", 8), "tail 4 uA"),
-        ("MTOP", "pmos", dict(D="gp", G="pbias", S="VDD", B="VDD"), unit("pmos", 3), "floating pair source 1.5 uA"),
-        ("MSRCN", "pmos", dict(D="vbn", G="pbias", S="VDD", B="VDD"), unit("pmos", 3), "N stack 1.5 uA"),
-        ("MREF", "pmos", dict(D="refc", G="pbias", S="VDD", B="VDD"), unit("pmos", 3), "NMOS reference 1.5 uA"),
+        ("MTOP", "pmos", dict(D="gp", G="pbias", S="VDD", B="VDD"), UNIT_SRC_P, "floating pair source 1.5 uA"),
+        ("MSRCN", "pmos", dict(D="vbn", G="pbias", S="VDD", B="VDD"), UNIT_SRC_P, "N stack 1.5 uA"),
+        ("MREF", "pmos", dict(D="refc", G="pbias", S="VDD", B="VDD"), UNIT_SRC_P, "NMOS reference 1.5 uA"),
         ("MREFC", "pmos", dict(D="nref", G="IB", S="refc", B="VDD"), unit("pmos", 3), "cascode keeps MBOT equal to MTOP"),
-        ("MNREF", "nmos", dict(D="nref", G="nref", S="VSS", B="VSS"), unit("nmos", 3), "NMOS mirror diode"),
-        ("MBOT", "nmos", dict(D="gn", G="nref", S="VSS", B="VSS"), unit("nmos", 3), "floating pair sink 1.5 uA"),
-        ("MSINKP", "nmos", dict(D="vbp", G="nref", S="VSS", B="VSS"), unit("nmos", 3), "P stack 1.5 uA"),
-        ("M1", "pmos", dict(D="mir", G="INN", S="tail", B="tail"), PAIR_P, "20 um2, bulk at source for headroom at 1.475 V"),
-        ("M2", "pmos", dict(D="gn", G="INP", S="tail", B="tail"), PAIR_P, "20 um2, bulk at source for headroom at 1.475 V"),
-        ("M3", "nmos", dict(D="mir", G="mir", S="VSS", B="VSS"), LOAD_N, "long load for gain"),
-        ("M4", "nmos", dict(D="gn", G="mir", S="VSS", B="VSS"), LOAD_N, "long load for gain"),
+        ("MNREF", "nmos", dict(D="nref", G="nref", S="VSS", B="VSS"), LONG_SRC_N, "NMOS mirror diode, long for low gm/Id"),
+        ("MBOT", "nmos", dict(D="gn", G="nref", S="VSS", B="VSS"), LONG_SRC_N, "floating pair sink, long for low gm/Id"),
+        ("MSINKP", "nmos", dict(D="vbp", G="nref", S="VSS", B="VSS"), LONG_SRC_N, "P stack, same as MBOT"),
+        ("M1", "pmos", dict(D="mir", G="INN", S="tail", B="tail"), PAIR_P, "80 um2 for 0.7 mV sigma, bulk at source for headroom at 1.475 V"),
+        ("M2", "pmos", dict(D="gn", G="INP", S="tail", B="tail"), PAIR_P, "80 um2 for 0.7 mV sigma, bulk at source for headroom at 1.475 V"),
+        ("M3", "nmos", dict(D="mir", G="mir", S="VSS", B="VSS"), LOAD_N, "576 um2 load, its mismatch divided by gm1 only"),
+        ("M4", "nmos", dict(D="gn", G="mir", S="VSS", B="VSS"), LOAD_N, "576 um2 load, its mismatch divided by gm1 only"),
     ] + output_stage()
 
 

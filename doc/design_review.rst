@@ -1,0 +1,93 @@
+Design review
+=============
+
+The plan of Humlad was reviewed before design work began, by reviewers who had
+only the specification and the plan and worked concrete cases through it. The
+table keeps each fault they showed, how the plan was changed, and the run that
+covers it now. A run named here is a ``signoff run signoff/humlad.toml`` row
+on the schematic unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ncol = 1 the lumped load of the other columns gets m = 0 and line
+       sections of R/0, so 8 of the 24 phase-margin runs can't be measured.
+     - critical
+     - The stability and settle benches place the other columns only under
+       ``.if (ncol > 1)``. One column is the drawn channel alone.
+     - Row phase_margin at ncol = 1, 12 and 132 in both ranges at all four
+       corners, with all 13 margins in each run's log. The AC check that the
+       tap sees ncol x 20 pF within 5 % is not written yet.
+   * - R2
+     - A 1 ms supply ramp at ff_cold crosses 2.7 V at 750 us and rises another
+       0.83 V, so an uncascoded bias with 5 to 15 %/V would take 76 to 110 us
+       to come within 5 %.
+     - major
+     - The bias core and all 13 legs are cascoded. The start-up deck runs both
+       ranges in one transient.
+     - Row startup at ramp_us = 1 and 1000 at all four corners. The DC sweep
+       of the leg currents over 2.7 to 3.6 V was run outside CI once, at the
+       four corners, and gave at most 0.13 %/V (0.31 %/V worst local slope).
+   * - R3
+     - Figures taken against a circuit's own final value pass a dead circuit.
+       A bias that never starts gives a start-up time near 0, and a column that
+       never moves settles at once.
+     - major
+     - Settling counts only when the column ends its row within 20 mV of the
+       design voltage after moving 90 % of the design step, and start-up only
+       when every final leg current is within 30 % of design. Otherwise the
+       row or run length is printed. The function row covers both ranges.
+     - The measurement tests in tests/test_measure.py, with a flat column and
+       a zero-current bias that must fail. The planted fault that removes the
+       start-up device is not written yet.
+   * - R4
+     - Tap error judged in one range only, set by whatever state the register
+       and bridges take in an operating point.
+     - major
+     - The taps bench runs at fast = 0 and fast = 1, with FAST and the code
+       from DC levels.
+     - Row tap_error, 20 samples at each of the four corners in both ranges,
+       with every tap's error in the log.
+   * - R5
+     - A budget of 2 mV sigma and 3 mV systematic a buffer exceeds 15 mV on a
+       second-stage tap in about 7 % of draws.
+     - major
+     - 1.5 mV sigma and 1.5 mV systematic a buffer, input devices of at least
+       44 um2 (NMOS) and 18 um2 (PMOS).
+     - Row tap_error. The first-cut buffers miss it; the attempts are in the
+       design failures.
+   * - R6
+     - With 132 columns on T0 the output pole sits near gm2/2.64 nF, so
+       gm1 = 40 uS with 8 pF gives only 35 to 39 degrees, and 66 dB of loop
+       gain was out of reach.
+     - major
+     - Output stage 40 or 20 uA, first stage 4 or 2 uA, class-AB bias 6 or
+       3 uA, gm1/Cc about 1 uS/pF with 8 to 10 pF, 45 dB in place, 80 Ohm
+       string units.
+     - Row phase_margin with each buffer's margin in the log, including T0 and
+       T63 in the low-power range at ss_hot with 132 columns. Rows settle_fast
+       and settle_lp at ss_hot.
+   * - R7
+     - Equation 13 of "Two-Stage Driving Circuit for One-Chip TFT-LCD Driver
+       IC" can't come within 10 % of the transistors here, since it has no
+       switching delay or drive-point recovery and comes out 9 to 11 % short
+       at ss_hot.
+     - major
+     - The model settles in T_d + T_SR + tau ln(dV/band), with its parameters
+       from block benches at the same corner. The settle bench runs at
+       reltol = 1e-4.
+     - Pending: the real-number model and its bench are not built yet, so
+       the row model_agree stands in signoff/pending. The RC known answer of
+       6.21 tau is tested for the transistor-level settling measurement.
+
+Not faults, after checking: the tap map, segment counts, divider ratios and
+Thevenin resistances, the headroom of each buffer type at its design voltage,
+the transmission gates at mid-rail at ss_cold, charge injection at a code
+change and the bias after a range switch.

@@ -1,0 +1,92 @@
+Design failures
+===============
+
+Each failure met while building Humlad is kept here with its cause and its fix.
+Rows of the specification that are still missed carry one entry for every
+attempt, with the run that measured it.
+
+Operating point of the whole macro
+----------------------------------
+
+The operating point of the macro did not converge with ngspice's default
+Sparse solver. Gmin and source stepping both failed, and the fallback
+transient operating point took one to ten minutes or failed with "timestep too
+small". The warnings pointed at singular matrices on the internal nodes of the
+rsil and PSP devices.
+
+Fix: every bench that needs an operating point uses the KLU solver, and a
+shunt conductance of 1e-12 S on every node (``rshunt=1e12``), which moves no
+node of the macro by a measurable amount. The operating point of the taps
+bench now takes about 10 s. The low-power stability run at 12 columns had
+found an operating point with a negative loop gain on the buffer of T49 before
+the shunt was added. The stability post script stops on such a loop instead
+of measuring it.
+
+Bias start-up and core loop
+---------------------------
+
+The first bias core had 82 dB of loop gain and no compensation, so it
+oscillated and fell back to zero current. A 20 um by 20 um NMOS gate
+capacitor on the drive node gives the core loop a phase margin of about
+82 degrees at every corner.
+
+During a 1 us supply ramp the channel charge of the long start-up pull-up
+dragged the kick node below VSS. A 0.2 pF MIM capacitor from VDD to the kick
+node holds it up.
+
+Bench loads and drivers
+-----------------------
+
+The select lines of the lumped tree of the other 131 columns were driven by
+the bench's bridges with no source impedance. About 46 pF of gate load
+switched in 2 ns stopped the settle bench with "timestep too small" at the
+first code change. Each of these lines is now driven through 100 Ohm.
+
+The iq bench failed its operating point while the register's outputs were
+still unknown, because the bridges put the level shifters at mid-supply. The
+bridges now drive an unknown output low (``out_undef``), and the iq bench runs
+at the default relative tolerance. The settle bench keeps reltol=1e-4.
+
+Tap error over mismatch
+-----------------------
+
+The specification's tap error of 15 mV over 20 mismatch samples is missed by
+the first-cut buffers.
+
+Attempt 1, the first-cut buffers: the worst tap error at tt was 18.9 mV in the
+fast range and 144 mV in the low-power range (``signoff sim
+signoff/humlad.toml taps --corner tt``, 20 samples in each range). The drive
+points show buffer offsets of 5 to 19 mV, far above the planned 1.5 mV sigma.
+In the worst low-power sample the PMOS-input buffer on T63, which sinks the
+whole string current at 0.3 V, loses control and pulls the lower half of the
+string up by up to 144 mV.
+
+The offsets came from the low first-stage transconductance (9 uS): every
+current mismatch feeding the first-stage outputs is divided by it. The largest
+shares were the floating-pair sink and its reference, about 2.3 mV each, the
+load mirror, 1.2 to 3.2 mV a device, and the pair itself, 1.0 mV. The
+first-stage loads can't go further into strong inversion, because their drains
+sit only 0.6 to 0.7 V from the rails, so their mismatch was cut with area. The
+144 mV samples were not offsets. ngspice found no operating point in them and
+fell back to a transient one that had not settled, with 2 to 7 mA of
+shoot-through in several PMOS-input output stages.
+
+Attempt 2: pairs of the same W/L at four times the area (NMOS 6.4/28, PMOS
+8/10, two fingers), first-stage loads of 200 um2 (NMOS-input) and 576 um2
+(PMOS-input), the floating-pair sinks and references of the NMOS-input buffer
+at 48/16, the PMOS mirrors of the class-AB bias long and 1:1, and the PMOS
+sources of the PMOS-input buffer at 48/8. The single-buffer sigma from
+threshold mismatch fell to 1.37 mV. Worst tap error at tt 4.45 mV fast and
+4.37 mV low power, ff_cold 4.41 and 4.40 mV, but ss_cold 30.6 mV in the fast
+range, with 36 of 40 operating points from the transient fallback and two
+low-power runs with no value (``signoff sim signoff/humlad.toml taps`` at
+each corner, on a copy of the project).
+
+Attempt 3: as attempt 2 with the PMOS sources of the PMOS-input buffer back
+at 24/4. Worst tap error at tt 6.29 mV fast and 5.57 mV low power, every
+operating point converged. At ss_cold 13.3 mV fast and 138 mV low power, with
+30 of 40 operating points from the transient fallback (same runs). The
+first-cut buffers fail the same ss_cold sample in the same way, and the
+failure stays with the bias replaced by ideal currents and the level shifters
+by ideal sources, so the PMOS-input buffer's operating point inside the macro
+is the open problem. The row stays pending with these figures.
