@@ -90,3 +90,7 @@ first-cut buffers fail the same ss_cold sample in the same way, and the
 failure stays with the bias replaced by ideal currents and the level shifters
 by ideal sources, so the PMOS-input buffer's operating point inside the macro
 is the open problem. The row stays pending with these figures.
+
+The CI run of 2026-12-22 on the attempt-3 buffers confirmed these figures at
+every corner: the fast range is met everywhere (13.3 mV worst, at ss_cold),
+and the low-power range is missed at ss_hot (41.8 mV) and ss_cold (138 mV).

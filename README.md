@@ -20,7 +20,37 @@ The macro uses two-stage gamma buffering, after section 4.4 of "Two-Stage Drivin
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is extracted yet) and from one CI run, `.ci/run` on a clean clone on 2026-12-22, which ran `signoff run signoff/humlad.toml` at all four corners and ended SIGNOFF OPEN. The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C, wcs passives), ss_cold (3.0 V, -20 C, wcs) and ff_cold (3.6 V, -20 C, bcs).
+
+| Row of the specification | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| Column level error, fast range (function_tt, function) | 20 mV | 0.37 | 0.46 | 0.38 | 0.33 | met |
+| Column level error, low-power range (function) | 20 mV | 0.22 | 0.25 | 0.24 | 0.20 | met |
+| Fast-range settling, worst of both steps (settle_fast) | 20 us | 12.2 | 16.3 | 12.3 | 9.3 | met |
+| Fast-range settling, stretch (settle_fast_stretch) | 15 us | 12.2 | 16.3 | 12.3 | 9.3 | missed at ss_hot, gates nothing |
+| Low-power-range settling (settle_lp) | 45 us | 15.8 | 21.3 | 15.9 | 11.9 | met |
+| Tap error over 20 mismatch samples, fast range (tap_error) | 15 mV | 6.29 | 8.73 | 13.3 | 6.15 | met |
+| Tap error over 20 mismatch samples, low-power range (tap_error) | 15 mV | 5.57 | 41.8 | 138 | 5.48 | missed, pending |
+| Smallest phase margin, fast range, 1/12/132 columns (phase_margin) | 45 deg | 52.6 | 53.7 | 54.2 | 52.2 | met |
+| Smallest phase margin, low-power range, 1/12/132 columns (phase_margin) | 45 deg | 56.1 | 54.7 | 82.2 at 1 column, 12 and 132 not measured | 55.8 | pending |
+| Quiescent current, fast range (iq_fast) | 1.0 mA | 0.835 | | | | met |
+| Quiescent current, low-power range (iq_lp) | 0.6 mA | 0.518 | | | | met |
+| Bias start-up, 1 us ramp (startup) | 20 us | 1.70 | 2.04 | 1.53 | 1.47 | met |
+| Bias start-up, 1 ms ramp (startup) | 20 us | 0 | 0 | 0 | 0 | met |
+
+A start-up time of 0 means that every leg current was already within 5 % of its final value when the supply crossed 2.7 V. At ss_hot and ss_cold most operating points of the whole macro converge only through ngspice's transient fallback, and in the low-power range some of them have not settled. This is where the tap error is missed and two phase-margin runs give no value (doc/failures.rst). The model, the logic bench and the flow of humlad_ctrl, and the layouts of humlad_buf_n and humlad_bias are not built yet and stand in signoff/pending. The planted fault that removes the bias start-up kick devices is caught by the startup row.
+
+In that run the benches took these ngspice times, summed over their runs (each run is single-threaded, so its time is CPU time). The whole CI run took 29.6 minutes on 8 cores and 184 CPU minutes.
+
+| Bench | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| settle (2 runs a corner) | 345 s | 337 s | 683 s | 352 s |
+| taps (40 runs) | 391 s | 923 s | 1426 s | 341 s |
+| stability (6 runs) | 648 s | 1821 s | 2866 s | 611 s |
+| iq (2 runs, tt only) | 45 s | | | |
+| startup (2 runs) | 78 s | 78 s | 80 s | 82 s |
+
+![Column and tap waveforms of the settle bench at tt in the fast range](doc/settle_tt.png)
 
 ## Blocks
 
