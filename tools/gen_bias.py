@@ -2,20 +2,9 @@
 """Write the schematic and symbol of humlad_bias"""
 import sys
 
+from xschem_devices import place
+
 PORTS = ["VDD", "VSS", "FAST"] + [f"IBN{i}" for i in range(6)] + [f"IBP{i}" for i in range(7)]
-PINS = {
-    "nmos": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
-    "pmos": {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)},
-    "cap": {"P": (0, -30), "M": (0, 30)},
-    "res": {"P": (0, -30), "M": (0, 30)},
-}
-SYMBOLS = {
-    "nmos": "sg13g2_pr/sg13_hv_nmos.sym",
-    "pmos": "sg13g2_pr/sg13_hv_pmos.sym",
-    "cap": "sg13g2_pr/cap_cmim.sym",
-    "res": "sg13g2_pr/rppd.sym",
-}
-MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 
 # Resistor of the core (segment length and bends)
 R_LENGTH = float(sys.argv[2]) if len(sys.argv) > 2 else 102
@@ -85,10 +74,6 @@ def groups():
     ]
 
 
-def fmt(value):
-    return f"{value:g}e-6"
-
-
 def schematic():
     lines = [
         "v {xschem version=3.4.7 file_version=1.2}",
@@ -113,25 +98,8 @@ def schematic():
     y0 = 0
     for title, devices in groups():
         lines.append(f"T {{{title}}} -40 {y0 - 110} 0 0 0.25 0.25 {{}}")
-        for index, (name, kind, pins, size, reason) in enumerate(devices):
-            x = (index % 6) * 420
-            y = y0 + (index // 6) * 250
-            width, length, fingers = size
-            if kind == "cap":
-                lines.append(f"C {{{SYMBOLS[kind]}}} {x} {y} 0 0 {{name={name} model=cap_cmim "
-                             f"w={fmt(width)} l={fmt(length)} m=1 spiceprefix=X}}")
-            elif kind == "res":
-                lines.append(f"C {{{SYMBOLS[kind]}}} {x} {y} 0 0 {{name={name} w={fmt(width)} "
-                             f"l={fmt(length)} model=rppd body=VSS spiceprefix=X b={fingers} m=1}}")
-            else:
-                lines.append(f"C {{{SYMBOLS[kind]}}} {x} {y} 0 0 {{name={name} l={fmt(length)} "
-                             f"w={fmt(width)} ng={fingers} m=1 model={MODELS[kind]} spiceprefix=X}}")
-            for pin, net in pins.items():
-                dx, dy = PINS[kind][pin]
-                label += 1
-                flip = 1 if dx < 0 else 0
-                lines.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 {flip} {{name=l{label} lab={net}}}")
-            lines.append(f"T {{{reason}}} {x + 40} {y + 40} 0 0 0.15 0.15 {{}}")
+        for index, device in enumerate(devices):
+            label = place(lines, device, (index % 6) * 420, y0 + (index // 6) * 250, label)
         y0 += ((len(devices) + 5) // 6) * 250 + 200
     return lines
 

@@ -2,20 +2,10 @@
 """Write the schematics and symbols of humlad_buf_n and humlad_buf_p."""
 import os
 
+from xschem_devices import place
+
 PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "IB"]
 
-# Pin offsets of the kit symbols at rotation 0
-PINS = {
-    "nmos": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
-    "pmos": {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)},
-    "cap": {"P": (0, -30), "M": (0, 30)},
-}
-SYMBOLS = {
-    "nmos": "sg13g2_pr/sg13_hv_nmos.sym",
-    "pmos": "sg13g2_pr/sg13_hv_pmos.sym",
-    "cap": "sg13g2_pr/cap_cmim.sym",
-}
-MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 
 # Mirror units of 0.5 uA at IB = 2.5 uA
 NMOS_UNIT = (4, 4)
@@ -116,10 +106,6 @@ def output_stage():
     ]
 
 
-def fmt(value):
-    return f"{value:g}e-6"
-
-
 def schematic(cell, devices, note):
     lines = [
         "v {xschem version=3.4.7 file_version=1.2}",
@@ -138,24 +124,8 @@ def schematic(cell, devices, note):
 
     # Place the devices on a grid with a label on every pin
     label = 0
-    for index, (name, kind, pins, size, reason) in enumerate(devices):
-        x = (index % 6) * 400
-        y = (index // 6) * 250
-        width, length, fingers = size
-        if kind == "cap":
-            lines.append(
-                f"C {{{SYMBOLS[kind]}}} {x} {y} 0 0 {{name={name} model=cap_cmim w={fmt(width)} "
-                f"l={fmt(length)} m=1 spiceprefix=X}}")
-        else:
-            lines.append(
-                f"C {{{SYMBOLS[kind]}}} {x} {y} 0 0 {{name={name} l={fmt(length)} w={fmt(width)} "
-                f"ng={fingers} m=1 model={MODELS[kind]} spiceprefix=X}}")
-        for pin, net in pins.items():
-            dx, dy = PINS[kind][pin]
-            label += 1
-            flip = 1 if dx < 0 else 0
-            lines.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 {flip} {{name=l{label} lab={net}}}")
-        lines.append(f"T {{{reason}}} {x + 40} {y + 40} 0 0 0.15 0.15 {{}}")
+    for index, device in enumerate(devices):
+        label = place(lines, device, (index % 6) * 400, (index // 6) * 250, label)
     return lines
 
 
