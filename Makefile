@@ -6,7 +6,7 @@ CELLS := humlad_buf_n humlad_buf_p humlad_bias humlad_ladder humlad_divider huml
 NETLISTS := $(CELLS:%=build/%.spice)
 LOGIC := build/humlad_ctrl.vvp
 
-.PHONY: all netlists logic test unit signoff settle-tt clean
+.PHONY: all netlists logic test unit signoff settle-tt plot clean
 
 all: netlists logic
 
@@ -41,10 +41,20 @@ build/%.spice: xschem/%.sch xschem/%.sym
 	@grep -qi '^\.subckt $* ' $@.tmp || { echo "no .subckt $* in the netlist"; rm -f $@.tmp; exit 1; }
 	@mv $@.tmp $@
 
+# Install the plot's packages, pinned, into the project's own environment
+PLOT_PYTHON := build/plotenv/bin/python
+$(PLOT_PYTHON): tools/requirements-plot.txt
+	python3 -m venv build/plotenv
+	build/plotenv/bin/pip install --quiet --disable-pip-version-check -r tools/requirements-plot.txt
+
 # Run the settle bench at the typical corner and plot the fast-range row steps
-settle-tt: all
+settle-tt: all $(PLOT_PYTHON)
 	signoff sim signoff/humlad.toml settle --corner tt
-	python3 tools/plot_settle.py build/signoff/humlad.sim.settle/spec/settle/tt_fast_1/settle.txt build/settle_tt.png
+	$(PLOT_PYTHON) tools/plot_settle.py build/signoff/humlad.sim.settle/spec/settle/tt_fast_1/settle.txt build/settle_tt.png
+
+# Plot a settle waveform that a sign-off run has left
+plot: $(PLOT_PYTHON)
+	$(PLOT_PYTHON) tools/plot_settle.py $(SETTLE) build/settle_tt.png
 
 clean:
 	rm -rf build

@@ -78,10 +78,27 @@ xothers t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t2
 xothercol ocol ocolfar 0 others_line
 .endif
 
-.options klu rshunt=1e12
+.options klu rshunt=1e12 keepopinfo noopiter gminsteps=0 srcsteps=0
 .control
 set wr_singlescale
 set wr_vecnames
+save v(t0) v(t1) v(t4) v(t8) v(t14) v(t20) v(t32) v(t43) v(t49) v(t55) v(t59) v(t62) v(t63)
++ v(fb0) v(fb1) v(fb2) v(fb3) v(fb4) v(fb5) v(fb6) v(fb7) v(fb8) v(fb9) v(fb10) v(fb11) v(fb12)
+
+* Operating points from a power-up
+* Newton fails at the slow corners in the low-power range, and ngspice's
+* transient fallback then starts from the failed state and either stops with
+* too small a time step or ends before the macro has settled. Each operating
+* point is therefore a power-up of 60 us with the sources ramped over the first
+* 10 us, with Newton, gmin and source stepping turned off in the options above.
+* Each loop's operating point is written out, and the post script holds it to
+* the settled state of the drive points taken here.
+optran 0 0 0 100n 60u 10u
+
+* Settled state, 20 us after the operating point
+tran 0.5u 20u
+wrdata settled.txt v(t0) v(t1) v(t4) v(t8) v(t14) v(t20) v(t32) v(t43) v(t49) v(t55) v(t59) v(t62) v(t63)
+destroy all
 
 * Loop of the buffer on T0
 alterparam probe = 0
@@ -90,6 +107,8 @@ reset
 ac dec 20 10 10meg
 let loop = -v(t0)/v(fb0)
 wrdata loop0.txt loop
+setplot op1
+wrdata op0.txt v(t0) v(t1) v(t4) v(t8) v(t14) v(t20) v(t32) v(t43) v(t49) v(t55) v(t59) v(t62) v(t63)
 destroy all
 
 * Loop of the buffer on T1
@@ -99,6 +118,8 @@ reset
 ac dec 20 10 10meg
 let loop = -v(t1)/v(fb1)
 wrdata loop1.txt loop
+setplot op1
+wrdata op1.txt v(t0) v(t1) v(t4) v(t8) v(t14) v(t20) v(t32) v(t43) v(t49) v(t55) v(t59) v(t62) v(t63)
 destroy all
 
 * Loop of the buffer on T4
@@ -108,6 +129,8 @@ reset
 ac dec 20 10 10meg
 let loop = -v(t4)/v(fb2)
 wrdata loop2.txt loop
+setplot op1
+wrdata op2.txt v(t0) v(t1) v(t4) v(t8) v(t14) v(t20) v(t32) v(t43) v(t49) v(t55) v(t59) v(t62) v(t63)
 destroy all
 
 * Loop of the buffer on T8
@@ -117,6 +140,8 @@ reset
 ac dec 20 10 10meg
 let loop = -v(t8)/v(fb3)
 wrdata loop3.txt loop
+setplot op1
+wrdata op3.txt v(t0) v(t1) v(t4) v(t8) v(t14) v(t20) v(t32) v(t43) v(t49) v(t55) v(t59) v(t62) v(t63)
 destroy all
 
 * Loop of the buffer on T14
@@ -126,6 +151,8 @@ reset
 ac dec 20 10 10meg
 let loop = -v(t14)/v(fb4)
 wrdata loop4.txt loop
+setplot op1
+wrdata op4.txt v(t0) v(t1) v(t4) v(t8) v(t14) v(t20) v(t32) v(t43) v(t49) v(t55) v(t59) v(t62) v(t63)
 destroy all
 
 * Loop of the buffer on T20
@@ -135,6 +162,8 @@ reset
 ac dec 20 10 10meg
 let loop = -v(t20)/v(fb5)
 wrdata loop5.txt loop
+setplot op1
+wrdata op5.txt v(t0) v(t1) v(t4) v(t8) v(t14) v(t20) v(t32) v(t43) v(t49) v(t55) v(t59) v(t62) v(t63)
 destroy all
 
 * Loop of the buffer on T32
@@ -144,6 +173,8 @@ reset
 ac dec 20 10 10meg
 let loop = -v(t32)/v(fb6)
 wrdata loop6.txt loop
+setplot op1
+wrdata op6.txt v(t0) v(t1) v(t4) v(t8) v(t14) v(t20) v(t32) v(t43) v(t49) v(t55) v(t59) v(t62) v(t63)
 destroy all
 
 * Loop of the buffer on T43
@@ -153,6 +184,8 @@ reset
 ac dec 20 10 10meg
 let loop = -v(t43)/v(fb7)
 wrdata loop7.txt loop
+setplot op1
+wrdata op7.txt v(t0) v(t1) v(t4) v(t8) v(t14) v(t20) v(t32) v(t43) v(t49) v(t55) v(t59) v(t62) v(t63)
 destroy all
 
 * Loop of the buffer on T49
@@ -162,6 +195,8 @@ reset
 ac dec 20 10 10meg
 let loop = -v(t49)/v(fb8)
 wrdata loop8.txt loop
+setplot op1
+wrdata op8.txt v(t0) v(t1) v(t4) v(t8) v(t14) v(t20) v(t32) v(t43) v(t49) v(t55) v(t59) v(t62) v(t63)
 destroy all
 
 * Loop of the buffer on T55
@@ -171,6 +206,8 @@ reset
 ac dec 20 10 10meg
 let loop = -v(t55)/v(fb9)
 wrdata loop9.txt loop
+setplot op1
+wrdata op9.txt v(t0) v(t1) v(t4) v(t8) v(t14) v(t20) v(t32) v(t43) v(t49) v(t55) v(t59) v(t62) v(t63)
 destroy all
 
 * Loop of the buffer on T59
@@ -180,6 +217,8 @@ reset
 ac dec 20 10 10meg
 let loop = -v(t59)/v(fb10)
 wrdata loop10.txt loop
+setplot op1
+wrdata op10.txt v(t0) v(t1) v(t4) v(t8) v(t14) v(t20) v(t32) v(t43) v(t49) v(t55) v(t59) v(t62) v(t63)
 destroy all
 
 * Loop of the buffer on T62
@@ -189,6 +228,8 @@ reset
 ac dec 20 10 10meg
 let loop = -v(t62)/v(fb11)
 wrdata loop11.txt loop
+setplot op1
+wrdata op11.txt v(t0) v(t1) v(t4) v(t8) v(t14) v(t20) v(t32) v(t43) v(t49) v(t55) v(t59) v(t62) v(t63)
 destroy all
 
 * Loop of the buffer on T63
@@ -198,6 +239,8 @@ reset
 ac dec 20 10 10meg
 let loop = -v(t63)/v(fb12)
 wrdata loop12.txt loop
+setplot op1
+wrdata op12.txt v(t0) v(t1) v(t4) v(t8) v(t14) v(t20) v(t32) v(t43) v(t49) v(t55) v(t59) v(t62) v(t63)
 destroy all
 .endc
 

@@ -11,8 +11,23 @@ DRIVE_TAPS = [0, 1, 4, 8, 14, 20, 32, 43, 49, 55, 59, 62, 63]
 
 
 def main(folder):
+    names = [f"v(t{tap})" for tap in DRIVE_TAPS]
+
+    # Settled state of the drive points
+    table = measure.read_table(os.path.join(folder, "settled.txt"), ["time"] + names)
+    settled, drift, moving = measure.settled_state(table, names)
+    print(f"settled state: largest drift over the last 10 us {drift * 1e6:.3f} uV on {moving}")
+
     margins = []
     for buffer, tap in enumerate(DRIVE_TAPS):
+        # Hold each loop's operating point to the settled state
+        point = measure.read_point(os.path.join(folder, f"op{buffer}.txt"), names)
+        difference, name = measure.largest_difference(point, settled)
+        if abs(difference) > measure.OPERATING_POINT_MATCH:
+            raise measure.MeasurementError(f"operating point of buffer {buffer} on T{tap} is {difference * 1e3:+.3f} mV "
+                                           f"from the settled state on {name}, so it has not settled")
+        print(f"buffer {buffer} on T{tap}: operating point within {abs(difference) * 1e3:.4f} mV of the settled state")
+
         frequency, loop = measure.read_complex(os.path.join(folder, f"loop{buffer}.txt"))
         margin, unity = measure.phase_margin(frequency, loop)
         margins.append(margin)

@@ -12,7 +12,9 @@ DRIVE_TAPS = [0, 1, 4, 8, 14, 20, 32, 43, 49, 55, 59, 62, 63]
 
 def main(folder):
     names = [f"v(t{tap})" for tap in range(64)]
-    point = measure.read_point(os.path.join(folder, "taps.txt"), names)
+    table = measure.read_table(os.path.join(folder, "taps.txt"), ["time"] + names)
+    point, drift, moving = measure.settled_state(table, names)
+    print(f"largest drift over the last 10 us: {drift * 1e6:.3f} uV on {moving}")
     design = measure.design_voltages()
     errors = []
     for tap, name in enumerate(names):

@@ -45,8 +45,9 @@ on the schematic unless it says otherwise.
        when every final leg current is within 30 % of design. Otherwise the
        row or run length is printed. The function row covers both ranges.
      - The measurement tests in tests/test_measure.py, with a flat column and
-       a zero-current bias that must fail. The planted fault that removes the
-       start-up device is not written yet.
+       a zero-current bias that must fail. The planted fault
+       no_startup_kick removes the start-up kick devices of the bias and is
+       caught by row startup.
    * - R4
      - Tap error judged in one range only, set by whatever state the register
        and bridges take in an operating point.
@@ -61,8 +62,8 @@ on the schematic unless it says otherwise.
      - major
      - 1.5 mV sigma and 1.5 mV systematic a buffer, input devices of at least
        44 um2 (NMOS) and 18 um2 (PMOS).
-     - Row tap_error. The first-cut buffers miss it; the attempts are in the
-       design failures.
+     - Row tap_error, met at all four corners in both ranges. The first-cut
+       buffers missed it, and the attempts are in the design failures.
    * - R6
      - With 132 columns on T0 the output pole sits near gm2/2.64 nF, so
        gm1 = 40 uS with 8 pF gives only 35 to 39 degrees, and 66 dB of loop

@@ -94,3 +94,55 @@ is the open problem. The row stays pending with these figures.
 The CI run of 2026-12-22 on the attempt-3 buffers confirmed these figures at
 every corner: the fast range is met everywhere (13.3 mV worst, at ss_cold),
 and the low-power range is missed at ss_hot (41.8 mV) and ss_cold (138 mV).
+
+Unsettled operating points at the slow corners
+----------------------------------------------
+
+The 138 mV and 41.8 mV misses above were not offsets. Where Newton, gmin
+stepping and source stepping all fail, ngspice takes the operating point from
+a transient of 10 us (``optran 1 1 1 100n 10u 0``) and keeps the state at its
+end, whether or not the circuit has settled. In the low-power range at ss_cold
+and ss_hot it had not: sample 3 at ss_cold left T63 at 0.381 V with 16 mA
+through the supply, and every later figure of that run was taken from that
+state without an error.
+
+The failing sample was run again outside CI on a copy of its deck:
+
+- A power-up with the supply and the references ramped over 10 us and ``uic``
+  stopped with "timestep too small" at VIN0 after 1.5 us, so it gave no state.
+- The transient operating point stretched to 400 us gave a worst tap error of
+  4.34 mV, and a transient continued from the 10 us state reached the same
+  taps within 1 uV after 35 us. The circuit settles to its design voltages,
+  and the macro was not changed.
+- Nodesets on every node of the buffers, the bias and the level shifters, taken
+  from a settled run at ss_cold, let Newton converge directly in 2 s. The same
+  nodesets failed at ss_hot and in the fast range at ss_cold, where the
+  transient fallback then stopped on a singular matrix in a divider, so they
+  were not used.
+
+The stability bench needs an operating point for each of its 13 AC runs, and
+the same fallback left one loop at ss_cold in the low-power range with a
+negative loop gain. Stretching the fallback to 100 us (``optran 1 1 1 100n
+100u 0``) did not mend it: with 132 columns at ss_cold the loops of T1 and T43
+stopped with "timestep too small", because the transient starts from the state
+that failed source stepping left behind, which held NaN at every node.
+Nodesets on the buffers and the bias from a settled run made Newton converge
+in 2 s for that loop, but no smaller set did, and a set taken at one corner
+does not carry to the others.
+
+Fix: the taps bench runs 100 us of transient after the operating point and
+reads the taps at its end. In the stability bench every operating point is a
+power-up of 60 us from zero with the sources ramped over 10 us (``optran 0 0
+0 100n 60u 10u``, with ``noopiter gminsteps=0 srcsteps=0``), the macro is
+then settled once for 20 us more, and each AC run writes its operating point
+(``keepopinfo``). The post scripts fail a run whose taps still move by more
+than 10 uV over the last 10 us, or whose AC operating point lies more than
+0.1 mV from the settled state at any drive point. With these benches the 20
+samples in the low-power range gave 2.46 to 5.57 mV at ss_cold and 2.57 to
+5.62 mV at ss_hot, and 6.23 mV worst in the fast range at ss_cold
+(``signoff sim signoff/humlad.toml taps --corner ss_cold --at fast=0``, and
+the same at the other corner and range), where they gave 138, 41.8 and 13.3 mV
+before. The stability bench gave a phase margin in the runs that had none
+(ss_cold, low power, 12 and 132 columns: 76.6 and 57.2 degrees, on copies of
+the deck outside signoff), every AC operating point within 0.01 mV of the
+settled state.

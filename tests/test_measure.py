@@ -161,6 +161,59 @@ class Worst(unittest.TestCase):
             measure.worst([])
 
 
+class SettledState(unittest.TestCase):
+    def table(self, waveforms, stop=100e-6, points=1000):
+        time = [stop * k / points for k in range(points + 1)]
+        table = {"time": time}
+        for name, shape in waveforms.items():
+            table[name] = [shape(t) for t in time]
+        return table
+
+    def test_known_drift(self):
+        # A ramp of 1 mV/ms drifts 10 uV over the last 10 us
+        table = self.table({"a": lambda t: 1.0 + t, "b": lambda t: 0.5})
+        final, drift, name = measure.settled_state(table, ["a", "b"], limit=20e-6)
+        self.assertAlmostEqual(drift, 10e-6, delta=0.1e-6)
+        self.assertEqual(name, "a")
+        self.assertAlmostEqual(final["a"], 1.0001, delta=1e-9)
+        self.assertAlmostEqual(final["b"], 0.5, delta=1e-12)
+
+    def test_worst_drift_in_both_orders(self):
+        for slopes in [(0.2, -0.5), (-0.5, 0.2)]:
+            table = self.table({"a": lambda t: slopes[0] * t, "b": lambda t: slopes[1] * t})
+            final, drift, name = measure.settled_state(table, ["a", "b"])
+            self.assertAlmostEqual(drift, 5e-6, delta=0.1e-6)
+            self.assertEqual(name, "a" if abs(slopes[0]) > abs(slopes[1]) else "b")
+
+    def test_drifting_waveform_fails(self):
+        # A tap still 1 mV from its final value with a 20 us time constant
+        table = self.table({"a": lambda t: 1.0 + 1e-3 * math.exp(-(t - 100e-6) / 20e-6)})
+        with self.assertRaises(measure.MeasurementError):
+            measure.settled_state(table, ["a"])
+
+    def test_short_run_fails(self):
+        table = self.table({"a": lambda t: 1.0}, stop=5e-6)
+        with self.assertRaises(measure.MeasurementError):
+            measure.settled_state(table, ["a"])
+
+
+class LargestDifference(unittest.TestCase):
+    def test_both_orders(self):
+        reference = {"a": 1.0, "b": 2.0}
+        for point, expected in [({"a": 1.0003, "b": 1.9999}, ("a", 0.3e-3)), ({"a": 0.9999, "b": 2.0003}, ("b", 0.3e-3))]:
+            difference, name = measure.largest_difference(point, reference)
+            self.assertEqual(name, expected[0])
+            self.assertAlmostEqual(difference, expected[1], delta=1e-9)
+
+    def test_sign_is_kept(self):
+        difference, name = measure.largest_difference({"a": 0.9995}, {"a": 1.0})
+        self.assertAlmostEqual(difference, -0.5e-3, delta=1e-9)
+
+    def test_missing_value_fails(self):
+        with self.assertRaises(measure.MeasurementError):
+            measure.largest_difference({"a": 1.0}, {"a": 1.0, "b": 2.0})
+
+
 class PhaseMargin(unittest.TestCase):
     def loop(self, gain, pole1, pole2):
         frequency = [10 ** (1 + k / 40) for k in range(241)]
@@ -244,12 +297,17 @@ class StartupPost(unittest.TestCase):
 
 
 class TapsPost(unittest.TestCase):
-    def write(self, path, offsets):
+    def write(self, path, offsets, drift=0.0, stop=100e-6):
+        """A taps table of 101 points whose taps approach design plus offsets, moving by drift over its last 10 us."""
         design = measure.design_voltages()
-        names = ["vdd"] + [f"v(t{k})" for k in range(64)]
-        values = [3.3] + [design[k] + offsets.get(k, 0.0) for k in range(64)]
+        names = ["time"] + [f"v(t{k})" for k in range(64)]
         with open(path, "w") as handle:
-            handle.write(" ".join(names) + "\n" + " ".join(f"{v:.9e}" for v in values) + "\n")
+            handle.write(" ".join(names) + "\n")
+            for step in range(101):
+                t = stop * step / 100
+                tail = drift * (t - stop) / 10e-6
+                values = [t] + [design[k] + offsets.get(k, 0.0) + tail for k in range(64)]
+                handle.write(" ".join(f"{v:.9e}" for v in values) + "\n")
 
     def test_worst_tap_in_both_orders(self):
         for offsets in [{10: 4e-3, 40: -7e-3}, {10: -7e-3, 40: 4e-3}]:
@@ -257,34 +315,101 @@ class TapsPost(unittest.TestCase):
             self.assertEqual(code, 0)
             self.assertAlmostEqual(figures["error_mv"], 7.0, delta=1e-3)
 
+    def test_drifting_taps_fail(self):
+        code, figures = run_post("taps_post.py", {"taps.txt": lambda path: self.write(path, {}, drift=0.1e-3)})
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("error_mv", figures)
+
     def test_missing_tap_fails(self):
         def write(path):
             with open(path, "w") as handle:
-                handle.write("vdd v(t0)\n3.3 2.7\n")
+                handle.write("time v(t0)\n0 2.7\n1e-4 2.7\n")
         code, figures = run_post("taps_post.py", {"taps.txt": write})
         self.assertNotEqual(code, 0)
+
+    def test_missing_table_fails(self):
+        code, figures = run_post("taps_post.py", {})
+        self.assertNotEqual(code, 0)
+
+
+DRIVE_TAPS = [0, 1, 4, 8, 14, 20, 32, 43, 49, 55, 59, 62, 63]
+
+
+def write_settled(path, drift=0.0):
+    """Drive points at their design voltages for 100 us, moving by drift over the last 10 us."""
+    design = measure.design_voltages()
+    with open(path, "w") as handle:
+        handle.write(" ".join(["time"] + [f"v(t{tap})" for tap in DRIVE_TAPS]) + "\n")
+        for step in range(101):
+            t = step * 1e-6
+            handle.write(" ".join(f"{v:.9e}" for v in [t] + [design[tap] + drift * (t - 100e-6) / 10e-6 for tap in DRIVE_TAPS]) + "\n")
+
+
+def write_point(offset=0.0, where=63):
+    """An operating point of the drive points, one of them off by offset."""
+    def write(path):
+        design = measure.design_voltages()
+        with open(path, "w") as handle:
+            handle.write(" ".join(f"v(t{tap})" for tap in DRIVE_TAPS) + "\n")
+            handle.write(" ".join(f"{design[tap] + (offset if tap == where else 0.0):.9e}" for tap in DRIVE_TAPS) + "\n")
+    return write
+
+
+def write_loop(pole2):
+    def write(path):
+        frequency = [10 ** (1 + k / 40) for k in range(241)]
+        with open(path, "w") as handle:
+            handle.write(" frequency loop loop\n")
+            for f in frequency:
+                value = 1000 / (1 + 1j * f / 100) / (1 + 1j * f / pole2)
+                handle.write(f" {f:.9e} {value.real:.9e} {value.imag:.9e}\n")
+    return write
+
+
+def stability_files():
+    files = {f"loop{k}.txt": write_loop(100e3) for k in range(13)}
+    files.update({f"op{k}.txt": write_point() for k in range(13)})
+    files["settled.txt"] = write_settled
+    return files
 
 
 class StabilityPost(unittest.TestCase):
     def test_smallest_margin_in_both_orders(self):
-        def writer(pole2):
-            def write(path):
-                frequency = [10 ** (1 + k / 40) for k in range(241)]
-                with open(path, "w") as handle:
-                    handle.write(" frequency loop loop\n")
-                    for f in frequency:
-                        value = 1000 / (1 + 1j * f / 100) / (1 + 1j * f / pole2)
-                        handle.write(f" {f:.9e} {value.real:.9e} {value.imag:.9e}\n")
-            return write
         for first, second in [(100e3, 50e3), (50e3, 100e3)]:
-            files = {f"loop{k}.txt": writer(100e3) for k in range(13)}
-            files["loop0.txt"] = writer(first)
-            files["loop12.txt"] = writer(second)
+            files = stability_files()
+            files["loop0.txt"] = write_loop(first)
+            files["loop12.txt"] = write_loop(second)
             code, figures = run_post("stability_post.py", files)
             self.assertEqual(code, 0)
             frequency = [10 ** (1 + k / 40) for k in range(241)]
             expected, _ = measure.phase_margin(frequency, [1000 / (1 + 1j * f / 100) / (1 + 1j * f / 50e3) for f in frequency])
             self.assertAlmostEqual(figures["pm_deg"], expected, delta=0.01)
+
+    def test_unsettled_operating_point_fails(self):
+        # The first circuit's ss_cold low-power state: T63 at 0.438 V instead of 0.303 V
+        files = stability_files()
+        files["op12.txt"] = write_point(0.138)
+        code, figures = run_post("stability_post.py", files)
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("pm_deg", figures)
+
+    def test_operating_point_just_off_fails(self):
+        files = stability_files()
+        files["op5.txt"] = write_point(-0.2e-3, where=20)
+        code, figures = run_post("stability_post.py", files)
+        self.assertNotEqual(code, 0)
+
+    def test_drifting_settled_state_fails(self):
+        files = stability_files()
+        files["settled.txt"] = lambda path: write_settled(path, drift=0.1e-3)
+        code, figures = run_post("stability_post.py", files)
+        self.assertNotEqual(code, 0)
+
+    def test_missing_operating_point_fails(self):
+        files = stability_files()
+        del files["op7.txt"]
+        code, figures = run_post("stability_post.py", files)
+        self.assertNotEqual(code, 0)
 
     def test_missing_loop_fails(self):
         code, figures = run_post("stability_post.py", {})

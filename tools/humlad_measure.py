@@ -17,6 +17,9 @@ MOVED_SHARE = 0.9
 STARTUP_BAND = 0.05
 STARTUP_WINDOW = 0.30
 STARTUP_CROSSING = 2.7
+SETTLED_WINDOW = 10e-6
+SETTLED_DRIFT = 10e-6
+OPERATING_POINT_MATCH = 0.1e-3
 
 
 class MeasurementError(Exception):
@@ -259,3 +262,38 @@ def read_point(path, columns):
             raise MeasurementError(f"{path} value of {name} is not finite")
         point[name] = value
     return point
+
+
+def settled_state(table, names, window=SETTLED_WINDOW, limit=SETTLED_DRIFT):
+    """Final values of a settling transient, once it has stopped moving.
+
+    table holds a time column first and then the named waveforms. The drift of
+    a waveform is its peak-to-peak change over the last window. Returns the
+    final values and the largest drift with its name, or fails when any drift
+    exceeds the limit or the run is shorter than the window.
+    """
+    time = table[next(iter(table))]
+    if time[-1] - time[0] < window:
+        raise MeasurementError(f"run of {(time[-1] - time[0]) * 1e6:g} us is shorter than the {window * 1e6:g} us drift window")
+    start = next(k for k, t in enumerate(time) if t >= time[-1] - window)
+    final = {}
+    drifts = []
+    for name in names:
+        tail = table[name][start:]
+        final[name] = tail[-1]
+        drifts.append((max(tail) - min(tail), name))
+    drift, name = max(drifts)
+    if drift > limit:
+        raise MeasurementError(f"{name} still drifts by {drift * 1e3:.4f} mV over the last {window * 1e6:g} us")
+    return final, drift, name
+
+
+def largest_difference(point, reference):
+    """Largest magnitude of point minus reference over the reference's names, with its name."""
+    if not reference:
+        raise MeasurementError("no reference values")
+    missing = [name for name in reference if name not in point]
+    if missing:
+        raise MeasurementError(f"no value of {', '.join(missing)}")
+    name = max(reference, key=lambda key: abs(point[key] - reference[key]))
+    return point[name] - reference[name], name
