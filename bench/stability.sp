@@ -93,7 +93,7 @@ save v(t0) v(t1) v(t4) v(t8) v(t14) v(t20) v(t32) v(t43) v(t49) v(t55) v(t59) v(
 * 10 us, with Newton, gmin and source stepping turned off in the options above.
 * Each loop's operating point is written out, and the post script holds it to
 * the settled state of the drive points taken here.
-optran 0 0 0 100n 60u 10u
+optran 0 0 0 500n 60u 10u
 
 * Settled state, 20 us after the operating point
 tran 0.5u 20u

@@ -38,7 +38,7 @@ Every figure below comes from the schematic (no layout is extracted yet) and fro
 | Bias start-up, 1 us ramp (startup) | 20 us | 1.70 | 2.04 | 1.53 | 1.47 | met |
 | Bias start-up, 1 ms ramp (startup) | 20 us | 0 | 0 | 0 | 0 | met |
 
-A start-up time of 0 means that every leg current was already within 5 % of its final value when the supply crossed 2.7 V. At ss_hot and ss_cold most operating points of the whole macro converge only through ngspice's transient fallback, and in the low-power range some of them have not settled. This is where the tap error is missed and two phase-margin runs give no value (doc/failures.rst). The model, the logic bench and the flow of humlad_ctrl, and the layouts of humlad_buf_n and humlad_bias are not built yet and stand in signoff/pending. The planted fault that removes the bias start-up kick devices is caught by the startup row.
+A start-up time of 0 means that every leg current was already within 5 % of its final value when the supply crossed 2.7 V. Every tap error and phase margin is taken from a settled state. The taps bench reads the taps after 100 us of transient that follows the operating point, and the stability bench takes each operating point from a 60 us power-up and holds it to a settled state of the drive points (see Benches). The model, the logic bench and the flow of humlad_ctrl, and the layouts of humlad_buf_n and humlad_bias are not built yet and stand in signoff/pending. The planted fault that removes the bias start-up kick devices is caught by the startup row.
 
 In that run the benches took these ngspice times, summed over their runs (each run is single-threaded, so its time is CPU time). The whole CI run took 29.6 minutes on 8 cores and 184 CPU minutes.
 
@@ -82,7 +82,7 @@ The register humlad_ctrl has clk, rst_n (asynchronous, active low), load, code[5
 
 ## Running it
 
-You need ngspice, xschem, Icarus Verilog, Python 3, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of the project's flow. `make` builds the leaf-cell netlists from the schematics into build/ and compiles the register for ngspice's d_cosim.
+You need ngspice, xschem, Icarus Verilog, Python 3 with venv, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of the project's flow. The plot installs matplotlib and its dependencies, pinned in tools/requirements-plot.txt, from the Python package index into build/plotenv. `make` builds the leaf-cell netlists from the schematics into build/ and compiles the register for ngspice's d_cosim.
 
 The main job is the settle bench at the typical corner. It runs the whole macro with the register in Icarus, steps the column from 0.3 V to T26 and from 2.7 V to T37 at worst load in both ranges, and plots the fast-range column and tap waveforms into build/settle_tt.png:
 
@@ -99,11 +99,11 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
 | Bench | Deck | Kind | Prints |
 |---|---|---|---|
 | settle | bench/settle.sp | transient of the macro with humlad_ctrl in d_cosim, worst load | ts_us, ts_rise_us, ts_fall_us, level_error_mv |
-| taps | bench/taps.sp | operating point of the macro, FAST and code from DC levels | error_mv, each tap in the log |
-| stability | bench/stability.sp | AC loop gain of each of the 13 buffers in place, probe at its inverting input | pm_deg, each buffer's margin and unity-gain frequency in the log |
+| taps | bench/taps.sp | operating point of the macro and 100 us of transient after it, FAST and code from DC levels | error_mv, each tap and the largest drift over the last 10 us in the log |
+| stability | bench/stability.sp | AC loop gain of each of the 13 buffers in place, probe at its inverting input, each operating point from a 60 us power-up | pm_deg, each buffer's margin, unity-gain frequency and operating-point match in the log |
 | iq | bench/iq.sp | transient of the idle macro after one load | idd_ma |
 | startup | bench/startup.sp | transient of the bias and its 13 buffer loads in both ranges, supply ramp of ramp_us | time_us |
 
-Every reference comes from a source through 1 kOhm. A column is a line of 15 kOhm and 20 pF in 20 sections, and the far end of the drawn column is measured. The other 131 columns of the worst load are a second tree whose kit devices carry m = ncol - 1, with its own select drivers and one scaled line, placed only when ncol > 1. Settling runs from the loading clock edge to the last exit from a band of 0.2 % of the design step, and counts only when the column ends its row within 20 mV of the tap's design voltage after moving at least 90 % of the design step. Start-up counts only when every final leg current is within 30 % of design. The post scripts under bench/ take these figures from the waveforms, and tests/test_measure.py holds their known-answer tests.
+Every reference comes from a source through 1 kOhm. A column is a line of 15 kOhm and 20 pF in 20 sections, and the far end of the drawn column is measured. The other 131 columns of the worst load are a second tree whose kit devices carry m = ncol - 1, with its own select drivers and one scaled line, placed only when ncol > 1. Settling runs from the loading clock edge to the last exit from a band of 0.2 % of the design step, and counts only when the column ends its row within 20 mV of the tap's design voltage after moving at least 90 % of the design step. Start-up counts only when every final leg current is within 30 % of design. A taps run fails when any tap still moves by more than 10 uV over its last 10 us. A stability run fails when its settled state drifts in the same way, or when the operating point of any AC run lies more than 0.1 mV from that state at a drive point, because Newton fails at the slow corners in the low-power range and ngspice's own transient fallback stops too early. The post scripts under bench/ take these figures from the waveforms, and tests/test_measure.py holds their known-answer tests.
 
 The design history, including the rows still missed, is in doc/failures.rst. The review of the plan and the run that covers each finding are in doc/design_review.rst.
