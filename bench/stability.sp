@@ -78,7 +78,7 @@ xothers t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t2
 xothercol ocol ocolfar 0 others_line
 .endif
 
-.options klu rshunt=1e12 keepopinfo noopiter gminsteps=0 srcsteps=0
+.options klu rshunt=1e12 keepopinfo
 .control
 set wr_singlescale
 set wr_vecnames
@@ -87,13 +87,13 @@ save v(t0) v(t1) v(t4) v(t8) v(t14) v(t20) v(t32) v(t43) v(t49) v(t55) v(t59) v(
 
 * Operating points from a power-up
 * Newton fails at the slow corners in the low-power range, and ngspice's
-* transient fallback then starts from the failed state and either stops with
-* too small a time step or ends before the macro has settled. Each operating
-* point is therefore a power-up of 60 us with the sources ramped over the first
-* 10 us, with Newton, gmin and source stepping turned off in the options above.
-* Each loop's operating point is written out, and the post script holds it to
-* the settled state of the drive points taken here.
-optran 0 0 0 500n 60u 10u
+* transient fallback of 10 us then leaves the macro unsettled. The fallback is
+* made a power-up of 60 us with the sources ramped over the first 10 us. The
+* first operating point below is that power-up alone. A reset restores the
+* options, so each loop tries Newton, gmin and source stepping first, and
+* falls back to the same power-up. Each loop's operating point is written out,
+* and the post script holds it to the settled state of the drive points taken here.
+optran 0 0 0 100n 60u 10u
 
 * Settled state, 20 us after the operating point
 tran 0.5u 20u

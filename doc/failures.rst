@@ -130,19 +130,43 @@ Nodesets on the buffers and the bias from a settled run made Newton converge
 in 2 s for that loop, but no smaller set did, and a set taken at one corner
 does not carry to the others.
 
+Newton started from a settled state does not help either. After a transient
+had settled the macro at ss_cold in the low-power range with 132 columns, the
+operating point of the next AC run converged at once, but with T0 at 2.673 V
+and T1 at 2.452 V, 27 mV from the settled 2.700 V and 2.425 V, and tighter
+tolerances (reltol = 1e-6) gave the same state. A transient started from that
+state returned to 2.700 V within 60 us, so it is not where the macro rests,
+and an AC run from it would have been taken at the wrong point without any
+error.
+
+The stability bench was then given operating points from a power-up alone,
+with Newton, gmin and source stepping turned off (``noopiter gminsteps=0
+srcsteps=0``) and the sources ramped over 10 us, but the transient inside that
+power-up can stop with "timestep too small", and which runs it stops in
+depends on its step:
+
+- 100 ns: the CI run stopped in the loop of T62 at tt in the fast range with
+  132 columns. That operating point alone also failed with ramps of 5, 20 and
+  30 us and with itl4 = 100, and passed with steps of 50 ns and 1 us.
+- 1 us: ``signoff sim signoff/humlad.toml stability`` at each corner stopped
+  in the low-power range at ss_cold with 12 and 132 columns.
+- 500 ns: the CI run stopped in the low-power range at tt and ff_cold with 12
+  and 132 columns, and passed the other 19 runs.
+
 Fix: the taps bench runs 100 us of transient after the operating point and
-reads the taps at its end. In the stability bench every operating point is a
-power-up of 60 us from zero with the sources ramped over 10 us (``optran 0 0
-0 100n 60u 10u``, with ``noopiter gminsteps=0 srcsteps=0``), the macro is
-then settled once for 20 us more, and each AC run writes its operating point
+reads the taps at its end. The stability bench stretches ngspice's transient
+fallback into a power-up of 60 us with the sources ramped over 10 us
+(``optran 0 0 0 100n 60u 10u``). Its first operating point is that power-up
+alone, the macro is then settled for 20 us more, and each AC run, after the
+reset that sets its loop, tries Newton, gmin and source stepping first and
+falls back to the same power-up. Each AC run writes its operating point
 (``keepopinfo``). The post scripts fail a run whose taps still move by more
 than 10 uV over the last 10 us, or whose AC operating point lies more than
-0.1 mV from the settled state at any drive point. With these benches the 20
-samples in the low-power range gave 2.46 to 5.57 mV at ss_cold and 2.57 to
+0.1 mV from the settled state at any drive point. With the new taps bench the
+20 samples in the low-power range gave 2.46 to 5.57 mV at ss_cold and 2.57 to
 5.62 mV at ss_hot, and 6.23 mV worst in the fast range at ss_cold
 (``signoff sim signoff/humlad.toml taps --corner ss_cold --at fast=0``, and
 the same at the other corner and range), where they gave 138, 41.8 and 13.3 mV
-before. The stability bench gave a phase margin in the runs that had none
-(ss_cold, low power, 12 and 132 columns: 76.6 and 57.2 degrees, on copies of
-the deck outside signoff), every AC operating point within 0.01 mV of the
-settled state.
+before. ``signoff sim signoff/humlad.toml stability`` at each corner gave a
+phase margin in all 24 runs, every AC operating point within 0.01 mV of the
+settled state. The CI run is in the README.
