@@ -168,5 +168,8 @@ than 10 uV over the last 10 us, or whose AC operating point lies more than
 (``signoff sim signoff/humlad.toml taps --corner ss_cold --at fast=0``, and
 the same at the other corner and range), where they gave 138, 41.8 and 13.3 mV
 before. ``signoff sim signoff/humlad.toml stability`` at each corner gave a
-phase margin in all 24 runs, every AC operating point within 0.01 mV of the
-settled state. The CI run is in the README.
+phase margin in all 24 runs. The CI run of 2026-12-22 on this bench met
+phase_margin at every corner (52.2 degrees worst, at ff_cold in the fast range
+with 132 columns), with every AC operating point within 0.007 mV of the
+settled state, and met tap_error in both ranges at every corner (6.40 mV worst,
+at ss_hot in the fast range).

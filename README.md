@@ -20,7 +20,7 @@ The macro uses two-stage gamma buffering, after section 4.4 of "Two-Stage Drivin
 
 ## Results
 
-Every figure below comes from the schematic (no layout is extracted yet) and from one CI run, `.ci/run` on a clean clone on 2026-12-22, which ran `signoff run signoff/humlad.toml` at all four corners and ended SIGNOFF OPEN. The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C, wcs passives), ss_cold (3.0 V, -20 C, wcs) and ff_cold (3.6 V, -20 C, bcs).
+Every figure below comes from the schematic (no layout is extracted yet) and from one CI run, `.ci/run` on a clean clone of commit ce2a258 on 2026-12-22, which ran `signoff run signoff/humlad.toml` at all four corners and ended SIGNOFF OPEN. The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C, wcs passives), ss_cold (3.0 V, -20 C, wcs) and ff_cold (3.6 V, -20 C, bcs).
 
 | Row of the specification | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -29,26 +29,26 @@ Every figure below comes from the schematic (no layout is extracted yet) and fro
 | Fast-range settling, worst of both steps (settle_fast) | 20 us | 12.2 | 16.3 | 12.3 | 9.3 | met |
 | Fast-range settling, stretch (settle_fast_stretch) | 15 us | 12.2 | 16.3 | 12.3 | 9.3 | missed at ss_hot, gates nothing |
 | Low-power-range settling (settle_lp) | 45 us | 15.8 | 21.3 | 15.9 | 11.9 | met |
-| Tap error over 20 mismatch samples, fast range (tap_error) | 15 mV | 6.29 | 8.73 | 13.3 | 6.15 | met |
-| Tap error over 20 mismatch samples, low-power range (tap_error) | 15 mV | 5.57 | 41.8 | 138 | 5.48 | missed, pending |
-| Smallest phase margin, fast range, 1/12/132 columns (phase_margin) | 45 deg | 52.6 | 53.7 | 54.2 | 52.2 | met |
-| Smallest phase margin, low-power range, 1/12/132 columns (phase_margin) | 45 deg | 56.1 | 54.7 | 82.2 at 1 column, 12 and 132 not measured | 55.8 | pending |
+| Tap error over 20 mismatch samples, fast range (tap_error) | 15 mV | 6.29 | 6.40 | 6.23 | 6.15 | met |
+| Tap error over 20 mismatch samples, low-power range (tap_error) | 15 mV | 5.57 | 5.62 | 5.57 | 5.48 | met |
+| Smallest phase margin, fast range, 1/12/132 columns (phase_margin) | 45 deg | 52.6 | 53.3 | 53.8 | 52.2 | met |
+| Smallest phase margin, low-power range, 1/12/132 columns (phase_margin) | 45 deg | 56.1 | 56.7 | 57.2 | 55.8 | met |
 | Quiescent current, fast range (iq_fast) | 1.0 mA | 0.835 | | | | met |
 | Quiescent current, low-power range (iq_lp) | 0.6 mA | 0.518 | | | | met |
 | Bias start-up, 1 us ramp (startup) | 20 us | 1.70 | 2.04 | 1.53 | 1.47 | met |
 | Bias start-up, 1 ms ramp (startup) | 20 us | 0 | 0 | 0 | 0 | met |
 
-A start-up time of 0 means that every leg current was already within 5 % of its final value when the supply crossed 2.7 V. Every tap error and phase margin is taken from a settled state. The taps bench reads the taps after 100 us of transient that follows the operating point, and the stability bench takes each operating point from a 60 us power-up and holds it to a settled state of the drive points (see Benches). The model, the logic bench and the flow of humlad_ctrl, and the layouts of humlad_buf_n and humlad_bias are not built yet and stand in signoff/pending. The planted fault that removes the bias start-up kick devices is caught by the startup row.
+A start-up time of 0 means that every leg current was already within 5 % of its final value when the supply crossed 2.7 V. Every tap error and phase margin is taken from a settled state. In that run no tap moved by more than 0.003 uV over the last 10 us of its taps run, and every AC operating point of the stability bench lay within 0.007 mV of the settled state. The taps bench reads the taps after 100 us of transient that follows the operating point, and the stability bench takes each operating point from Newton where it converges and otherwise from a 60 us power-up, and holds it to a settled state of the drive points (see Benches). The model, the logic bench and the flow of humlad_ctrl, and the layouts of humlad_buf_n and humlad_bias are not built yet and stand in signoff/pending. The planted fault that removes the bias start-up kick devices is caught by the startup row.
 
-In that run the benches took these ngspice times, summed over their runs (each run is single-threaded, so its time is CPU time). The whole CI run took 29.6 minutes on 8 cores and 184 CPU minutes.
+In that run the benches took these ngspice times, summed over their runs (each run is single-threaded, so its time is CPU time). The whole CI run took 15.7 minutes on 8 cores and 112 CPU minutes.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| settle (2 runs a corner) | 345 s | 337 s | 683 s | 352 s |
-| taps (40 runs) | 391 s | 923 s | 1426 s | 341 s |
-| stability (6 runs) | 648 s | 1821 s | 2866 s | 611 s |
-| iq (2 runs, tt only) | 45 s | | | |
-| startup (2 runs) | 78 s | 78 s | 80 s | 82 s |
+| settle (2 runs a corner) | 165 s | 156 s | 367 s | 182 s |
+| taps (40 runs) | 254 s | 669 s | 761 s | 221 s |
+| stability (6 runs) | 356 s | 1194 s | 1679 s | 400 s |
+| iq (2 runs, tt only) | 25 s | | | |
+| startup (2 runs) | 41 s | 40 s | 41 s | 40 s |
 
 ![Column and tap waveforms of the settle bench at tt in the fast range](doc/settle_tt.png)
 
@@ -92,7 +92,7 @@ The tests are the measurement tests and the whole sign-off at all four corners:
 
     make test
 
-The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row, cell and planted fault not yet met or built. `.ci/run` builds everything, runs `make test`, prints the time of each bench at each corner and prints signoff/pending.
+The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row, cell and planted fault not yet met or built. `.ci/run` builds everything, runs `make test`, draws build/settle_tt.png from the sign-off run's own settle waveform at tt, prints the time of each bench at each corner and prints signoff/pending.
 
 ## Benches
 
@@ -100,7 +100,7 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
 |---|---|---|---|
 | settle | bench/settle.sp | transient of the macro with humlad_ctrl in d_cosim, worst load | ts_us, ts_rise_us, ts_fall_us, level_error_mv |
 | taps | bench/taps.sp | operating point of the macro and 100 us of transient after it, FAST and code from DC levels | error_mv, each tap and the largest drift over the last 10 us in the log |
-| stability | bench/stability.sp | AC loop gain of each of the 13 buffers in place, probe at its inverting input, each operating point from a 60 us power-up | pm_deg, each buffer's margin, unity-gain frequency and operating-point match in the log |
+| stability | bench/stability.sp | AC loop gain of each of the 13 buffers in place, probe at its inverting input, each operating point from Newton or a 60 us power-up | pm_deg, each buffer's margin, unity-gain frequency and operating-point match in the log |
 | iq | bench/iq.sp | transient of the idle macro after one load | idd_ma |
 | startup | bench/startup.sp | transient of the bias and its 13 buffer loads in both ranges, supply ramp of ramp_us | time_us |
 
