@@ -5,8 +5,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := humlad_buf_n humlad_buf_p humlad_bias humlad_ladder humlad_divider humlad_mux2 humlad_lvlshift
 NETLISTS := $(CELLS:%=build/%.spice)
 LOGIC := build/humlad_ctrl.vvp
+JOBS ?= 8
 
-.PHONY: all netlists logic test unit signoff settle-tt plot clean
+.PHONY: all netlists logic layout pex layout-plots test unit signoff crossings settle-tt plot clean
 
 all: netlists logic
 
@@ -25,8 +26,10 @@ test: unit signoff
 unit:
 	python3 -m unittest discover -s tests -v
 
-signoff: all
-	signoff run signoff/humlad.toml
+signoff: all layout pex
+	signoff run signoff/humlad.toml; first=$$?; \
+	signoff run signoff/humlad_drawn.toml; second=$$?; \
+	exit $$((first > second ? first : second))
 
 # Netlist one leaf cell
 # The cell is netlisted below a one-instance wrapper, because only a hierarchical
@@ -41,6 +44,44 @@ build/%.spice: xschem/%.sch xschem/%.sym
 	@grep -qi '^\.subckt $* ' $@.tmp || { echo "no .subckt $* in the netlist"; rm -f $@.tmp; exit 1; }
 	@mv $@.tmp $@
 
+# Run the corner crossings, outside CI
+crossings: all layout pex
+	signoff run signoff/humlad_crossings.toml --only spec -j $(JOBS)
+
+# Draw a laid-out cell from its Magic script
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := humlad_buf_n humlad_bias
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl </dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# Draw the bias cell, then add the EXTBlock that Magic leaves off its rppd
+build/layout/humlad_bias.gds: layout/humlad_bias.tcl layout/humlad_bias_extblock.py
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/humlad_bias.tcl </dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+	klayout -b -r layout/humlad_bias_extblock.py -rd gds=$@
+
+# Extract a drawn cell, with its fingers merged for simulation
+pex: $(LAYOUTS:%=build/pex/%.spice)
+
+build/pex/%.spice: build/layout/%.gds build/%.spice tools/merge_fingers.py
+	@mkdir -p build/pex
+	signoff extract signoff/humlad_drawn.toml $* -D merged_buf_n="" -D merged_bias=""
+	python3 tools/merge_fingers.py build/extracted/$*.spice $@
+
+# Plot the drawn cells into doc/
+layout-plots: layout
+	for cell in $(LAYOUTS); do \
+	  PDK_ROOT=$(PDK_ROOT) klayout -b -r tools/plot_layout.py -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png || exit 1; \
+	done
+
 # Install the plot's packages, pinned, into the project's own environment
 PLOT_PYTHON := build/plotenv/bin/python
 $(PLOT_PYTHON): tools/requirements-plot.txt
@@ -48,7 +89,7 @@ $(PLOT_PYTHON): tools/requirements-plot.txt
 	build/plotenv/bin/pip install --quiet --disable-pip-version-check -r tools/requirements-plot.txt
 
 # Run the settle bench at the typical corner and plot the fast-range row steps
-settle-tt: all $(PLOT_PYTHON)
+settle-tt: all layout pex $(PLOT_PYTHON)
 	signoff sim signoff/humlad.toml settle --corner tt
 	$(PLOT_PYTHON) tools/plot_settle.py build/signoff/humlad.sim.settle/spec/settle/tt_fast_1/settle.txt build/settle_tt.png
 

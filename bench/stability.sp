@@ -67,7 +67,8 @@ xmux t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t
 + t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49
 + t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 col s0 s0b s1 s1b s2 s2b s3 s3b s4 s4b s5
 + s5b vdd 0 humlad_mux64
-xcol col colfar 0 column_line
+vcol col colnear 0
+xcol colnear colfar 0 column_line
 
 * Other columns
 .if (ncol > 1)
@@ -75,7 +76,10 @@ xothers t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t2
 + t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48
 + t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 ocol s0 s0b s1 s1b s2 s2b s3 s3b s4
 + s4b s5 s5b vdd 0 others_mux64
-xothercol ocol ocolfar 0 others_line
+vothercol ocol ocolnear 0
+xothercol ocolnear ocolfar 0 others_line
+.else
+vothercol ocolnear 0 0
 .endif
 
 .options klu rshunt=1e12 keepopinfo
@@ -84,6 +88,7 @@ set wr_singlescale
 set wr_vecnames
 save v(t0) v(t1) v(t4) v(t8) v(t14) v(t20) v(t32) v(t43) v(t49) v(t55) v(t59) v(t62) v(t63)
 + v(fb0) v(fb1) v(fb2) v(fb3) v(fb4) v(fb5) v(fb6) v(fb7) v(fb8) v(fb9) v(fb10) v(fb11) v(fb12)
++ i(vcol) i(vothercol)
 
 * Operating points from a power-up
 * Newton fails at the slow corners in the low-power range, and ngspice's
@@ -107,6 +112,8 @@ reset
 ac dec 20 10 10meg
 let loop = -v(t0)/v(fb0)
 wrdata loop0.txt loop
+let load = (i(vcol) + i(vothercol))/v(t0)
+wrdata load0.txt load
 setplot op1
 wrdata op0.txt v(t0) v(t1) v(t4) v(t8) v(t14) v(t20) v(t32) v(t43) v(t49) v(t55) v(t59) v(t62) v(t63)
 destroy all
@@ -118,6 +125,8 @@ reset
 ac dec 20 10 10meg
 let loop = -v(t1)/v(fb1)
 wrdata loop1.txt loop
+let load = (i(vcol) + i(vothercol))/v(t1)
+wrdata load1.txt load
 setplot op1
 wrdata op1.txt v(t0) v(t1) v(t4) v(t8) v(t14) v(t20) v(t32) v(t43) v(t49) v(t55) v(t59) v(t62) v(t63)
 destroy all
@@ -129,6 +138,8 @@ reset
 ac dec 20 10 10meg
 let loop = -v(t4)/v(fb2)
 wrdata loop2.txt loop
+let load = (i(vcol) + i(vothercol))/v(t4)
+wrdata load2.txt load
 setplot op1
 wrdata op2.txt v(t0) v(t1) v(t4) v(t8) v(t14) v(t20) v(t32) v(t43) v(t49) v(t55) v(t59) v(t62) v(t63)
 destroy all
@@ -140,6 +151,8 @@ reset
 ac dec 20 10 10meg
 let loop = -v(t8)/v(fb3)
 wrdata loop3.txt loop
+let load = (i(vcol) + i(vothercol))/v(t8)
+wrdata load3.txt load
 setplot op1
 wrdata op3.txt v(t0) v(t1) v(t4) v(t8) v(t14) v(t20) v(t32) v(t43) v(t49) v(t55) v(t59) v(t62) v(t63)
 destroy all
@@ -151,6 +164,8 @@ reset
 ac dec 20 10 10meg
 let loop = -v(t14)/v(fb4)
 wrdata loop4.txt loop
+let load = (i(vcol) + i(vothercol))/v(t14)
+wrdata load4.txt load
 setplot op1
 wrdata op4.txt v(t0) v(t1) v(t4) v(t8) v(t14) v(t20) v(t32) v(t43) v(t49) v(t55) v(t59) v(t62) v(t63)
 destroy all
@@ -162,6 +177,8 @@ reset
 ac dec 20 10 10meg
 let loop = -v(t20)/v(fb5)
 wrdata loop5.txt loop
+let load = (i(vcol) + i(vothercol))/v(t20)
+wrdata load5.txt load
 setplot op1
 wrdata op5.txt v(t0) v(t1) v(t4) v(t8) v(t14) v(t20) v(t32) v(t43) v(t49) v(t55) v(t59) v(t62) v(t63)
 destroy all
@@ -173,6 +190,8 @@ reset
 ac dec 20 10 10meg
 let loop = -v(t32)/v(fb6)
 wrdata loop6.txt loop
+let load = (i(vcol) + i(vothercol))/v(t32)
+wrdata load6.txt load
 setplot op1
 wrdata op6.txt v(t0) v(t1) v(t4) v(t8) v(t14) v(t20) v(t32) v(t43) v(t49) v(t55) v(t59) v(t62) v(t63)
 destroy all
@@ -184,6 +203,8 @@ reset
 ac dec 20 10 10meg
 let loop = -v(t43)/v(fb7)
 wrdata loop7.txt loop
+let load = (i(vcol) + i(vothercol))/v(t43)
+wrdata load7.txt load
 setplot op1
 wrdata op7.txt v(t0) v(t1) v(t4) v(t8) v(t14) v(t20) v(t32) v(t43) v(t49) v(t55) v(t59) v(t62) v(t63)
 destroy all
@@ -195,6 +216,8 @@ reset
 ac dec 20 10 10meg
 let loop = -v(t49)/v(fb8)
 wrdata loop8.txt loop
+let load = (i(vcol) + i(vothercol))/v(t49)
+wrdata load8.txt load
 setplot op1
 wrdata op8.txt v(t0) v(t1) v(t4) v(t8) v(t14) v(t20) v(t32) v(t43) v(t49) v(t55) v(t59) v(t62) v(t63)
 destroy all
@@ -206,6 +229,8 @@ reset
 ac dec 20 10 10meg
 let loop = -v(t55)/v(fb9)
 wrdata loop9.txt loop
+let load = (i(vcol) + i(vothercol))/v(t55)
+wrdata load9.txt load
 setplot op1
 wrdata op9.txt v(t0) v(t1) v(t4) v(t8) v(t14) v(t20) v(t32) v(t43) v(t49) v(t55) v(t59) v(t62) v(t63)
 destroy all
@@ -217,6 +242,8 @@ reset
 ac dec 20 10 10meg
 let loop = -v(t59)/v(fb10)
 wrdata loop10.txt loop
+let load = (i(vcol) + i(vothercol))/v(t59)
+wrdata load10.txt load
 setplot op1
 wrdata op10.txt v(t0) v(t1) v(t4) v(t8) v(t14) v(t20) v(t32) v(t43) v(t49) v(t55) v(t59) v(t62) v(t63)
 destroy all
@@ -228,6 +255,8 @@ reset
 ac dec 20 10 10meg
 let loop = -v(t62)/v(fb11)
 wrdata loop11.txt loop
+let load = (i(vcol) + i(vothercol))/v(t62)
+wrdata load11.txt load
 setplot op1
 wrdata op11.txt v(t0) v(t1) v(t4) v(t8) v(t14) v(t20) v(t32) v(t43) v(t49) v(t55) v(t59) v(t62) v(t63)
 destroy all
@@ -239,6 +268,8 @@ reset
 ac dec 20 10 10meg
 let loop = -v(t63)/v(fb12)
 wrdata loop12.txt loop
+let load = (i(vcol) + i(vothercol))/v(t63)
+wrdata load12.txt load
 setplot op1
 wrdata op12.txt v(t0) v(t1) v(t4) v(t8) v(t14) v(t20) v(t32) v(t43) v(t49) v(t55) v(t59) v(t62) v(t63)
 destroy all

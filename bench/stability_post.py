@@ -12,6 +12,11 @@ DRIVE_TAPS = [0, 1, 4, 8, 14, 20, 32, 43, 49, 55, 59, 62, 63]
 
 def main(folder):
     names = [f"v(t{tap})" for tap in DRIVE_TAPS]
+    try:
+        columns = int(os.environ["SIGNOFF_NCOL"])
+    except (KeyError, ValueError) as error:
+        raise measure.MeasurementError("SIGNOFF_NCOL does not give the number of columns") from error
+    expected = columns * measure.COLUMN_CAPACITANCE
 
     # Settled state of the drive points
     table = measure.read_table(os.path.join(folder, "settled.txt"), ["time"] + names)
@@ -27,6 +32,14 @@ def main(folder):
             raise measure.MeasurementError(f"operating point of buffer {buffer} on T{tap} is {difference * 1e3:+.3f} mV "
                                            f"from the settled state on {name}, so it has not settled")
         print(f"buffer {buffer} on T{tap}: operating point within {abs(difference) * 1e3:.4f} mV of the settled state")
+
+        # Hold the tap's column load to ncol columns
+        frequency, admittance = measure.read_complex(os.path.join(folder, f"load{buffer}.txt"))
+        load = measure.column_load(frequency, admittance)
+        if abs(load / expected - 1) > measure.COLUMN_LOAD_MATCH:
+            raise measure.MeasurementError(f"column load on T{tap} is {load * 1e12:.1f} pF, "
+                                           f"not {columns} x 20 pF within 5 %")
+        print(f"buffer {buffer} on T{tap}: column load {load * 1e12:.2f} pF, {columns} x 20 pF {load / expected - 1:+.2%}")
 
         frequency, loop = measure.read_complex(os.path.join(folder, f"loop{buffer}.txt"))
         margin, unity = measure.phase_margin(frequency, loop)

@@ -23,8 +23,13 @@ on the schematic unless it says otherwise.
      - The stability and settle benches place the other columns only under
        ``.if (ncol > 1)``. One column is the drawn channel alone.
      - Row phase_margin at ncol = 1, 12 and 132 in both ranges at all four
-       corners, with all 13 margins in each run's log. The AC check that the
-       tap sees ncol x 20 pF within 5 % is not written yet.
+       corners, with all 13 margins in each run's log. In each of the 13 AC
+       runs the stability bench takes the column load that the probed tap
+       drives (the current into both lines over the tap's voltage, at 10 Hz)
+       and fails the run unless it is ncol x 20 pF within 5 %. At tt all 78
+       loads came out at ncol x 20 pF to 0.01 % (``signoff sim
+       signoff/humlad.toml stability --corner tt``). The follower row of
+       signoff/humlad_drawn.toml holds its load to 132 x 20 pF the same way.
    * - R2
      - A 1 ms supply ramp at ff_cold crosses 2.7 V at 750 us and rises another
        0.83 V, so an uncascoded bias with 5 to 15 %/V would take 76 to 110 us

@@ -173,3 +173,87 @@ phase_margin at every corner (52.2 degrees worst, at ff_cold in the fast range
 with 132 columns), with every AC operating point within 0.007 mV of the
 settled state, and met tap_error in both ranges at every corner (6.40 mV worst,
 at ss_hot in the fast range).
+
+Layout of the buffer and the bias
+---------------------------------
+
+These were met while drawing humlad_buf_n and humlad_bias, and each was found
+by the kit's DRC deck or by LVS in ``signoff run`` before the cell was used.
+
+- The kit's MOS generator with ``conn_gates 1`` leaves its Metal2 gate strap
+  0.105 to 0.15 um from the Metal2 of the source and drain stripes (M2.b).
+  Fix: ``conn_gates 0``, with the gate contacts joined by a drawn Metal1 bar
+  (buffer) or one wire for each finger (bias).
+- The kit's PMOS generator draws Metal2 gate pads of 0.28 by 0.29 um at
+  l = 0.5 um, under the Metal2 minimum area (M2.d, 87 places). Fix:
+  ``viagate 0`` on XMPO, XMPS1, XMPS2 and XMPF, with the gates taken up on
+  Metal1 to a larger Metal2 patch.
+- The ``cap_cmim`` generator clamps w and l to 30 um, so the 55 um Miller
+  capacitors came out 30 by 30 um. Fix: ``wmax 75 lmax 75`` in the call.
+- A TopVia1 box of 0.6 um got no cut, because Magic needs 0.62 um for one cut
+  and its border. Both Miller capacitors' top plates floated and LVS failed on
+  gp and gn. Fix: a 1.0 um box.
+- A gate contact on one side only (``botc 0``) put the guard ring too close to
+  the gate (pSD.i1). Fix: ``set_y_to_guard 0.42``.
+- The rppd generator leaves a 0.13 um poly gap before the last end contact.
+  Fix: paint the gap in the generated cell before it is rotated.
+- Magic writes no EXTBlock over rppd, and the first marker step looked for the
+  body on GatPoly only, while Magic writes it on PolyRes, so LVS found no
+  resistor. Its edges then sat 0.18 um from the holes of pSD beside the end
+  segments (EXTB.c). Fix: layout/humlad_bias_extblock.py covers GatPoly and
+  PolyRes under SalBlock, fills the pSD holes and reaches 0.1 um into the pSD.
+- Every generated device carries its own thick-oxide shape, which left gaps
+  and slivers between neighbours (TGO.e, 31 places, and TGO.f, 92). Fix: one
+  thick-oxide area for each row.
+- Metal3 tracks with a single via and the contacts of the 0.3 um start-up
+  pull-up were under the minimum metal areas (M3.d, M1 and M2). Fix: longer
+  tracks and Metal1 and Metal2 pads.
+- A Magic script that stopped on an error left the previous GDS in place, so
+  ``make layout`` went on with a stale cell. Fix: both layout rules delete the
+  target before Magic runs.
+
+Simulation time of the extracted cells
+--------------------------------------
+
+Magic extracts every gate finger as a transistor of its own, so the drawn
+humlad_buf_n simulated as 232 transistors instead of 25, and the macro with its
+six NMOS-input buffers as about 1,400 transistors instead of 150. The stability
+bench at tt took 1830 s of CPU with those netlists, against 356 s on the
+schematic (``signoff sim signoff/humlad.toml stability --corner tt``), which
+would have taken CI well past its 30 minutes.
+
+Fix: ``make pex`` takes Magic's netlist from ``signoff extract`` and
+tools/merge_fingers.py merges the fingers that share gate, bulk, length and
+both diffusion nets into one device of ng fingers, adding widths, junction
+areas and perimeters (the kit's MOS takes given areas as totals), and drops the
+dummies, whose four terminals are on one net. Every extracted capacitor is
+kept. Both configurations simulate these netlists through their ``extracted``
+key, and signoff's pex check matches them against the schematics. The same
+stability run then took 383 s at tt.
+
+Stability bench at the crossing of ss devices and bcs passives
+--------------------------------------------------------------
+
+At the crossing ss_bcs (ss, 3.0 V, -20 C, bcs passives) the low-power
+stability run with 132 columns gave no value: in the loops of T1 and T32,
+Newton, gmin stepping and source stepping failed, and the power-up that
+follows stopped with "timestep too small" (``make crossings``, on the
+schematic). Each attempt below was run on a copy of that run's deck:
+
+- Attempt 1, a slower power-up (``optran 0 0 0 200n 100u 20u``): the loop of
+  T8 stopped in the same way instead.
+- Attempt 2, source stepping left out before the power-up (``optran 1 1 0``
+  after each reset), because source stepping had left NaN at every node: the
+  loop of T1 still stopped.
+- Attempt 3, the power-up without the supply ramp: all 13 loops passed at the
+  crossing (56.0 degrees, every operating point within 0.0024 mV of the
+  settled state), but the same bench then stopped at ss_cold in the fast range
+  with one column (``signoff sim signoff/humlad.toml stability --corner
+  tt,ss_cold``), which the ramped power-up passes.
+
+Two more variants were tried and dropped. Setting each loop by ``alter``
+instead of ``alterparam`` and ``reset`` kept the circuit, but after a ramped
+power-up every later operating point came out at zero supply, which the
+operating-point check caught. One power-up for the whole run, with each loop
+settled by a 20 us transient from the state before, passed at ss_cold but
+stopped in the first loop at the crossing.

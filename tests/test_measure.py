@@ -24,7 +24,7 @@ def exponential(start, final, tau, t0, stop, points=4000):
     return time, values
 
 
-def run_post(script, files):
+def run_post(script, files, environment=None):
     """Run a bench post script on a folder holding the given files."""
     folder = tempfile.mkdtemp()
     try:
@@ -34,7 +34,7 @@ def run_post(script, files):
             else:
                 shutil.copy(source, os.path.join(folder, name))
         result = subprocess.run([sys.executable, os.path.join(ROOT, "bench", script)],
-                                env=dict(os.environ, SIGNOFF_DIR=folder), capture_output=True, text=True)
+                                env=dict(os.environ, SIGNOFF_DIR=folder, **(environment or {})), capture_output=True, text=True)
     finally:
         shutil.rmtree(folder)
     figures = {}
@@ -366,11 +366,39 @@ def write_loop(pole2):
     return write
 
 
-def stability_files():
+def write_load(capacitance):
+    """Admittance of a capacitance seen through 3 kOhm, from 10 Hz."""
+    def write(path):
+        with open(path, "w") as handle:
+            handle.write(" frequency load load\n")
+            for k in range(241):
+                f = 10 ** (1 + k / 40)
+                value = 1 / (3e3 + 1 / (2j * math.pi * f * capacitance))
+                handle.write(f" {f:.9e} {value.real:.9e} {value.imag:.9e}\n")
+    return write
+
+
+def stability_files(columns=132):
     files = {f"loop{k}.txt": write_loop(100e3) for k in range(13)}
+    files.update({f"load{k}.txt": write_load(columns * 20e-12) for k in range(13)})
     files.update({f"op{k}.txt": write_point() for k in range(13)})
     files["settled.txt"] = write_settled
     return files
+
+
+def run_stability(files, columns=132):
+    return run_post("stability_post.py", files, {"SIGNOFF_NCOL": str(columns)})
+
+
+class ColumnLoad(unittest.TestCase):
+    def test_known_capacitance(self):
+        frequency = [10.0, 100.0]
+        admittance = [2j * math.pi * f * 2.64e-9 for f in frequency]
+        self.assertAlmostEqual(measure.column_load(frequency, admittance), 2.64e-9, delta=1e-12)
+
+    def test_inductive_load_fails(self):
+        with self.assertRaises(measure.MeasurementError):
+            measure.column_load([10.0], [-2j * math.pi * 10 * 2.64e-9])
 
 
 class StabilityPost(unittest.TestCase):
@@ -379,7 +407,7 @@ class StabilityPost(unittest.TestCase):
             files = stability_files()
             files["loop0.txt"] = write_loop(first)
             files["loop12.txt"] = write_loop(second)
-            code, figures = run_post("stability_post.py", files)
+            code, figures = run_stability(files)
             self.assertEqual(code, 0)
             frequency = [10 ** (1 + k / 40) for k in range(241)]
             expected, _ = measure.phase_margin(frequency, [1000 / (1 + 1j * f / 100) / (1 + 1j * f / 50e3) for f in frequency])
@@ -389,32 +417,97 @@ class StabilityPost(unittest.TestCase):
         # The first circuit's ss_cold low-power state: T63 at 0.438 V instead of 0.303 V
         files = stability_files()
         files["op12.txt"] = write_point(0.138)
-        code, figures = run_post("stability_post.py", files)
+        code, figures = run_stability(files)
         self.assertNotEqual(code, 0)
         self.assertNotIn("pm_deg", figures)
 
     def test_operating_point_just_off_fails(self):
         files = stability_files()
         files["op5.txt"] = write_point(-0.2e-3, where=20)
-        code, figures = run_post("stability_post.py", files)
+        code, figures = run_stability(files)
         self.assertNotEqual(code, 0)
 
     def test_drifting_settled_state_fails(self):
         files = stability_files()
         files["settled.txt"] = lambda path: write_settled(path, drift=0.1e-3)
-        code, figures = run_post("stability_post.py", files)
+        code, figures = run_stability(files)
         self.assertNotEqual(code, 0)
 
     def test_missing_operating_point_fails(self):
         files = stability_files()
         del files["op7.txt"]
-        code, figures = run_post("stability_post.py", files)
+        code, figures = run_stability(files)
+        self.assertNotEqual(code, 0)
+
+    def test_column_load_of_each_count_passes(self):
+        for columns in [1, 12, 132]:
+            code, figures = run_stability(stability_files(columns), columns)
+            self.assertEqual(code, 0, columns)
+
+    def test_column_load_twice_too_large_fails(self):
+        # The lumped load of the other columns counted twice
+        files = stability_files(12)
+        files["load3.txt"] = write_load(24 * 20e-12)
+        code, figures = run_stability(files, 12)
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("pm_deg", figures)
+
+    def test_column_load_just_off_fails(self):
+        files = stability_files(132)
+        files["load12.txt"] = write_load(132 * 20e-12 * 1.06)
+        code, figures = run_stability(files, 132)
+        self.assertNotEqual(code, 0)
+
+    def test_missing_column_count_fails(self):
+        code, figures = run_post("stability_post.py", stability_files())
+        self.assertNotEqual(code, 0)
+
+    def test_missing_load_fails(self):
+        files = stability_files()
+        del files["load5.txt"]
+        code, figures = run_stability(files)
         self.assertNotEqual(code, 0)
 
     def test_missing_loop_fails(self):
-        code, figures = run_post("stability_post.py", {})
+        code, figures = run_stability({})
         self.assertNotEqual(code, 0)
         self.assertNotIn("pm_deg", figures)
+
+
+def follower_files():
+    def settled(path):
+        with open(path, "w") as handle:
+            handle.write("time v(t0)\n")
+            for step in range(21):
+                handle.write(f"{step * 1e-6:.9e} 2.7003\n")
+
+    def point(path):
+        with open(path, "w") as handle:
+            handle.write("v(t0)\n2.7003\n")
+
+    return {"settled.txt": settled, "op.txt": point, "loop.txt": write_loop(100e3), "load.txt": write_load(132 * 20e-12)}
+
+
+class FollowerPost(unittest.TestCase):
+    def test_known_margin(self):
+        code, figures = run_post("follower_post.py", follower_files())
+        self.assertEqual(code, 0)
+        frequency = [10 ** (1 + k / 40) for k in range(241)]
+        expected, _ = measure.phase_margin(frequency, [1000 / (1 + 1j * f / 100) / (1 + 1j * f / 100e3) for f in frequency])
+        self.assertAlmostEqual(figures["pm_deg"], expected, delta=0.01)
+
+    def test_one_column_fails(self):
+        files = follower_files()
+        files["load.txt"] = write_load(20e-12)
+        code, figures = run_post("follower_post.py", files)
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("pm_deg", figures)
+
+    def test_missing_loop_fails(self):
+        files = follower_files()
+        del files["loop.txt"]
+        code, figures = run_post("follower_post.py", files)
+        self.assertNotEqual(code, 0)
 
 
 if __name__ == "__main__":

@@ -20,6 +20,8 @@ STARTUP_CROSSING = 2.7
 SETTLED_WINDOW = 10e-6
 SETTLED_DRIFT = 10e-6
 OPERATING_POINT_MATCH = 0.1e-3
+COLUMN_CAPACITANCE = 20e-12
+COLUMN_LOAD_MATCH = 0.05
 
 
 class MeasurementError(Exception):
@@ -297,3 +299,13 @@ def largest_difference(point, reference):
         raise MeasurementError(f"no value of {', '.join(missing)}")
     name = max(reference, key=lambda key: abs(point[key] - reference[key]))
     return point[name] - reference[name], name
+
+
+def column_load(frequency, admittance):
+    """Capacitance of a load admittance at the lowest frequency of a sweep."""
+    if not frequency or frequency[0] <= 0:
+        raise MeasurementError("no positive frequency to take a capacitance at")
+    capacitance = admittance[0].imag / (2 * math.pi * frequency[0])
+    if capacitance <= 0:
+        raise MeasurementError(f"load admittance {admittance[0]:.3e} S is not capacitive")
+    return capacitance

@@ -4,7 +4,7 @@
 import os
 import sys
 
-CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ss_bcs", "ff_hot_low", "ff_wcs"]
 
 
 def corner_of(folder):

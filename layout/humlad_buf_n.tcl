@@ -1,0 +1,376 @@
+# Humlad NMOS-input buffer layout
+
+set cell humlad_buf_n
+load $cell -silent
+units microns
+snap internal
+drc off
+
+# Define geometry helpers
+proc rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc via {type x y} {
+    rect $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc track {y x1 x2} {
+    rect metal3 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+}
+
+proc riser {x y1 y2} {
+    rect metal4 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+}
+
+# Place a kit transistor with its lower left corner at x y
+# The gate contacts sit on top only, so the sources can drop straight to
+# the tap below. Returns the left edge of the active area and its bottom.
+# Gates of l = 0.5 take viagate 0, because the metal2 pads that the kit
+# draws on them are under the metal2 minimum area.
+proc fet {name type x y w l nf {viagate 100}} {
+    box values $x $y $x $y
+    magic::gencell sg13g2::$type $name w $w l $l nf $nf topc 1 botc 0 viagate $viagate
+    if {$type eq "sg13_hv_pmos"} {
+        return [list [expr {$x + 0.62}] [expr {$y + 0.62}]]
+    }
+    return [list $x [expr {$y + 0.18}]]
+}
+
+# Locate source and drain stripe k and gate finger j
+proc stripe {left l k} { expr {$left + 0.15 + $k * ($l + 0.38)} }
+proc finger {left l j} { expr {$left + 0.34 + $l / 2.0 + $j * ($l + 0.38)} }
+
+# Join the gate contacts of a row of fingers on metal1
+proc gatebar {x1 x2 top} {
+    rect metal1 $x1 [expr {$top + 0.115}] $x2 [expr {$top + 0.325}]
+}
+
+# Tie a stripe to the gate bar above it (diode connection)
+proc tie {x top} {
+    rect metal1 [expr {$x - 0.15}] [expr {$top - 0.1}] [expr {$x + 0.15}] [expr {$top + 0.2}]
+}
+
+# Drop a source stripe to the tap strip below it
+proc drop {x bottom tap} {
+    rect metal1 [expr {$x - 0.15}] [expr {$tap + 0.3}] [expr {$x + 0.15}] [expr {$bottom + 0.1}]
+}
+
+# Draw a tap strip from the supply spine at x = 0 to x2
+proc tap {kind x2 y} {
+    if {$kind eq "sub"} {
+        set diff hvpsd
+        set cont hvpsc
+    } else {
+        set diff hvnsd
+        set cont hvnsc
+    }
+    rect $diff 3.0 $y $x2 [expr {$y + 0.6}]
+    rect $cont 3.15 [expr {$y + 0.15}] [expr {$x2 - 0.15}] [expr {$y + 0.45}]
+    rect metal1 0 $y $x2 [expr {$y + 0.6}]
+}
+
+# Label a port on metal
+proc port_label {net x y layer} {
+    box values $x $y $x $y
+    label $net c $layer
+    port make
+}
+
+# Assign channel columns to the metal4 risers
+array set column {
+    gn 154.0 gp 155.2 vbn 156.4 vbp 157.6 nbias 158.8 refc 160.0
+    sinkc 161.2 pref 162.4 tail 163.6 mir 164.8 INN 166.0 INP 167.2
+}
+proc reach {net} { global column; expr {$column($net) + 0.2} }
+proc land {net y} { global column; via via3 $column($net) $y }
+
+# Tap row 1, with extra metal1 for the output current
+tap sub 131.0 0.0
+rect metal1 0 -0.6 113.7 0.0
+
+# Place the NMOS output XMNO in row 1
+lassign [fet xmno sg13_hv_nmos 3.0 1.6 5 1 80] left bottom
+set top [expr {$bottom + 5}]
+for {set k 0} {$k <= 80} {incr k 2} { drop [stripe $left 1 $k] $bottom 0.0 }
+for {set k 1} {$k < 80} {incr k 2} {
+    foreach y {2.2 3.0 3.8 4.6 5.4} { via via2 [stripe $left 1 $k] $y }
+}
+rect metal3 [expr {[stripe $left 1 1] - 0.2}] 2.0 [expr {[stripe $left 1 79] + 0.2}] 5.6
+gatebar $left [expr {$left + 80 * 1.38 + 0.3}] $top
+set x [finger $left 1 79]
+via via2 $x 7.0
+rect metal3 [expr {$x - 0.15}] 6.85 [expr {$x + 0.15}] 8.25
+track 8.1 [expr {$x - 0.15}] [reach gn]
+land gn 8.1
+
+# Stack XMNS1 and XMNS2
+lassign [fet xmns1 sg13_hv_nmos 116.0 1.6 5 1 3] left bottom
+foreach k {0 2} { drop [stripe $left 1 $k] $bottom 0.0 }
+foreach k {1 3} { tie [stripe $left 1 $k] $top; via via2 [stripe $left 1 $k] 2.4 }
+gatebar $left [expr {$left + 4.44}] $top
+
+lassign [fet xmns2 sg13_hv_nmos 122.0 1.6 5 1 3] left bottom
+foreach k {0 2} { via via2 [stripe $left 1 $k] 2.4 }
+foreach k {1 3} { tie [stripe $left 1 $k] $top; via via2 [stripe $left 1 $k] 3.4 }
+track 2.4 117.33 125.11
+track 3.4 123.33 [reach vbn]
+land vbn 3.4
+
+# Place XMNF from gn to gp, gate on the XMNS2 bar
+lassign [fet xmnf sg13_hv_nmos 128.0 1.6 5 1 1] left bottom
+gatebar 122.0 [expr {$left + 1.68}] $top
+via via2 [stripe $left 1 0] 6.0
+rect metal3 [expr {[stripe $left 1 0] - 0.15}] 5.85 [expr {[stripe $left 1 0] + 0.15}] 8.25
+via via2 [stripe $left 1 1] 5.0
+track 5.0 [expr {[stripe $left 1 1] - 0.2}] [reach gp]
+land gp 5.0
+
+# Interleave XMREF (A) and XMBOT (B) as A A B B B B A A in row 2
+tap sub 135.0 9.0
+lassign [fet xmrefbot sg13_hv_nmos 3.0 10.4 12 16 8] left bottom
+set top [expr {$bottom + 12}]
+foreach k {0 2 4 6 8} { drop [stripe $left 16 $k] $bottom 9.0 }
+foreach k {1 7} { via via2 [stripe $left 16 $k] 12.0 }
+foreach k {3 5} { via via2 [stripe $left 16 $k] 13.0 }
+track 12.0 [expr {[stripe $left 16 1] - 0.2}] [reach refc]
+track 13.0 [expr {[stripe $left 16 3] - 0.2}] [reach gn]
+land refc 12.0
+land gn 13.0
+gatebar $left [expr {$left + 8 * 16.38 + 0.3}] $top
+set x [finger $left 16 7]
+via via2 $x 22.8
+track 22.8 [expr {$x - 0.2}] [reach nbias]
+land nbias 22.8
+
+# Place XMSINKP in row 3
+tap sub 131.0 25.0
+lassign [fet xmsinkp sg13_hv_nmos 3.0 26.4 12 16 4] left bottom
+set top [expr {$bottom + 12}]
+foreach k {0 2 4} { drop [stripe $left 16 $k] $bottom 25.0 }
+foreach k {1 3} { via via2 [stripe $left 16 $k] 27.6 }
+track 27.6 [expr {[stripe $left 16 1] - 0.2}] [reach sinkc]
+land sinkc 27.6
+gatebar $left [expr {$left + 4 * 16.38 + 0.3}] $top
+set x [finger $left 16 3]
+via via2 $x 38.8
+track 38.8 [expr {$x - 0.2}] [reach nbias]
+land nbias 38.8
+
+# Place XMIB and XMTAIL beside it, gates joined on one bar
+lassign [fet xmib sg13_hv_nmos 71.0 26.4 4 4 5] left bottom
+set top [expr {$bottom + 4}]
+foreach k {0 2 4} { drop [stripe $left 4 $k] $bottom 25.0 }
+foreach k {1 3 5} { tie [stripe $left 4 $k] $top }
+
+lassign [fet xmtail sg13_hv_nmos 95.5 26.4 4 4 8] left bottom
+foreach k {0 2 4 6 8} { drop [stripe $left 4 $k] $bottom 25.0 }
+foreach k {1 3 5 7} { via via2 [stripe $left 4 $k] 29.2 }
+track 29.2 [expr {[stripe $left 4 1] - 0.2}] [reach tail]
+land tail 29.2
+gatebar 71.0 [expr {$left + 8 * 4.38 + 0.3}] $top
+set x [finger $left 4 7]
+via via2 $x 30.8
+track 30.8 [expr {$x - 0.2}] [reach nbias]
+land nbias 30.8
+
+# Place the IB cascodes XMIBC, XMREFC and XMSINKPC in row 4
+tap sub 58.0 40.0
+lassign [fet xmibc sg13_hv_nmos 3.0 41.4 4 4 5] left bottom
+set top [expr {$bottom + 4}]
+foreach k {0 2 4} { via via2 [stripe $left 4 $k] 42.0 }
+foreach k {1 3 5} { tie [stripe $left 4 $k] $top }
+track 42.0 [expr {[stripe $left 4 0] - 0.2}] [reach nbias]
+land nbias 42.0
+
+lassign [fet xmrefc sg13_hv_nmos 28.0 41.4 4 4 3] left bottom
+foreach k {0 2} { via via2 [stripe $left 4 $k] 42.6 }
+foreach k {1 3} { via via2 [stripe $left 4 $k] 43.2 }
+track 42.6 [expr {[stripe $left 4 0] - 0.2}] [reach refc]
+track 43.2 [expr {[stripe $left 4 1] - 0.2}] [reach pref]
+land refc 42.6
+land pref 43.2
+
+lassign [fet xmsinkpc sg13_hv_nmos 44.0 41.4 4 4 3] left bottom
+foreach k {0 2} { via via2 [stripe $left 4 $k] 43.8 }
+foreach k {1 3} { via via2 [stripe $left 4 $k] 44.4 }
+track 43.8 [expr {[stripe $left 4 0] - 0.2}] [reach sinkc]
+track 44.4 [expr {[stripe $left 4 1] - 0.2}] [reach vbp]
+land sinkc 43.8
+land vbp 44.4
+gatebar 3.0 [expr {$left + 3 * 4.38 + 0.3}] $top
+
+# Cross-quad the input pair, A = XM1 (INN) and B = XM2 (INP)
+# Each row holds a two-finger device with the tail stripe in the middle,
+# A B below and B A above, and a VSS dummy of the same size at each end.
+foreach {row base drains gates} {
+    a 47.0 {mir tail gp} {INN INP}
+    b 54.0 {gp tail mir} {INP INN}
+} {
+    tap sub 122.0 $base
+    set y0 [expr {$base + 1.4}]
+    foreach {name x} [list xdum${row}l 3.0 xdum${row}r 92.5] {
+        lassign [fet $name sg13_hv_nmos $x $y0 3.2 28 1] left bottom
+        set top [expr {$bottom + 3.2}]
+        foreach k {0 1} { drop [stripe $left 28 $k] $bottom $base }
+        gatebar $left [expr {$left + 28.68}] $top
+        tie [stripe $left 28 0] $top
+    }
+    lassign [fet xpair$row sg13_hv_nmos 33.5 $y0 3.2 28 2] left bottom
+    set gy [expr {$top + 0.22}]
+    foreach k {0 1 2} net $drains dy {0.4 1.2 2.0} {
+        set x [stripe $left 28 $k]
+        set y [expr {$bottom + $dy}]
+        via via2 $x $y
+        track $y [expr {$x - 0.2}] [reach $net]
+        land $net $y
+    }
+    # Take the left gate up one track so it can cross over the right one
+    lassign $gates crossing straight
+    via via2 45.0 $gy
+    rect metal3 44.85 [expr {$gy - 0.15}] 45.15 [expr {$gy + 1.05}]
+    track [expr {$gy + 0.9}] 44.85 [reach $crossing]
+    land $crossing [expr {$gy + 0.9}]
+    via via2 80.0 $gy
+    track $gy 79.8 [reach $straight]
+    land $straight $gy
+}
+
+# Cover the PMOS rows with one n-well
+rect nwell 2.3 62.3 152.0 95.2
+
+# Place the mirror XM3 (A) and XM4 (B) as A B B A with VDD dummies
+tap well 73.0 63.0
+foreach {name x} {xdum6l 3.0 xdum6r 60.5} {
+    lassign [fet $name sg13_hv_pmos $x 64.2 10 10 1] left bottom
+    set top [expr {$bottom + 10}]
+    foreach k {0 1} { drop [stripe $left 10 $k] $bottom 63.0 }
+    gatebar $left [expr {$left + 10.68}] $top
+    tie [stripe $left 10 0] $top
+}
+lassign [fet xmirror sg13_hv_pmos 16.0 64.2 10 10 4] left bottom
+foreach k {1 3} { drop [stripe $left 10 $k] $bottom 63.0 }
+foreach k {0 4} { tie [stripe $left 10 $k] $top; via via2 [stripe $left 10 $k] 66.0 }
+via via2 [stripe $left 10 2] 67.0
+gatebar $left [expr {$left + 4 * 10.38 + 0.3}] $top
+track 66.0 [expr {[stripe $left 10 0] - 0.2}] [reach mir]
+track 67.0 [expr {[stripe $left 10 2] - 0.2}] [reach gp]
+land mir 66.0
+land gp 67.0
+
+# Place XMTOP, XMPREF and XMSRCN side by side
+tap well 151.0 77.0
+lassign [fet xmpref sg13_hv_pmos 3.0 78.2 6 24 6] left bottom
+set top [expr {$bottom + 6}]
+foreach k {0 2 4 6} { drop [stripe $left 24 $k] $bottom 77.0 }
+tie [stripe $left 24 3] $top
+gatebar $left [expr {$left + 6 * 24.38 + 0.3}] $top
+foreach k {1 3 5} net {gp pref vbn} y {80.0 81.0 82.0} {
+    set x [stripe $left 24 $k]
+    via via2 $x $y
+    track $y [expr {$x - 0.2}] [reach $net]
+    land $net $y
+}
+
+# Tap row 8, with extra metal1 for the output current
+tap well 91.0 87.0
+rect metal1 0 86.4 75.0 87.0
+
+# Place the PMOS output XMPO in row 8
+lassign [fet xmpo sg13_hv_pmos 3.0 88.2 5 0.5 80 0] left bottom
+set top [expr {$bottom + 5}]
+for {set k 0} {$k <= 80} {incr k 2} { drop [stripe $left 0.5 $k] $bottom 87.0 }
+for {set k 1} {$k < 80} {incr k 2} {
+    foreach y {89.3 90.1 90.9 91.7 92.5} { via via2 [stripe $left 0.5 $k] $y }
+}
+rect metal3 [expr {[stripe $left 0.5 1] - 0.2}] 89.1 [expr {[stripe $left 0.5 79] + 0.2}] 92.7
+gatebar $left [expr {$left + 80 * 0.88 + 0.3}] $top
+# Lift the gate bar above the drain stripes before changing to metal2
+set x [finger $left 0.5 79]
+rect metal1 [expr {$x - 0.15}] 94.0 [expr {$x + 0.15}] 94.9
+via via1 $x 94.6
+rect metal2 [expr {$x - 0.3}] 94.4 [expr {$x + 0.3}] 94.8
+via via2 $x 94.6
+track 94.6 [expr {$x - 0.2}] [reach gp]
+land gp 94.6
+
+# Stack XMPS1 and XMPS2
+lassign [fet xmps1 sg13_hv_pmos 77.0 88.2 5 0.5 3 0] left bottom
+foreach k {0 2} { drop [stripe $left 0.5 $k] $bottom 87.0 }
+foreach k {1 3} { tie [stripe $left 0.5 $k] $top; via via2 [stripe $left 0.5 $k] 89.4 }
+gatebar $left [expr {$left + 2.94}] $top
+
+lassign [fet xmps2 sg13_hv_pmos 82.0 88.2 5 0.5 3 0] left bottom
+foreach k {0 2} { via via2 [stripe $left 0.5 $k] 89.4 }
+foreach k {1 3} { tie [stripe $left 0.5 $k] $top; via via2 [stripe $left 0.5 $k] 90.2 }
+track 89.4 78.45 84.73
+track 90.2 83.45 [reach vbp]
+land vbp 90.2
+
+# Place XMPF from gp to gn, gate on the XMPS2 bar
+lassign [fet xmpf sg13_hv_pmos 87.0 88.2 5 0.5 1 0] left bottom
+gatebar 82.62 [expr {$left + 1.18}] $top
+via via2 [stripe $left 0.5 0] 91.0
+via via2 [stripe $left 0.5 1] 91.8
+track 91.0 [expr {[stripe $left 0.5 0] - 0.2}] [reach gp]
+track 91.8 [expr {[stripe $left 0.5 1] - 0.2}] [reach gn]
+land gp 91.0
+land gn 91.8
+
+# Lay the Miller capacitors over the upper rows and join their bottom plates
+box values 3.0 40.0 3.0 40.0
+magic::gencell sg13g2::cap_cmim xccp w 55 l 55 wmax 75 lmax 75
+box values 62.0 40.0 62.0 40.0
+magic::gencell sg13g2::cap_cmim xccn w 55 l 55 wmax 75 lmax 75
+rect metal5 59.0 45.0 62.2 90.0
+
+# Bring the XCCP top plate down and across to gp on metal5
+rect metal6 26.0 35.0 34.0 41.5
+rect via5 29.5 36.0 30.5 37.0
+rect metal5 29.0 35.6 [expr {[reach gp] + 0.2}] 37.4
+via via4 $column(gp) 36.5
+
+# Bring the XCCN top plate out to gn in the channel
+rect metal6 117.0 66.0 155.0 70.0
+rect via5 153.5 67.5 154.5 68.5
+rect metal5 153.4 67.4 154.6 68.6
+via via4 $column(gn) 68.0
+
+# Strap OUT from both output bands to the capacitor plates
+rect metal4 20.0 2.0 24.0 92.7
+rect via3 20.3 2.2 23.7 5.4
+rect via3 20.3 89.3 23.7 92.5
+rect via4 20.3 45.0 23.7 90.0
+
+# Run the risers up the channel
+riser $column(gn) 7.9 92.0
+riser $column(gp) 4.8 94.8
+riser $column(vbn) 3.2 82.2
+riser $column(vbp) 44.2 90.4
+riser $column(nbias) 22.6 42.2
+riser $column(refc) 11.8 42.8
+riser $column(sinkc) 27.4 44.0
+riser $column(pref) 43.0 81.2
+riser $column(tail) 29.0 57.0
+riser $column(mir) 48.8 66.2
+riser $column(INN) 51.8 60.1
+riser $column(INP) 51.8 60.1
+
+# Join the taps on the supply spines
+rect metal1 0 -0.6 2.0 54.6
+rect metal1 0 63.0 2.0 87.6
+
+# Label the ports
+port_label VSS 1.0 20.0 metal1
+port_label VDD 1.0 75.0 metal1
+port_label OUT 22.0 30.0 metal4
+port_label IB 10.0 45.8 metal1
+port_label INP $column(INP) 56.0 metal4
+port_label INN $column(INN) 56.0 metal4
+
+# Write the GDS
+select top cell
+puts "humlad_buf_n: [box width] x [box height] um"
+gds write $cell
+quit -noprompt
