@@ -54,16 +54,20 @@ xcol col colfar 0 column_line
 
 .options klu rshunt=1e12
 .control
-* Settle for 100 us after the operating point
-* Where Newton fails, ngspice takes the operating point from a 10 us transient,
-* which has not settled at the slow corners in the low-power range. The taps
-* are read at the end of this run, and the post script fails one that still drifts.
+* Operating point, then settle for 50 us
+* Newton fails at the slow corners in the low-power range, and where source
+* stepping fails too it leaves a state from which ngspice's transient fallback
+* can stop with "timestep too small". Source stepping is left out, and the
+* fallback is a power-up of 60 us with the sources ramped over 10 us. The taps
+* are read at the end of the transient after it, and the post script fails a
+* run whose taps still drift.
+optran 1 1 0 100n 60u 10u
 save v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14)
 + v(t15) v(t16) v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23) v(t24) v(t25) v(t26) v(t27) v(t28)
 + v(t29) v(t30) v(t31) v(t32) v(t33) v(t34) v(t35) v(t36) v(t37) v(t38) v(t39) v(t40) v(t41) v(t42)
 + v(t43) v(t44) v(t45) v(t46) v(t47) v(t48) v(t49) v(t50) v(t51) v(t52) v(t53) v(t54) v(t55) v(t56)
 + v(t57) v(t58) v(t59) v(t60) v(t61) v(t62) v(t63)
-tran 0.5u 100u
+tran 0.5u 50u
 set wr_singlescale
 set wr_vecnames
 wrdata taps.txt v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12)

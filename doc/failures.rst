@@ -257,3 +257,30 @@ power-up every later operating point came out at zero supply, which the
 operating-point check caught. One power-up for the whole run, with each loop
 settled by a 20 us transient from the state before, passed at ss_cold but
 stopped in the first loop at the crossing.
+
+Taps bench operating point with the extracted cells
+---------------------------------------------------
+
+The first CI run with the extracted buffer and bias (commit 52ef5e1) gave no
+tap_error value in 3 of its 160 taps runs, all at ss_cold (samples 16 and 19
+in the low-power range, sample 19 in the fast range). In each, Newton, gmin
+stepping and source stepping failed, and ngspice's transient fallback stopped
+at once with "timestep too small". The bench took its operating point from
+ngspice's default chain.
+
+- Attempt 1, a power-up alone (``optran 0 0 0 100n 60u 10u``) and 50 us of
+  transient after it: ``signoff sim signoff/humlad.toml taps --corner
+  ss_cold`` stopped in the fast range in sample 4, with "trouble with node
+  vin0" at the first time point.
+- Attempt 2, the same power-up at a 50 ns step: sample 4 passed, and sample 13
+  in the low-power range stopped instead (ss_cold and ss_hot, 80 runs).
+  Steps of 200 ns and a 20 us ramp failed sample 4 as well.
+- Attempt 3, Newton and gmin stepping kept, source stepping left out, and the
+  ramped 60 us power-up as the fallback (``optran 1 1 0 100n 60u 10u``): all
+  160 runs at the four corners passed, with the same worst tap errors as
+  before (6.42 mV at ss_hot, 6.31 mV at tt), and the six taps runs of the
+  crossings gave the same figures as in their record.
+
+Fix: the taps bench uses attempt 3, and reads the taps after 50 us of
+transient that follows the operating point. That this passes rests on those
+runs, not on a proof, as for the stability bench above.
