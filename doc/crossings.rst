@@ -49,7 +49,10 @@ These figures come from ``make crossings JOBS=7`` on 2026-12-23, with
 humlad_buf_n and humlad_bias simulated from their extracted layouts and the
 other cells from their schematics. The run ended SIGNOFF FAIL on the one
 missing value below, and took 1256 s of ngspice time in all (459 s for the
-longest run, the low-power stability run at ss_bcs).
+longest run, the low-power stability run at ss_bcs). The taps bench was
+changed after that run (its operating point no longer uses source stepping),
+and its six crossing runs were repeated with ``signoff sim
+signoff/humlad_crossings.toml taps``, which gave the same figures.
 
 .. list-table::
    :header-rows: 1

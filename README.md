@@ -20,35 +20,41 @@ The macro uses two-stage gamma buffering, after section 4.4 of "Two-Stage Drivin
 
 ## Results
 
-Every figure below comes from the schematic (no layout is extracted yet) and from one CI run, `.ci/run` on a clean clone of commit ce2a258 on 2026-12-22, which ran `signoff run signoff/humlad.toml` at all four corners and ended SIGNOFF OPEN. The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C, wcs passives), ss_cold (3.0 V, -20 C, wcs) and ff_cold (3.6 V, -20 C, bcs).
+Every figure below comes from one CI run, `.ci/run` on a clean clone of commit 28f1439 on 2026-12-23, which ran `signoff run signoff/humlad.toml` and `signoff run signoff/humlad_drawn.toml` at all four corners. The first ended SIGNOFF OPEN and the second SIGNOFF PASS. In every run humlad_buf_n and humlad_bias are simulated from their extracted layouts (capacitance only, fingers merged, see Layout), and humlad_buf_p, the string, the dividers, the mux and the level shifters from their schematics, so the Netlist column says "extracted + schematic" for the macro. The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C, wcs passives), ss_cold (3.0 V, -20 C, wcs) and ff_cold (3.6 V, -20 C, bcs).
 
-| Row of the specification | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
-|---|---|---|---|---|---|---|
-| Column level error, fast range (function_tt, function) | 20 mV | 0.37 | 0.46 | 0.38 | 0.33 | met |
-| Column level error, low-power range (function) | 20 mV | 0.22 | 0.25 | 0.24 | 0.20 | met |
-| Fast-range settling, worst of both steps (settle_fast) | 20 us | 12.2 | 16.3 | 12.3 | 9.3 | met |
-| Fast-range settling, stretch (settle_fast_stretch) | 15 us | 12.2 | 16.3 | 12.3 | 9.3 | missed at ss_hot, gates nothing |
-| Low-power-range settling (settle_lp) | 45 us | 15.8 | 21.3 | 15.9 | 11.9 | met |
-| Tap error over 20 mismatch samples, fast range (tap_error) | 15 mV | 6.29 | 6.40 | 6.23 | 6.15 | met |
-| Tap error over 20 mismatch samples, low-power range (tap_error) | 15 mV | 5.57 | 5.62 | 5.57 | 5.48 | met |
-| Smallest phase margin, fast range, 1/12/132 columns (phase_margin) | 45 deg | 52.6 | 53.3 | 53.8 | 52.2 | met |
-| Smallest phase margin, low-power range, 1/12/132 columns (phase_margin) | 45 deg | 56.1 | 56.7 | 57.2 | 55.8 | met |
-| Quiescent current, fast range (iq_fast) | 1.0 mA | 0.835 | | | | met |
-| Quiescent current, low-power range (iq_lp) | 0.6 mA | 0.518 | | | | met |
-| Bias start-up, 1 us ramp (startup) | 20 us | 1.70 | 2.04 | 1.53 | 1.47 | met |
-| Bias start-up, 1 ms ramp (startup) | 20 us | 0 | 0 | 0 | 0 | met |
+| Row of the specification | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist | Status |
+|---|---|---|---|---|---|---|---|
+| Column level error, fast range (function_tt, function) | 20 mV | 0.38 | 0.46 | 0.38 | 0.33 | extracted + schematic | met |
+| Column level error, low-power range (function) | 20 mV | 0.22 | 0.26 | 0.24 | 0.20 | extracted + schematic | met |
+| Fast-range settling, worst of both steps (settle_fast) | 20 us | 12.2 | 16.3 | 12.3 | 9.3 | extracted + schematic | met |
+| Fast-range settling, stretch (settle_fast_stretch) | 15 us | 12.2 | 16.3 | 12.3 | 9.3 | extracted + schematic | missed at ss_hot, gates nothing |
+| Low-power-range settling (settle_lp) | 45 us | 15.8 | 21.2 | 15.9 | 11.9 | extracted + schematic | met |
+| Tap error over 20 mismatch samples, fast range (tap_error) | 15 mV | 6.31 | 6.42 | 6.25 | 6.17 | extracted + schematic | met |
+| Tap error over 20 mismatch samples, low-power range (tap_error) | 15 mV | 5.59 | 5.64 | 5.59 | 5.50 | extracted + schematic | met |
+| Smallest phase margin, fast range, 1/12/132 columns (phase_margin) | 45 deg | 52.5 | 53.3 | 53.8 | 52.1 | extracted + schematic | met |
+| Smallest phase margin, low-power range, 1/12/132 columns (phase_margin) | 45 deg | 56.0 | 56.6 | 57.1 | 55.7 | extracted + schematic | met |
+| Quiescent current, fast range (iq_fast) | 1.0 mA | 0.840 | | | | extracted + schematic | met |
+| Quiescent current, low-power range (iq_lp) | 0.6 mA | 0.520 | | | | extracted + schematic | met |
+| Bias start-up, 1 us ramp (startup) | 20 us | 1.79 | 2.15 | 1.62 | 1.55 | extracted + schematic | met |
+| Bias start-up, 1 ms ramp (startup) | 20 us | 0 | 0 | 0 | 0 | extracted + schematic | met |
+| Buffer on T0 with its bias alone, 132 columns, phase margin, fast / low-power (follower_phase_margin, humlad_drawn) | 45 deg | 66.8 / 72.0 | 69.7 / 74.8 | 68.9 / 74.0 | 64.0 / 69.2 | extracted | met |
 
-A start-up time of 0 means that every leg current was already within 5 % of its final value when the supply crossed 2.7 V. Every tap error and phase margin is taken from a settled state. In that run no tap moved by more than 0.003 uV over the last 10 us of its taps run, and every AC operating point of the stability bench lay within 0.007 mV of the settled state. The taps bench reads the taps after 100 us of transient that follows the operating point, and the stability bench takes each operating point from Newton where it converges and otherwise from a 60 us power-up, and holds it to a settled state of the drive points (see Benches). The model, the logic bench and the flow of humlad_ctrl, and the layouts of humlad_buf_n and humlad_bias are not built yet and stand in signoff/pending. The planted fault that removes the bias start-up kick devices is caught by the startup row.
+A start-up time of 0 means that every leg current was already within 5 % of its final value when the supply crossed 2.7 V. Every tap error and phase margin is taken from a settled state. In that run no tap moved by more than 0.41 uV over the last 10 us of its taps run, every AC operating point of the stability bench lay within 0.005 mV of the settled state, and every column load that a probed tap drove was ncol x 20 pF to better than 0.01 %. humlad_buf_n and humlad_bias pass the kit's DRC deck with zero errors and match their schematics in LVS. Both planted faults are caught: the one that leaves out the bias start-up kick devices by the startup row, and the one that crosses the gates of the upper row of the input cross-quad by LVS of humlad_buf_n. The model, the logic bench and the flow of humlad_ctrl, and their two faults, are not built yet and stand in signoff/pending.
 
-In that run the benches took these ngspice times, summed over their runs (each run is single-threaded, so its time is CPU time). The whole CI run took 15.7 minutes on 8 cores and 112 CPU minutes.
+The crossings of the specification's ranges that the four corners leave out are run outside CI and recorded in doc/crossings.rst. Every figure measured there meets its limit, and one stability run gave no value (it stands in signoff/pending).
+
+In that run the benches took these ngspice times, summed over their runs (each run is single-threaded, so its time is CPU time). The whole CI run took 17.0 minutes on 8 cores and 112 CPU minutes.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| settle (2 runs a corner) | 165 s | 156 s | 367 s | 182 s |
-| taps (40 runs) | 254 s | 669 s | 761 s | 221 s |
-| stability (6 runs) | 356 s | 1194 s | 1679 s | 400 s |
-| iq (2 runs, tt only) | 25 s | | | |
-| startup (2 runs) | 41 s | 40 s | 41 s | 40 s |
+| settle (2 runs a corner) | 182 s | 295 s | 371 s | 192 s |
+| taps (40 runs) | 232 s | 498 s | 801 s | 220 s |
+| stability (6 runs) | 402 s | 1006 s | 1791 s | 359 s |
+| iq (2 runs, tt only) | 19 s | | | |
+| startup (2 runs) | 33 s | 33 s | 36 s | 37 s |
+| follower (2 runs, humlad_drawn) | 13 s | 9 s | 10 s | 16 s |
+
+The plot below was drawn by that run from its own settle waveform at tt in the fast range.
 
 ![Column and tap waveforms of the settle bench at tt in the fast range](doc/settle_tt.png)
 
@@ -56,8 +62,8 @@ In that run the benches took these ngspice times, summed over their runs (each r
 
 | Block | Source | Contents |
 |---|---|---|
-| humlad_buf_n, humlad_buf_p | xschem/ | two-stage Miller buffers with class-AB output, NMOS and PMOS input pairs |
-| humlad_bias | xschem/ | self-biased reference with start-up and the range switch, 13 cascoded legs of 2.5 or 1.25 uA |
+| humlad_buf_n, humlad_buf_p | xschem/, layout/humlad_buf_n.tcl | two-stage Miller buffers with class-AB output, NMOS and PMOS input pairs |
+| humlad_bias | xschem/, layout/humlad_bias.tcl | self-biased reference with start-up and the range switch, 13 cascoded legs of 2.5 or 1.25 uA |
 | humlad_ladder | xschem/ | 192 rsil units of 80 Ohm, taps T0 to T63 |
 | humlad_divider | xschem/ | rhigh pair with ratio parameters ntop and nbot |
 | humlad_mux2, humlad_lvlshift | xschem/ | HV transmission-gate pair, 1.2 V to VDD level shifter |
@@ -65,6 +71,23 @@ In that run the benches took these ngspice times, summed over their runs (each r
 | humlad_core | spice/humlad_core.spice | buffers, dividers, string and bias, each buffer's inverting input a port |
 | humlad | spice/humlad.spice | the macro: core with its loops closed, level shifters and one channel |
 | humlad_ctrl | rtl/humlad_ctrl.sv | code and range register in the 1.2 V domain |
+
+The leaf cells are drawn in xschem, and doc/schematics.rst records how they are drawn and the device-for-device comparison of their netlists with those of the first circuit.
+
+## Layout
+
+humlad_buf_n and humlad_bias are drawn by Magic scripts, which place the kit's device generators and draw every wire by hand. `make layout` writes their GDS into build/layout/.
+
+| Cell | Script | Size | Area | Matching |
+|---|---|---|---|---|
+| humlad_buf_n | layout/humlad_buf_n.tcl | 167.4 x 96.8 um | 16,204 um2 | input pair as a cross-quad and first-stage mirror as A B B A, each with dummies; nbias and pref mirrors side by side; class-AB stacks beside their output devices; two 55 um MIM Miller capacitors over the devices |
+| humlad_bias | layout/humlad_bias.tcl | 154.9 x 88.4 um | 13,689 um2 | the PMOS and NMOS legs each in one mirror row with dummies and their cascodes above them; the vref devices together; the rppd serpentine, whose EXTBlock layout/humlad_bias_extblock.py adds; the 12 um MIM start-up capacitor |
+
+signoff/humlad_drawn.toml holds both cells to zero errors in the kit's DRC deck and to an LVS match, and runs one row on them alone: humlad_buf_n biased by humlad_bias as a follower on T0 (2.7 V), loaded by the string's Thevenin equivalent (1760 Ohm to T1) and a row of 132 columns. Magic extracts every gate finger as a transistor of its own, which made the simulations four times slower, so `make pex` merges the parallel fingers of its extracted netlist into devices of ng fingers (tools/merge_fingers.py) and keeps every extracted capacitor, and both configurations simulate that netlist. The wire loads of the drive-point nets in spice/humlad_core.spice stand for the routing between the cells and stay, since the cells' extraction does not cover it.
+
+![Layout of humlad_buf_n](doc/humlad_buf_n_layout.png)
+
+![Layout of humlad_bias](doc/humlad_bias_layout.png)
 
 ## Ports
 
@@ -82,28 +105,35 @@ The register humlad_ctrl has clk, rst_n (asynchronous, active low), load, code[5
 
 ## Running it
 
-You need ngspice, xschem, Icarus Verilog, Python 3 with venv, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of the project's flow. The plot installs matplotlib and its dependencies, pinned in tools/requirements-plot.txt, from the Python package index into build/plotenv. `make` builds the leaf-cell netlists from the schematics into build/ and compiles the register for ngspice's d_cosim.
+You need ngspice, xschem, Icarus Verilog, Magic, Netgen, KLayout, Python 3 with venv, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of the project's flow. The plot installs matplotlib and its dependencies, pinned in tools/requirements-plot.txt, from the Python package index into build/plotenv. `make` builds the leaf-cell netlists from the schematics into build/ and compiles the register for ngspice's d_cosim. `make layout pex` draws the two laid-out cells and writes their merged extracted netlists, and `make layout-plots` redraws the two layout plots in doc/.
 
 The main job is the settle bench at the typical corner. It runs the whole macro with the register in Icarus, steps the column from 0.3 V to T26 and from 2.7 V to T37 at worst load in both ranges, and plots the fast-range column and tap waveforms into build/settle_tt.png:
 
     make settle-tt
 
-The tests are the measurement tests and the whole sign-off at all four corners:
+The tests are the unit tests of the measurements and the finger merge, then the whole sign-off at all four corners in both configurations, signoff/humlad.toml and signoff/humlad_drawn.toml:
 
     make test
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row, cell and planted fault not yet met or built. `.ci/run` builds everything, runs `make test`, draws build/settle_tt.png from the sign-off run's own settle waveform at tt, prints the time of each bench at each corner and prints signoff/pending.
+
+The corner crossings run outside CI, with their own configuration, signoff/humlad_crossings.toml:
+
+    make crossings
 
 ## Benches
 
 | Bench | Deck | Kind | Prints |
 |---|---|---|---|
 | settle | bench/settle.sp | transient of the macro with humlad_ctrl in d_cosim, worst load | ts_us, ts_rise_us, ts_fall_us, level_error_mv |
-| taps | bench/taps.sp | operating point of the macro and 100 us of transient after it, FAST and code from DC levels | error_mv, each tap and the largest drift over the last 10 us in the log |
-| stability | bench/stability.sp | AC loop gain of each of the 13 buffers in place, probe at its inverting input, each operating point from Newton or a 60 us power-up | pm_deg, each buffer's margin, unity-gain frequency and operating-point match in the log |
+| taps | bench/taps.sp | operating point of the macro (Newton and gmin stepping, or else a 60 us power-up) and 50 us of transient after it, FAST and code from DC levels | error_mv, each tap and the largest drift over the last 10 us in the log |
+| stability | bench/stability.sp | AC loop gain of each of the 13 buffers in place, probe at its inverting input, each operating point from Newton or a 60 us power-up | pm_deg, each buffer's margin, unity-gain frequency, column load and operating-point match in the log |
 | iq | bench/iq.sp | transient of the idle macro after one load | idd_ma |
 | startup | bench/startup.sp | transient of the bias and its 13 buffer loads in both ranges, supply ramp of ramp_us | time_us |
+| follower | bench/follower.sp | AC loop gain of humlad_buf_n on T0 with humlad_bias, the string's Thevenin equivalent and 132 columns (signoff/humlad_drawn.toml) | pm_deg, with its column load and operating-point match in the log |
 
-Every reference comes from a source through 1 kOhm. A column is a line of 15 kOhm and 20 pF in 20 sections, and the far end of the drawn column is measured. The other 131 columns of the worst load are a second tree whose kit devices carry m = ncol - 1, with its own select drivers and one scaled line, placed only when ncol > 1. Settling runs from the loading clock edge to the last exit from a band of 0.2 % of the design step, and counts only when the column ends its row within 20 mV of the tap's design voltage after moving at least 90 % of the design step. Start-up counts only when every final leg current is within 30 % of design. A taps run fails when any tap still moves by more than 10 uV over its last 10 us. A stability run fails when its settled state drifts in the same way, or when the operating point of any AC run lies more than 0.1 mV from that state at a drive point, because Newton fails at the slow corners in the low-power range and ngspice's own transient fallback stops too early. The post scripts under bench/ take these figures from the waveforms, and tests/test_measure.py holds their known-answer tests.
+Every reference comes from a source through 1 kOhm. A column is a line of 15 kOhm and 20 pF in 20 sections, and the far end of the drawn column is measured. The other 131 columns of the worst load are a second tree whose kit devices carry m = ncol - 1, with its own select drivers and one scaled line, placed only when ncol > 1. Settling runs from the loading clock edge to the last exit from a band of 0.2 % of the design step, and counts only when the column ends its row within 20 mV of the tap's design voltage after moving at least 90 % of the design step. Start-up counts only when every final leg current is within 30 % of design. A taps run fails when any tap still moves by more than 10 uV over its last 10 us. A stability run fails when its settled state drifts in the same way, or when the operating point of any AC run lies more than 0.1 mV from that state at a drive point, because Newton fails at the slow corners in the low-power range and ngspice's own transient fallback stops too early. A stability or follower run also fails unless the column load that the probed tap drives, taken from the AC current into the lines at 10 Hz, is ncol x 20 pF within 5 %. The post scripts under bench/ take these figures from the waveforms, and tests/test_measure.py holds their known-answer tests.
+
+Each bench's operating point rests on the runs that were made, not on a proof. ngspice can stop with "timestep too small" in a power-up that follows failed source stepping, and which runs it stops in changes with the deck's step and ramp. The benches as they stand gave a value in every run of CI at the four corners, and doc/failures.rst records the variants that did not.
 
 The design history, including the rows still missed, is in doc/failures.rst. The review of the plan and the run that covers each finding are in doc/design_review.rst.
