@@ -6,8 +6,9 @@ CELLS := humlad_buf_n humlad_buf_p humlad_bias humlad_ladder humlad_divider huml
 NETLISTS := $(CELLS:%=build/%.spice)
 LOGIC := build/humlad_ctrl.vvp
 JOBS ?= 8
+PLOTS ?= doc
 
-.PHONY: all netlists logic layout pex layout-plots test unit signoff crossings settle-tt plot clean
+.PHONY: all netlists logic layout pex layout-plots test unit signoff crossings settle-tt plot flow records datasheet-plots area clean
 
 all: netlists logic
 
@@ -96,6 +97,24 @@ settle-tt: all layout pex $(PLOT_PYTHON)
 # Plot a settle waveform that a sign-off run has left
 plot: $(PLOT_PYTHON)
 	$(PLOT_PYTHON) tools/plot_settle.py $(SETTLE) build/settle_tt.png
+
+# Run the control register through the OpenROAD flow and print its figures
+flow:
+	flow/run.sh && python3 bench/flow_post.py
+
+# Draw the datasheet's curves from the last sign-off run into PLOTS
+datasheet-plots: $(PLOT_PYTHON)
+	$(PLOT_PYTHON) tools/plot_datasheet.py build/signoff/humlad/spec $(PLOTS)
+
+# Measure the drawn cells and estimate the rest from their device areas
+area: all layout
+	python3 tools/area_estimate.py
+
+# Settle every code in the model, with the block parameters of a model bench run at tt
+records: all layout pex $(PLOT_PYTHON)
+	signoff sim signoff/humlad.toml model --corner tt --out build/records/sim
+	python3 tools/model_records.py build/records/sim/spec/model/tt/model_parameters.txt build/records
+	$(PLOT_PYTHON) tools/plot_records.py build/records/codes.txt doc/model_codes.png
 
 clean:
 	rm -rf build

@@ -89,9 +89,14 @@ on the schematic unless it says otherwise.
      - The model settles in T_d + T_SR + tau ln(dV/band), with its parameters
        from block benches at the same corner. The settle bench runs at
        reltol = 1e-4.
-     - Pending: the real-number model and its bench are not built yet, so
-       the row model_agree stands in signoff/pending. The RC known answer of
-       6.21 tau is tested for the transistor-level settling measurement.
+     - Row model_agree at all four corners: the model bench measures R_u,
+       R_on, T_d and each drive-point buffer's recovery under the row's
+       current at the corner, runs the model in Icarus and the transistor
+       settle bench, and prints the difference. tests/test_model.py holds the
+       model to 6.21 tau on a row with no delay and stiff drive points, and
+       the settle measurement has the same known answer in
+       tests/test_measure.py. The planted fault miller_cap_4x, a fourfold
+       Miller capacitor in humlad_buf_p, is caught by model_agree.
 
 Not faults, after checking: the tap map, segment counts, divider ratios and
 Thevenin resistances, the headroom of each buffer type at its design voltage,

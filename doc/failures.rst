@@ -284,3 +284,66 @@ ngspice's default chain.
 Fix: the taps bench uses attempt 3, and reads the taps after 50 us of
 transient that follows the operating point. That this passes rests on those
 runs, not on a proof, as for the stability bench above.
+
+Real-number model of a row's settling
+-------------------------------------
+
+The settle bench at tt (fast range) shows what the model has to follow. When
+132 columns at 0.3 V are switched onto T26, the drive points on T20 and T32
+dip by 124 and 150 mV, come back through their design voltage after 1.9 and
+2.7 us and overshoot by 21 and 31 mV, because each buffer's integrator has
+wound up while it carried the row current. The column follows the drive
+points, overshoots the tap by 10 mV at 8 us, and leaves the 2.65 mV band for
+the last time at 12.2 us. A first-order row with tau = 1.49 us alone would
+settle in 9.25 us.
+
+- Attempt 1, T_SR as the follower's slew rate into its dip (0.12 V at
+  0.44 V/us, 0.3 us) and the dip's resistance added to the tap's Thevenin
+  resistance: 10.9 us against 12.2 us at tt, 11 % short.
+- Attempt 2, each drive point as its output resistance in parallel with the
+  inductance of its closed loop, in a two-pole row: 10.7 to 12.2 us at tt for
+  a recovery time constant of 1.8 to 2.2 us, with a 4 to 6 mV overshoot
+  against 10 mV. The settling time jumps by 4 us where the overshoot crosses
+  the band, so a small error in the buffer's time constant gives a large one
+  in the row.
+- Attempt 3, T_SR as the time from the load step to the turning point of the
+  drive point's recovery, taken from a block bench that loads each buffer with
+  the row's own current (a step of I_dp that decays with the row's tau) and
+  expressed as R_out = dip/I_dp and SR = dip/T_SR: 12.83, 17.33, 12.96 and
+  9.65 us against 12.20, 16.29, 12.28 and 9.28 us at tt, ss_hot, ss_cold and
+  ff_cold (5.2, 6.4, 5.5 and 4.0 %, ``signoff sim signoff/humlad.toml model``
+  on the schematic of humlad_buf_p and the extracted buffer and bias).
+
+Fix: the model uses attempt 3. Its dip held nearly constant (0.24 to 0.32 V)
+from 0.88 to 1.89 mA at the four corners, because the class-AB output
+resistance falls as the current rises, so the model holds the dip at its value
+at the measured current for larger currents (the drive-point codes, where the
+row current is several milliamperes). Without that limit the row onto T0 at
+ss_hot took 52 us of recovery in the model and did not finish in its 40 us.
+
+Icarus Verilog 13 gave two traps on the way. ``design`` and ``edge`` are
+keywords of SystemVerilog and can't name variables, and a queue of reals in
+an automatic task made vvp stop with a segmentation fault, so the model's
+testbenches sample the column into a fixed array.
+
+Control register flow
+---------------------
+
+The first floorplan of humlad_ctrl put the core at y = 20.16 um. The flow
+moved it up to the next row boundary at 22.68 um (IFP-0028), which left 26
+rows and a core of 98.28 um, under the 100 um that the power ring needs. The
+core is now given on the 3.78 um row grid (27 rows) with the die top at
+145.32 um.
+
+The flow records only the worst slack over its two corners. A hook after the
+final report (flow/humlad_ctrl/corner_slack.tcl) adds the setup and hold slack
+of each corner to the metrics, and bench/flow_post.py checks that their
+smaller value equals the flow's own worst figure.
+
+Logic bench stimulus
+--------------------
+
+The first version of the logic bench's short reset pulses could run past a
+clock edge, so a check of the register would have judged a reset and a load
+at once. A guard in the testbench stops the run with an error when that
+happens, and each cycle now starts from the last clock edge.

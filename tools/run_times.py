@@ -24,9 +24,12 @@ def main(spec):
         if not os.path.isdir(path):
             continue
         for run in sorted(os.listdir(path)):
+            # Time a deck from its netlist to its log, and a command bench from its command line
             deck, log = os.path.join(path, run, "run.sp"), os.path.join(path, run, "run.log")
-            corner = corner_of(run)
-            if corner is None or not os.path.exists(deck) or not os.path.exists(log):
+            if not os.path.exists(deck):
+                deck, log = os.path.join(path, run, "command.log.cmd"), os.path.join(path, run, "command.log")
+            corner = corner_of(run) or run
+            if not os.path.exists(deck) or not os.path.exists(log):
                 continue
             seconds = os.path.getmtime(log) - os.path.getmtime(deck)
             runs, total, longest = table.get((bench, corner), (0, 0.0, 0.0))

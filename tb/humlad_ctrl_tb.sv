@@ -1,0 +1,288 @@
+// Humlad control register testbench
+
+`timescale 1ns / 1ps
+
+module humlad_ctrl_tb;
+
+  localparam int CLOCK_NS = 100;
+  localparam int FAST_ROW_CLOCKS = 400;
+  localparam int SLOW_ROW_CLOCKS = 900;
+  localparam real BAND = 0.002;
+  localparam real BAND_FLOOR = 1.0e-6;
+  localparam int RANDOM_ROWS = 300;
+  localparam int PRINT_LIMIT = 20;
+  localparam int SEED = 1729;
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b1;
+  logic       load = 1'b0;
+  logic [5:0] code = 6'd0;
+  logic       fast_in = 1'b0;
+  logic [5:0] sel;
+  logic       fast;
+  real        col, tap;
+
+  // Reference register
+  logic [5:0] expected_sel = 6'd63;
+  logic       expected_fast = 1'b1;
+  real        expected_tap;
+
+  int      failures = 0;
+  int      rows = 0;
+  integer  seed = SEED;
+  realtime last_edge = -1.0;
+  realtime last_reset = -1.0;
+  bit      watching = 1'b0;
+  real     row_start_col = 0.0;
+  int      row_starts = 0;
+  real     level[0:63];
+
+  humlad_ctrl dut (
+      .clk(clk),
+      .rst_n(rst_n),
+      .load(load),
+      .code(code),
+      .fast_in(fast_in),
+      .sel(sel),
+      .fast(fast)
+  );
+
+  humlad_model column (
+      .sel(sel),
+      .fast(fast),
+      .col(col),
+      .tap(tap)
+  );
+
+  // A second model, driven by the reference register, gives the expected tap
+  humlad_model reference (
+      .sel(expected_sel),
+      .fast(expected_fast),
+      .col(),
+      .tap(expected_tap)
+  );
+
+  always #(CLOCK_NS / 2) clk = ~clk;
+
+  function automatic int pick(input int count);
+    return $unsigned($random(seed)) % count;
+  endfunction
+
+  function automatic real magnitude(input real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
+  task automatic fail(input string what, input string expected, input string got);
+    failures++;
+    if (failures <= PRINT_LIMIT)
+      $display("FAIL at %0.3f us: %s, expected %s, got %s", $realtime / 1000.0, what, expected,
+               got);
+    if (failures == PRINT_LIMIT) $display("further failures are counted without being printed");
+  endtask
+
+  // Track edges and resets
+  always @(posedge clk) last_edge = $realtime;
+  always @(negedge rst_n) last_reset = $realtime;
+
+  // Note the column at every row start, which the model makes at every change of sel or fast
+  always @(sel or fast) begin
+    row_start_col = col;
+    row_starts++;
+    if (watching && $realtime != last_edge && $realtime != last_reset)
+      fail("outputs changed between clock edges", "no change",
+           $sformatf("sel %0d fast %0b", sel, fast));
+  end
+
+  task automatic check_outputs(input string when);
+    if (sel !== expected_sel)
+      fail({"sel after ", when}, $sformatf("%0d", expected_sel), $sformatf("%0d", sel));
+    if (fast !== expected_fast)
+      fail({"fast after ", when}, $sformatf("%0b", expected_fast), $sformatf("%0b", fast));
+  endtask
+
+  // Judge the column at the end of a row
+  // The comparisons are written so that a NaN from the model fails.
+  task automatic check_column(input string name);
+    real step, band, error;
+    step  = tap - row_start_col;
+    band  = BAND * magnitude(step) + BAND_FLOOR;
+    error = col - tap;
+    rows++;
+    if (!(tap == expected_tap))
+      fail({name, ", tap"}, $sformatf("%.6f V", expected_tap), $sformatf("%.6f V", tap));
+    if (!(error <= band && error >= -band))
+      fail({name, ", column"}, $sformatf("%.6f V within %.4f mV", tap, band * 1.0e3),
+           $sformatf("%.6f V after a %.4f V step", col, step));
+  endtask
+
+  // Run the rest of a clock period and check the outputs just after its edge
+  // Inputs move only between 5 ns and 95 ns after an edge. Each change of the noise
+  // is a new code, a toggled fast_in or a load pulse that ends before the edge.
+  task automatic cycle(input logic next_load, input logic [5:0] next_code, input logic next_fast,
+                       input int noise);
+    if ($realtime - last_edge < 5.0) #(5.0 - ($realtime - last_edge));
+    repeat (noise) begin
+      #(1 + pick(15));
+      case (pick(3))
+        0: code = pick(64);
+        1: fast_in = ~fast_in;
+        default: begin
+          load = 1'b1;
+          code = pick(64);
+          fast_in = pick(2);
+          #(1 + pick(5));
+          load = 1'b0;
+        end
+      endcase
+    end
+    #(1 + pick(9));
+    load = next_load;
+    code = next_code;
+    fast_in = next_fast;
+    if ($realtime - last_edge > CLOCK_NS - 5) $fatal(1, "stimulus overran the clock period");
+
+    @(posedge clk);
+    if (rst_n === 1'b1 && load === 1'b1) begin
+      expected_sel  = code;
+      expected_fast = fast_in;
+    end
+    #1 check_outputs("a clock edge");
+  endtask
+
+  task automatic idle(input int clocks, input bit noisy);
+    int noise;
+    repeat (clocks) begin
+      noise = (noisy && pick(6) == 0) ? 1 + pick(3) : 0;
+      cycle(1'b0, noise ? 6'(pick(64)) : code, noise ? 1'(pick(2)) : fast_in, noise);
+    end
+  endtask
+
+  function automatic int row_clocks();
+    return expected_fast ? FAST_ROW_CLOCKS : SLOW_ROW_CLOCKS;
+  endfunction
+
+  // Load a code and idle for the row of the range just loaded
+  task automatic row(input logic [5:0] row_code, input logic row_fast, input string name);
+    cycle(1'b1, row_code, row_fast, 0);
+    idle(row_clocks(), 1'b0);
+    check_column(name);
+  endtask
+
+  // Assert reset between edges, hold it over some edges with loads, release it between edges
+  task automatic reset_row(input int hold_edges, input string name);
+    #(4 + pick(40));
+    rst_n = 1'b0;
+    expected_sel  = 6'd63;
+    expected_fast = 1'b1;
+    #1 check_outputs("reset assertion");
+    repeat (hold_edges) cycle(1'(pick(2)), 6'(pick(64)), 1'(pick(2)), 0);
+
+    #(4 + pick(30));
+    rst_n = 1'b1;
+    #1 check_outputs("reset release");
+    idle(FAST_ROW_CLOCKS, 1'b0);
+    check_column(name);
+  endtask
+
+  task automatic report(input string name);
+    $display("%s done at %0.1f us, %0d rows judged, %0d failures so far", name, $realtime / 1000.0,
+             rows, failures);
+  endtask
+
+  initial begin
+    string name;
+    string range_name;
+    real step;
+    int starts;
+    int cut;
+    int order[5];
+
+    // Reset, with loads ignored during it
+    #5 rst_n = 1'b0;
+    #1 check_outputs("reset assertion");
+    watching = 1'b1;
+    idle(1, 1'b0);
+    cycle(1'b1, 6'd5, 1'b0, 0);
+    cycle(1'b1, 6'd40, 1'b1, 0);
+    #20 rst_n = 1'b1;
+    #1 check_outputs("reset release");
+    idle(FAST_ROW_CLOCKS, 1'b0);
+    check_column("reset row");
+    report("reset");
+
+    // Load every code in the fast range, then in the low-power range
+    for (int value = 0; value < 64; value++) begin
+      row(value, 1'b1, $sformatf("fast row %0d", value));
+      level[value] = tap;
+    end
+    for (int value = 1; value < 64; value++)
+      if (!(level[value] < level[value-1]))
+        fail($sformatf("tap of code %0d", value),
+             $sformatf("below %.6f V", level[value-1]), $sformatf("%.6f V", level[value]));
+    if (!(magnitude(level[0] - 2.7) <= BAND_FLOOR))
+      fail("tap of code 0", "2.700000 V", $sformatf("%.6f V", level[0]));
+    if (!(magnitude(level[63] - 0.3) <= BAND_FLOOR))
+      fail("tap of code 63", "0.300000 V", $sformatf("%.6f V", level[63]));
+    report("fast sweep");
+    for (int value = 63; value >= 0; value--) row(value, 1'b0, $sformatf("low-power row %0d", value));
+    report("low-power sweep");
+
+    // Hold with load low over every code and both ranges, with load pulses between edges
+    for (int value = 0; value < 128; value++) cycle(1'b0, value % 64, value / 64, 3);
+    check_column("held row");
+    report("hold");
+
+    // Reset in a low-power row while the column moves, then halfway through a fast row
+    cycle(1'b1, 6'd26, 1'b0, 0);
+    idle(30, 1'b0);
+    reset_row(2, "reset in a low-power row");
+    cycle(1'b1, 6'd37, 1'b1, 0);
+    idle(FAST_ROW_CLOCKS / 2, 1'b0);
+    reset_row(0, "reset in a fast row");
+    report("reset in a row");
+
+    // Run the settle sequence in each range
+    order = '{63, 63, 26, 0, 37};
+    for (int range = 1; range >= 0; range--) begin
+      range_name = range ? "fast" : "low-power";
+      foreach (order[index]) begin
+        name = $sformatf("settle %0d %s", order[index], range_name);
+        starts = row_starts;
+        row(order[index], range, name);
+        step = tap - row_start_col;
+        if (row_starts == starts)
+          $display("%s, no new row, column %.1f uV off", name, (col - tap) * 1.0e6);
+        else
+          $display("%s, step %.4f V, column %.1f uV off, model settles in %.2f us", name, step,
+                   (col - tap) * 1.0e6,
+                   column.settling_time(order[index], range, magnitude(step)) * 1.0e6);
+      end
+    end
+    report("settle");
+
+    // Run seeded random rows
+    // Some rows start with a load cut short by the next one, and some end early in a reset.
+    for (int count = 1; count <= RANDOM_ROWS; count++) begin
+      case (pick(10))
+        0: reset_row(pick(3), "random reset");
+        1: begin
+          cycle(1'b1, pick(64), pick(2), pick(4));
+          cut = pick(row_clocks());
+          idle(cut, 1'b1);
+          reset_row(pick(3), "random reset in a row");
+        end
+        default: begin
+          if (pick(4) == 0) cycle(1'b1, pick(64), pick(2), pick(4));
+          cycle(1'b1, pick(64), pick(2), pick(4));
+          idle(row_clocks(), 1'b1);
+          check_column($sformatf("random row %0d", count));
+        end
+      endcase
+      if (count % 50 == 0) report($sformatf("random row %0d of %0d", count, RANDOM_ROWS));
+    end
+
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule
