@@ -20,7 +20,7 @@ The macro uses two-stage gamma buffering, after section 4.4 of "Two-Stage Drivin
 
 ## Results
 
-Every figure below comes from one CI run, `.ci/run` on a clean clone of commit 28f1439 on 2026-12-23, which ran `signoff run signoff/humlad.toml` and `signoff run signoff/humlad_drawn.toml` at all four corners. The first ended SIGNOFF OPEN and the second SIGNOFF PASS. In every run humlad_buf_n and humlad_bias are simulated from their extracted layouts (capacitance only, fingers merged, see Layout), and humlad_buf_p, the string, the dividers, the mux and the level shifters from their schematics, so the Netlist column says "extracted + schematic" for the macro. The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C, wcs passives), ss_cold (3.0 V, -20 C, wcs) and ff_cold (3.6 V, -20 C, bcs).
+Every figure below comes from one CI run, `.ci/run` on a clean clone of commit 451cd34 on 2026-12-23, which ran `signoff run signoff/humlad.toml` and `signoff run signoff/humlad_drawn.toml` at all four corners. Both ended SIGNOFF PASS. In every transistor run humlad_buf_n and humlad_bias are simulated from their extracted layouts (capacitance only, fingers merged, see Layout), and humlad_buf_p, the string, the dividers, the mux and the level shifters from their schematics, so the Netlist column says "extracted + schematic" for the macro. The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C, wcs passives), ss_cold (3.0 V, -20 C, wcs) and ff_cold (3.6 V, -20 C, bcs). The datasheet, doc/datasheet.md, gives the same run for a user of the macro.
 
 | Row of the specification | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist | Status |
 |---|---|---|---|---|---|---|---|
@@ -37,22 +37,43 @@ Every figure below comes from one CI run, `.ci/run` on a clean clone of commit 2
 | Quiescent current, low-power range (iq_lp) | 0.6 mA | 0.520 | | | | extracted + schematic | met |
 | Bias start-up, 1 us ramp (startup) | 20 us | 1.79 | 2.15 | 1.62 | 1.55 | extracted + schematic | met |
 | Bias start-up, 1 ms ramp (startup) | 20 us | 0 | 0 | 0 | 0 | extracted + schematic | met |
+| Model against transistors, fast-range settling (model_agree) | 10 % | 5.2 | 6.4 | 5.1 | 3.8 | model and extracted + schematic | met |
+| Model's fast-range settling (ts_model_us of model_agree) | | 12.83 | 17.33 | 12.91 | 9.63 | model | |
+| Failures of the logic bench (logic_bench) | 0 | 0 | | | | RTL and model | met |
+| Unknown outputs after reset (logic_reset) | 0 | 0 | | | | RTL | met |
+| Worst setup slack of humlad_ctrl, slow and fast Liberty, 5 % derate (flow_setup) | 0 ns | 8.95 | | | | routed | met |
+| Worst hold slack, the same (flow_hold) | 0 ns | 0.187 | | | | routed | met |
+| Violations after routing (flow_routed) | 0 | 0 | | | | routed | met |
 | Buffer on T0 with its bias alone, 132 columns, phase margin, fast / low-power (follower_phase_margin, humlad_drawn) | 45 deg | 66.8 / 72.0 | 69.7 / 74.8 | 68.9 / 74.0 | 64.0 / 69.2 | extracted | met |
 
-A start-up time of 0 means that every leg current was already within 5 % of its final value when the supply crossed 2.7 V. Every tap error and phase margin is taken from a settled state. In that run no tap moved by more than 0.41 uV over the last 10 us of its taps run, every AC operating point of the stability bench lay within 0.005 mV of the settled state, and every column load that a probed tap drove was ncol x 20 pF to better than 0.01 %. humlad_buf_n and humlad_bias pass the kit's DRC deck with zero errors and match their schematics in LVS. Both planted faults are caught: the one that leaves out the bias start-up kick devices by the startup row, and the one that crosses the gates of the upper row of the input cross-quad by LVS of humlad_buf_n. The model, the logic bench and the flow of humlad_ctrl, and their two faults, are not built yet and stand in signoff/pending.
+A start-up time of 0 means that every leg current was already within 5 % of its final value when the supply crossed 2.7 V. Every tap error and phase margin is taken from a settled state. In that run no tap moved by more than 0.41 uV over the last 10 us of its taps run, every AC operating point of the stability bench lay within 0.005 mV of the settled state, and every column load that a probed tap drove was ncol x 20 pF to better than 0.01 %. humlad_buf_n and humlad_bias pass the kit's DRC deck with zero errors and match their schematics in LVS. The logic and flow rows are judged once, since no analog corner bears on them, and the flow times its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners.
+
+All four planted faults are caught in that run:
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| no_startup_kick | the bias start-up kick devices left out of the schematic and the layout | startup, 60 to 255 us at every corner |
+| crossed_input_pair | the gates of the upper row of the input cross-quad of humlad_buf_n crossed in the layout | LVS of humlad_buf_n (humlad_drawn) |
+| ctrl_range_without_load | humlad_ctrl copies fast_in at every clock edge, load or not | logic_bench, 97,284 failures |
+| miller_cap_4x | both Miller capacitors of humlad_buf_p drawn 110 um square instead of 55 um | model_agree, 31 to 36 % at every corner |
 
 The crossings of the specification's ranges that the four corners leave out are run outside CI and recorded in doc/crossings.rst. Every figure measured there meets its limit, and one stability run gave no value (it stands in signoff/pending).
 
-In that run the benches took these ngspice times, summed over their runs (each run is single-threaded, so its time is CPU time). The whole CI run took 17.0 minutes on 8 cores and 112 CPU minutes.
+In that run the benches took these times, summed over their runs (each ngspice run is single-threaded, so its time is CPU time, and the model bench's time is that of its command, which runs its decks one after another). The flow runs on 2 cores. The whole CI run took 23.5 minutes on 8 cores and 136 CPU minutes.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| settle (2 runs a corner) | 182 s | 295 s | 371 s | 192 s |
-| taps (40 runs) | 232 s | 498 s | 801 s | 220 s |
-| stability (6 runs) | 402 s | 1006 s | 1791 s | 359 s |
-| iq (2 runs, tt only) | 19 s | | | |
-| startup (2 runs) | 33 s | 33 s | 36 s | 37 s |
-| follower (2 runs, humlad_drawn) | 13 s | 9 s | 10 s | 16 s |
+| settle (2 runs a corner) | 164 s | 279 s | 335 s | 179 s |
+| taps (40 runs) | 201 s | 441 s | 817 s | 237 s |
+| stability (6 runs) | 424 s | 1045 s | 1822 s | 386 s |
+| iq (2 runs, tt only) | 23 s | | | |
+| startup (2 runs) | 39 s | 38 s | 41 s | 38 s |
+| model (1 command) | 132 s | 187 s | 222 s | 138 s |
+| logic (1 command, no corner) | 11 s | | | |
+| flow (1 command, no corner) | 41 s | | | |
+| follower (2 runs, humlad_drawn) | 14 s | 9 s | 16 s | 9 s |
+
+The faults took 358 s in signoff/humlad.toml and 3 s in signoff/humlad_drawn.toml.
 
 The plot below was drawn by that run from its own settle waveform at tt in the fast range.
 
@@ -70,7 +91,8 @@ The plot below was drawn by that run from its own settle waveform at tt in the f
 | humlad_mux4 to humlad_mux64 | spice/humlad_mux.spice | tree mux, SEL0 at the tap side |
 | humlad_core | spice/humlad_core.spice | buffers, dividers, string and bias, each buffer's inverting input a port |
 | humlad | spice/humlad.spice | the macro: core with its loops closed, level shifters and one channel |
-| humlad_ctrl | rtl/humlad_ctrl.sv | code and range register in the 1.2 V domain |
+| humlad_ctrl | rtl/humlad_ctrl.sv, flow/humlad_ctrl/ | code and range register in the 1.2 V domain, and its OpenROAD flow at 50 MHz |
+| humlad_model | model/humlad_model.sv | real-number model of the taps and of a row's settling |
 
 The leaf cells are drawn in xschem, and doc/schematics.rst records how they are drawn and the device-for-device comparison of their netlists with those of the first circuit.
 
@@ -105,7 +127,7 @@ The register humlad_ctrl has clk, rst_n (asynchronous, active low), load, code[5
 
 ## Running it
 
-You need ngspice, xschem, Icarus Verilog, Magic, Netgen, KLayout, Python 3 with venv, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of the project's flow. The plot installs matplotlib and its dependencies, pinned in tools/requirements-plot.txt, from the Python package index into build/plotenv. `make` builds the leaf-cell netlists from the schematics into build/ and compiles the register for ngspice's d_cosim. `make layout pex` draws the two laid-out cells and writes their merged extracted netlists, and `make layout-plots` redraws the two layout plots in doc/.
+You need ngspice, xschem, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), Python 3 with venv, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of the project's flow. The plot installs matplotlib and its dependencies, pinned in tools/requirements-plot.txt, from the Python package index into build/plotenv. `make` builds the leaf-cell netlists from the schematics into build/ and compiles the register for ngspice's d_cosim. `make layout pex` draws the two laid-out cells and writes their merged extracted netlists, and `make layout-plots` redraws the two layout plots in doc/.
 
 The main job is the settle bench at the typical corner. It runs the whole macro with the register in Icarus, steps the column from 0.3 V to T26 and from 2.7 V to T37 at worst load in both ranges, and plots the fast-range column and tap waveforms into build/settle_tt.png:
 
@@ -121,6 +143,8 @@ The corner crossings run outside CI, with their own configuration, signoff/humla
 
     make crossings
 
+The records that are too long for CI come from the model. `make records` runs the model bench at tt, then settles all 64 codes from 0.3 V and from 2.7 V in both ranges in the model with that run's block parameters, and plots them into doc/model_codes.png. `make flow` runs the OpenROAD flow of humlad_ctrl on its own, `make area` measures the drawn cells and estimates the rest, and `make datasheet-plots` redraws the datasheet's curves from the last sign-off run in build/signoff/humlad/.
+
 ## Benches
 
 | Bench | Deck | Kind | Prints |
@@ -130,6 +154,9 @@ The corner crossings run outside CI, with their own configuration, signoff/humla
 | stability | bench/stability.sp | AC loop gain of each of the 13 buffers in place, probe at its inverting input, each operating point from Newton or a 60 us power-up | pm_deg, each buffer's margin, unity-gain frequency, column load and operating-point match in the log |
 | iq | bench/iq.sp | transient of the idle macro after one load | idd_ma |
 | startup | bench/startup.sp | transient of the bias and its 13 buffer loads in both ranges, supply ramp of ramp_us | time_us |
+| model | bench/model.py with the decks and testbench in bench/model/ | block decks for R_u, R_on, T_d and the drive points' recovery under the row's current, the model's settle sequence in Icarus and the fast-range settle bench on transistors | ts_model_us, ts_spice_us, error_pct, with the block figures, the model's parameters and each block's quiescent current in the log |
+| logic | bench/logic.sh with tb/ | self-checking testbench of humlad_ctrl around the model in Icarus, and the reset test with every input unknown | failures, unknown_outputs |
+| flow | flow/run.sh and bench/flow_post.py | the kit's OpenROAD flow on humlad_ctrl, routed, at the slow and fast Liberty corners with a 5 % derate | setup_slack_ns, hold_slack_ns, violations |
 | follower | bench/follower.sp | AC loop gain of humlad_buf_n on T0 with humlad_bias, the string's Thevenin equivalent and 132 columns (signoff/humlad_drawn.toml) | pm_deg, with its column load and operating-point match in the log |
 
 Every reference comes from a source through 1 kOhm. A column is a line of 15 kOhm and 20 pF in 20 sections, and the far end of the drawn column is measured. The other 131 columns of the worst load are a second tree whose kit devices carry m = ncol - 1, with its own select drivers and one scaled line, placed only when ncol > 1. Settling runs from the loading clock edge to the last exit from a band of 0.2 % of the design step, and counts only when the column ends its row within 20 mV of the tap's design voltage after moving at least 90 % of the design step. Start-up counts only when every final leg current is within 30 % of design. A taps run fails when any tap still moves by more than 10 uV over its last 10 us. A stability run fails when its settled state drifts in the same way, or when the operating point of any AC run lies more than 0.1 mV from that state at a drive point, because Newton fails at the slow corners in the low-power range and ngspice's own transient fallback stops too early. A stability or follower run also fails unless the column load that the probed tap drives, taken from the AC current into the lines at 10 Hz, is ncol x 20 pF within 5 %. The post scripts under bench/ take these figures from the waveforms, and tests/test_measure.py holds their known-answer tests.
