@@ -347,3 +347,36 @@ The first version of the logic bench's short reset pulses could run past a
 clock edge, so a check of the register would have judged a reset and a load
 at once. A guard in the testbench stops the run with an error when that
 happens, and each cycle now starts from the last clock edge.
+
+Fast-range stretch settling at ss_hot
+-------------------------------------
+
+The fast-range settling of 16.3 us at ss_hot misses the stretch goal of
+15 us, and the row gates nothing. At ss_hot the rsil units are 34 % above
+typical (107 Ohm), so the row's time constant is 1.93 us against 1.49 us at
+tt. Each attempt below changed the string unit and the channel's transmission
+gates and was run with ``signoff sim signoff/humlad.toml settle --corner
+ss_hot --at fast=1``.
+
+- Attempt 1, units of 70 Ohm (2 x 19.07 um) and transmission gates of twice
+  the width (16 and 5 um, two fingers), which halves the on-resistance to
+  5.1 kOhm at ss_hot: 15.40 us.
+- Attempt 2, units of 64 Ohm (17.2 um) with the doubled gates: 14.93 us.
+  Gates of three times the width gave 14.87 us, because the string and the
+  column's own line (R_line/3N = 38 Ohm) then dominate the channel's share, so
+  the gates were kept at twice the width.
+- Attempt 3, units of 62 Ohm (16.65 um) with the doubled gates: 14.79 us at
+  ss_hot and 11.14 us at tt, quiescent current 0.565 mA in the low-power range
+  and 0.884 mA in the fast range at tt, tap error over two samples unchanged
+  (4.35 mV at tt), and the smallest phase margin at 132 columns up from 52.1
+  to 54.0 degrees at ff_cold. But the settle bench's operating point failed at
+  ss_cold in the fast range ("timestep too small" at the first time point),
+  and the model came out 7.2, 6.9 and 7.9 % short of the transistors at tt,
+  ss_hot and ff_cold (``signoff sim signoff/humlad.toml model``). With the
+  smaller time constant of the string, the drive points' recovery tail sets
+  more of the row's settling than the model's additive T_SR allows for.
+
+The design stays at 80 Ohm units and single-width gates, with the stretch goal
+missed at ss_hot. Meeting it needs a settle operating point that converges at
+ss_cold with the lower-resistance string and a model in which the drive
+points' recovery tail runs alongside the row's exponential, not after it.
