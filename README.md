@@ -133,11 +133,11 @@ The main job is the settle bench at the typical corner. It runs the whole macro 
 
     make settle-tt
 
-The tests are the unit tests of the measurements and the finger merge, then the whole sign-off at all four corners in both configurations, signoff/humlad.toml and signoff/humlad_drawn.toml:
+The tests are the unit tests of the measurements, the model, the finger merge and the flow's figures, then the whole sign-off at all four corners in both configurations, signoff/humlad.toml and signoff/humlad_drawn.toml:
 
     make test
 
-The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row, cell and planted fault not yet met or built. `.ci/run` builds everything, runs `make test`, draws build/settle_tt.png from the sign-off run's own settle waveform at tt, prints the time of each bench at each corner and prints signoff/pending.
+The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row, cell and planted fault not yet met or built. `.ci/run` builds everything, runs `make test`, draws build/settle_tt.png and the datasheet's curves (into build/plots) from the sign-off run's own results, prints the time of each bench at each corner and prints signoff/pending.
 
 The corner crossings run outside CI, with their own configuration, signoff/humlad_crossings.toml:
 

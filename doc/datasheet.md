@@ -2,7 +2,7 @@
 
 Humlad is the grayscale reference of a small-panel TFT-LCD source driver on the sg13_hv devices of IHP SG13G2. It turns eight gamma references VIN0 to VIN7 into the 64 gray levels T0 to T63 of a resistor string and holds each level while a whole row of up to 132 panel columns is switched onto it. One channel of the 6-bit column multiplexer is part of the macro, and the taps go out to the multiplexers of the other channels.
 
-Each reference drives the string through a buffer of its own (two-stage Miller amplifier, class-AB output). Five rhigh dividers between the outputs of adjacent middle buffers feed five second-stage buffers, which drive the string halfway between, so 13 drive points share a row's charge. This is the two-stage gamma buffering of section 4.4 of "Two-Stage Driving Circuit for One-Chip TFT-LCD Driver IC". The FAST pin sets every buffer's bias to the fast range or to the low-power range, which draws about 40 % less current and settles about 30 % slower.
+Each reference drives the string through a buffer of its own (two-stage Miller amplifier, class-AB output). Five rhigh dividers between the outputs of adjacent middle buffers feed five second-stage buffers, which drive the string halfway between, so 13 drive points share a row's charge. This is the two-stage gamma buffering of section 4.4 of "Two-Stage Driving Circuit for One-Chip TFT-LCD Driver IC". You set every buffer's bias with the FAST pin: the fast range, or the low-power range, which draws about 40 % less current and settles about 30 % slower.
 
 ```
  VIN0..VIN7
@@ -30,7 +30,7 @@ Each reference drives the string through a buffer of its own (two-stage Miller a
 | COL | output | 0.3 to 2.7 V | channel output to a panel column |
 | T0 to T63 | output | 0.3 to 2.7 V | string taps, to the multiplexers of the other channels |
 
-SEL0 to SEL5 and FAST come from the control register humlad_ctrl in the 1.2 V domain, so all six select bits change on one clock edge and the range changes only at the start of a row.
+Drive SEL0 to SEL5 and FAST from the control register humlad_ctrl in the 1.2 V domain. All six select bits then change on one clock edge, and the range changes only at the start of a row.
 
 | humlad_ctrl port | Direction | Function |
 |---|---|---|
@@ -163,7 +163,7 @@ Both cells pass the kit's DRC deck with zero errors and match their schematics i
 
 ## Model
 
-model/humlad_model.sv is a real-number SystemVerilog model of the macro for system simulation. It takes sel and fast and gives the column's far end (col) and the selected tap's design voltage (tap). Every tap follows from VIN0 to VIN7 by the string's unit counts and the dividers' ideal ratios. A row that starts at a change of sel or fast settles in
+For system simulation you can use model/humlad_model.sv, a real-number SystemVerilog model of the macro. It takes sel and fast and gives the column's far end (col) and the selected tap's design voltage (tap). Set its parameters to the corner you need from the table below. Every tap follows from VIN0 to VIN7 by the string's unit counts and the dividers' ideal ratios. A row that starts at a change of sel or fast settles in
 
     t_s = T_d + T_SR + tau ln(1 / 0.002)
     tau = (R_th + (R_on + R_line / 3) / N) N C_col
