@@ -85,7 +85,9 @@ layout-plots: layout
 
 # Install the plot's packages, pinned, into the project's own environment
 PLOT_PYTHON := build/plotenv/bin/python
+# Debian's python3 leaves out venv's pip bootstrap, which python3-venv brings
 $(PLOT_PYTHON): tools/requirements-plot.txt
+	python3 -c 'import ensurepip' 2>/dev/null || { apt-get update -qq && apt-get install -y -qq python3-venv; }
 	python3 -m venv build/plotenv
 	build/plotenv/bin/pip install --quiet --disable-pip-version-check -r tools/requirements-plot.txt
 

@@ -10,8 +10,8 @@ ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import humlad_measure as measure  # noqa: E402
 
-MODEL_FILES = ["model/humlad_model.sv", "bench/model/settle_tb.sv"]
-MODEL_TOP = "humlad_model_settle"
+MODEL_FILES = ["model/humlad_model.sv", "bench/model/rows_tb.sv"]
+MODEL_TOP = "humlad_model_rows"
 STEP_TIME = 5e-6
 
 # Steps of the settle bench: tap, from, its drive points and the string to each

@@ -7,8 +7,8 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-TOP = "humlad_model_codes"
-SOURCES = ["model/humlad_model.sv", "bench/model/codes_tb.sv"]
+TOP = "humlad_model_rows"
+SOURCES = ["model/humlad_model.sv", "bench/model/rows_tb.sv"]
 
 
 def read_parameters(path):
@@ -36,7 +36,7 @@ def main():
     parameters = read_parameters(args.parameters)
     binary = os.path.join(args.folder, "codes.vvp")
     command = ["iverilog", "-g2012", "-o", binary, "-s", TOP]
-    command += [f"-P{TOP}.{key}={value!r}" for key, value in parameters.items()]
+    command += [f"-P{TOP}.{key}={value!r}" for key, value in parameters.items()] + [f"-P{TOP}.ALL_CODES=1"]
     command += [os.path.join(ROOT, name) for name in SOURCES]
     print("model_records: compiling with " + ", ".join(f"{k}={v:.4g}" for k, v in parameters.items()), flush=True)
     subprocess.run(command, check=True)

@@ -11,6 +11,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.ticker import MaxNLocator  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import humlad_measure as measure  # noqa: E402
@@ -35,46 +36,26 @@ def read_values(path):
     return rows
 
 
-def tap_error(rows, png):
-    """Tap error of each mismatch sample, every corner, both ranges."""
+def corner_curves(rows, row, key, count, limit, xlabel, ylabel, ylim, png, log_x=False):
+    """One figure of a row against a setting, a curve for each corner, a panel for each range."""
     figure, axes = plt.subplots(1, 2, figsize=(9, 3.4), dpi=100, sharey=True)
     for axis, (fast, title) in zip(axes, RANGES):
         for corner in CORNERS:
-            points = sorted((int(s["sample"]), v) for r, c, s, v in rows
-                            if r == "tap_error" and c == corner and float(s["fast"]) == fast)
-            if not points:
-                raise ValueError(f"no tap_error values at {corner}, fast={fast}")
+            points = sorted((int(float(s[key])), v) for r, c, s, v in rows
+                            if r == row and c == corner and float(s["fast"]) == fast)
+            if len(points) != count:
+                raise ValueError(f"{len(points)} {row} values at {corner}, fast={fast}, not {count}")
             axis.plot(*zip(*points), marker="o", markersize=3, linewidth=0.8, label=corner)
-        axis.axhline(15, color="red", linewidth=0.8, linestyle="--", label="limit")
+        axis.axhline(limit, color="red", linewidth=0.8, linestyle="--", label="limit")
+        if log_x:
+            axis.set_xscale("log")
+        else:
+            axis.xaxis.set_major_locator(MaxNLocator(integer=True))
         axis.set_title(title)
-        axis.set_xlabel("mismatch sample")
-        axis.set_xticks(range(0, 21, 5))
+        axis.set_xlabel(xlabel)
         axis.grid(True, linewidth=0.3)
-    axes[0].set_ylabel("largest tap error (mV)")
-    axes[0].set_ylim(0, 16)
-    axes[1].legend(fontsize=8, ncol=2)
-    figure.tight_layout()
-    figure.savefig(png)
-    print(f"plot_datasheet: wrote {png}")
-
-
-def phase_margin(rows, png):
-    """Smallest phase margin of the 13 buffers against the columns on a tap."""
-    figure, axes = plt.subplots(1, 2, figsize=(9, 3.4), dpi=100, sharey=True)
-    for axis, (fast, title) in zip(axes, RANGES):
-        for corner in CORNERS:
-            points = sorted((int(float(s["ncol"])), v) for r, c, s, v in rows
-                            if r == "phase_margin" and c == corner and float(s["fast"]) == fast)
-            if len(points) != 3:
-                raise ValueError(f"{len(points)} phase margins at {corner}, fast={fast}, not 3")
-            axis.plot(*zip(*points), marker="o", markersize=4, linewidth=0.8, label=corner)
-        axis.axhline(45, color="red", linewidth=0.8, linestyle="--", label="limit")
-        axis.set_xscale("log")
-        axis.set_title(title)
-        axis.set_xlabel("columns on the tap")
-        axis.grid(True, linewidth=0.3)
-    axes[0].set_ylabel("smallest phase margin (deg)")
-    axes[0].set_ylim(40, 90)
+    axes[0].set_ylabel(ylabel)
+    axes[0].set_ylim(*ylim)
     axes[1].legend(fontsize=8, ncol=2)
     figure.tight_layout()
     figure.savefig(png)
@@ -112,8 +93,10 @@ def main():
     rows = read_values(os.path.join(args.spec, "values.csv"))
     print(f"plot_datasheet: {len(rows)} values from {args.spec}")
     settle(args.spec, os.path.join(args.folder, "datasheet_settle.png"))
-    tap_error(rows, os.path.join(args.folder, "datasheet_tap_error.png"))
-    phase_margin(rows, os.path.join(args.folder, "datasheet_phase_margin.png"))
+    corner_curves(rows, "tap_error", "sample", 20, 15, "mismatch sample", "largest tap error (mV)", (0, 16),
+                  os.path.join(args.folder, "datasheet_tap_error.png"))
+    corner_curves(rows, "phase_margin", "ncol", 3, 45, "columns on the tap", "smallest phase margin (deg)", (40, 90),
+                  os.path.join(args.folder, "datasheet_phase_margin.png"), log_x=True)
 
 
 if __name__ == "__main__":
