@@ -14,9 +14,10 @@ MODEL_FILES = ["model/humlad_model.sv", "bench/model/rows_tb.sv"]
 MODEL_TOP = "humlad_model_rows"
 STEP_TIME = 5e-6
 
-# Steps of the settle bench: tap, from, its drive points and the string to each
-RISE = {"tap": 26, "step": 1.625 - 0.300, "above": 12, "below": 12}
-FALL = {"tap": 37, "step": 1.350 - 2.700, "above": 10, "below": 12}
+# Steps of the settle bench, and the units of string from each tap to its drive points
+DESIGN = measure.design_voltages()
+RISE = {"step": DESIGN[26] - DESIGN[63], "above": 12, "below": 12}
+FALL = {"step": DESIGN[37] - DESIGN[0], "above": 10, "below": 12}
 NCOL = 132
 C_COL = 20e-12
 
