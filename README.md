@@ -73,7 +73,7 @@ In that run the benches took these times, summed over their runs (each ngspice r
 | flow (1 command, no corner) | 41 s | | | |
 | follower (2 runs, humlad_drawn) | 14 s | 9 s | 16 s | 9 s |
 
-The faults took 358 s in signoff/humlad.toml and 3 s in signoff/humlad_drawn.toml.
+The faults took 358 s in signoff/humlad.toml and 3 s in signoff/humlad_drawn.toml. Two later CI runs of the same benches on the same machine, on commits f078c5e and b82264d, gave the same figures but took 29.0 and 31.4 minutes (167 and 188 CPU minutes), every bench 20 to 40 % slower, so the 30-minute aim has no margin here.
 
 The plot below was drawn by that run from its own settle waveform at tt in the fast range.
 
