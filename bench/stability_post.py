@@ -26,22 +26,29 @@ def main(folder):
     margins = []
     for buffer, tap in enumerate(DRIVE_TAPS):
         # Hold each loop's operating point to the settled state
-        point = measure.read_point(os.path.join(folder, f"op{buffer}.txt"), names)
+        point = measure.read_point(os.path.join(folder, f"op{tap}.txt"), names + ["v(colfar)"])
         difference, name = measure.largest_difference(point, settled)
         if abs(difference) > measure.OPERATING_POINT_MATCH:
             raise measure.MeasurementError(f"operating point of buffer {buffer} on T{tap} is {difference * 1e3:+.3f} mV "
                                            f"from the settled state on {name}, so it has not settled")
-        print(f"buffer {buffer} on T{tap}: operating point within {abs(difference) * 1e3:.4f} mV of the settled state")
+
+        # Hold the column, which carries no DC current, to the selected tap
+        column = point["v(colfar)"] - point[f"v(t{tap})"]
+        if abs(column) > measure.COLUMN_SELECT_MATCH:
+            raise measure.MeasurementError(f"column of buffer {buffer} sits {column * 1e3:+.3f} mV from T{tap}, "
+                                           f"so the channel does not select it")
+        print(f"buffer {buffer} on T{tap}: operating point within {abs(difference) * 1e3:.4f} mV of the settled state, "
+              f"column {column * 1e3:+.3f} mV from the tap")
 
         # Hold the tap's column load to ncol columns
-        frequency, admittance = measure.read_complex(os.path.join(folder, f"load{buffer}.txt"))
+        frequency, admittance = measure.read_complex(os.path.join(folder, f"load{tap}.txt"))
         load = measure.column_load(frequency, admittance)
         if abs(load / expected - 1) > measure.COLUMN_LOAD_MATCH:
             raise measure.MeasurementError(f"column load on T{tap} is {load * 1e12:.1f} pF, "
                                            f"not {columns} x 20 pF within 5 %")
         print(f"buffer {buffer} on T{tap}: column load {load * 1e12:.2f} pF, {columns} x 20 pF {load / expected - 1:+.2%}")
 
-        frequency, loop = measure.read_complex(os.path.join(folder, f"loop{buffer}.txt"))
+        frequency, loop = measure.read_complex(os.path.join(folder, f"loop{tap}.txt"))
         margin, unity = measure.phase_margin(frequency, loop)
         margins.append(margin)
         print(f"buffer {buffer} on T{tap}: phase margin {margin:.2f} deg at {unity / 1e3:.2f} kHz, "

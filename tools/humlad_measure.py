@@ -20,6 +20,8 @@ STARTUP_CROSSING = 2.7
 SETTLED_WINDOW = 10e-6
 SETTLED_DRIFT = 10e-6
 OPERATING_POINT_MATCH = 0.1e-3
+# Half the 25 mV between adjacent taps, and well above Newton's tolerance on a column
+COLUMN_SELECT_MATCH = 10e-3
 COLUMN_CAPACITANCE = 20e-12
 COLUMN_LOAD_MATCH = 0.05
 
