@@ -12,23 +12,8 @@
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
 
-* References through their source resistance
-vr0 r0 0 2.7
-vr1 r1 0 2.425
-vr2 r2 0 2.075
-vr3 r3 0 1.775
-vr4 r4 0 1.2
-vr5 r5 0 0.9
-vr6 r6 0 0.55
-vr7 r7 0 0.3
-rin0 r0 vin0 1k
-rin1 r1 vin1 1k
-rin2 r2 vin2 1k
-rin3 r3 vin3 1k
-rin4 r4 vin4 1k
-rin5 r5 vin5 1k
-rin6 r6 vin6 1k
-rin7 r7 vin7 1k
+* References
+.include $ROOT/bench/references.spice
 
 * Logic stimulus, reset and then one load of code 26 (011010)
 vrst rst 0 pwl(0 {vddl} 100n {vddl} 102n 0 300n 0 302n {vddl})
@@ -63,6 +48,9 @@ xcol col colfar 0 column_line
 .tran 20n {tend} 0 200n
 .control
 save i(vdd) v(colfar)
+
+* Power up where Newton fails, as in the settle bench
+optran 1 1 1 100n 60u 0
 run
 meas tran supply avg i(vdd) from=22u to=32u
 meas tran column find v(colfar) at=32u

@@ -1,8 +1,8 @@
 * Humlad settle bench: worst-load row steps at the far end of the drawn column
 
 .param fast=1 ncol=132
-.param row={fast > 0.5 ? 40u : 90u}
-.param t0=2u t1={t0+row} t2={t0+2*row} t3={t0+3*row} tend={t0+4*row}
+.param row={fast > 0.5 ? 40u : 90u} first={row}
+.param t0=2u t1={t0+first} t2={t1+row} t3={t2+row} tend={t3+row}
 
 .include $ROOT/spice/humlad_mux.spice
 .include $ROOT/spice/humlad_core.spice
@@ -13,23 +13,8 @@
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
 
-* References through their source resistance
-vr0 r0 0 2.7
-vr1 r1 0 2.425
-vr2 r2 0 2.075
-vr3 r3 0 1.775
-vr4 r4 0 1.2
-vr5 r5 0 0.9
-vr6 r6 0 0.55
-vr7 r7 0 0.3
-rin0 r0 vin0 1k
-rin1 r1 vin1 1k
-rin2 r2 vin2 1k
-rin3 r3 vin3 1k
-rin4 r4 vin4 1k
-rin5 r5 vin5 1k
-rin6 r6 vin6 1k
-rin7 r7 vin7 1k
+* References
+.include $ROOT/bench/references.spice
 
 * Logic stimulus, one clock pulse at each load
 * Codes 63, 26, 0, 37 split into bits 5, 2, 0 (1 0 0 1) and bits 4, 3, 1 (1 1 0 0).
@@ -99,6 +84,15 @@ xothercol ocol ocolfar 0 others_line
 .tran 20n {tend} 0 200n
 .control
 save v(colfar) v(clk) v(t26) v(t37) v(col)
+
+* Power up where Newton fails
+* At the slow corners Newton, gmin and source stepping fail, and ngspice's own
+* transient fallback of 10 us leaves the macro unsettled, so the fallback runs
+* 60 us. It starts from where source stepping stopped and takes no ramp,
+* because with the register's bridges a power-up ramped from 0 V stops with
+* "timestep too small". The post script fails a run whose column or taps
+* still move before the first measured row.
+optran 1 1 1 100n 60u 0
 run
 set wr_singlescale
 set wr_vecnames

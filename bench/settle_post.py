@@ -9,10 +9,11 @@ import humlad_measure as measure
 
 CODES = [63, 26, 0, 37]
 CLOCK_THRESHOLD = 0.5
+SETTLED = ["v(colfar)", "v(t26)", "v(t37)"]
 
 
 def main(folder):
-    table = measure.read_table(os.path.join(folder, "settle.txt"), ["time", "v(clk)", "v(colfar)"])
+    table = measure.read_table(os.path.join(folder, "settle.txt"), ["time", "v(clk)"] + SETTLED)
     time, clock, column = table["time"], table["v(clk)"], table["v(colfar)"]
     design = measure.design_voltages()
 
@@ -21,6 +22,11 @@ def main(folder):
     if len(edges) != len(CODES):
         raise measure.MeasurementError(f"{len(edges)} clock edges, not {len(CODES)}")
     ends = edges[1:] + [time[-1]]
+
+    # Hold the state before the first measured row to its drift limit
+    before = {name: [value for t, value in zip(time, table[name]) if t <= edges[1]] for name in table}
+    _, drift, moving = measure.settled_state(before, SETTLED)
+    print(f"drift over the 10 us before row 1: {drift * 1e6:.3f} uV on {moving}")
 
     # Measure each row against its design voltage
     errors, times = [], {}

@@ -11,23 +11,8 @@
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
 
-* References through their source resistance
-vr0 r0 0 2.7
-vr1 r1 0 2.425
-vr2 r2 0 2.075
-vr3 r3 0 1.775
-vr4 r4 0 1.2
-vr5 r5 0 0.9
-vr6 r6 0 0.55
-vr7 r7 0 0.3
-rin0 r0 vin0 1k
-rin1 r1 vin1 1k
-rin2 r2 vin2 1k
-rin3 r3 vin3 1k
-rin4 r4 vin4 1k
-rin5 r5 vin5 1k
-rin6 r6 vin6 1k
-rin7 r7 vin7 1k
+* References
+.include $ROOT/bench/references.spice
 
 * Range and code from DC levels
 vfast fastd 0 {fast*vddl}
@@ -54,20 +39,20 @@ xcol col colfar 0 column_line
 
 .options klu rshunt=1e12
 .control
-* Operating point, then settle for 50 us
+* Operating point, then the drift window
 * Newton fails at the slow corners in the low-power range, and where source
 * stepping fails too it leaves a state from which ngspice's transient fallback
 * can stop with "timestep too small". Source stepping is left out, and the
 * fallback is a power-up of 60 us with the sources ramped over 10 us. The taps
-* are read at the end of the transient after it, and the post script fails a
-* run whose taps still drift.
+* are read at the end of the 11 us transient after it, and the post script
+* fails a run whose taps still move over its last 10 us.
 optran 1 1 0 100n 60u 10u
 save v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14)
 + v(t15) v(t16) v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23) v(t24) v(t25) v(t26) v(t27) v(t28)
 + v(t29) v(t30) v(t31) v(t32) v(t33) v(t34) v(t35) v(t36) v(t37) v(t38) v(t39) v(t40) v(t41) v(t42)
 + v(t43) v(t44) v(t45) v(t46) v(t47) v(t48) v(t49) v(t50) v(t51) v(t52) v(t53) v(t54) v(t55) v(t56)
 + v(t57) v(t58) v(t59) v(t60) v(t61) v(t62) v(t63)
-tran 0.5u 50u
+tran 0.5u 11u
 set wr_singlescale
 set wr_vecnames
 wrdata taps.txt v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12)

@@ -48,16 +48,16 @@ def run_post(script, files, environment=None):
 DELAY = 0.2e-6
 
 
-def write_settle(path, rise_tau, fall_tau, row=40e-6, t0=2e-6):
+def write_settle(path, rise_tau, fall_tau, row=40e-6, t0=2e-6, first_tau=1e-6):
     """A settle table whose rising and falling rows are first-order steps."""
     design = measure.design_voltages()
     edges = [t0 + k * row for k in range(4)]
     codes = [63, 26, 0, 37]
-    taus = [1e-6, rise_tau, 0.5e-6, fall_tau]
+    taus = [first_tau, rise_tau, 0.5e-6, fall_tau]
     points = 2000
     with open(path, "w") as handle:
-        handle.write(" time v(clk) v(colfar)\n")
-        level = design[63]
+        handle.write(" time v(clk) v(colfar) v(t26) v(t37)\n")
+        level = design[0]
         for k in range(points * 4 + 1):
             t = t0 * 0.5 + (edges[-1] + row - t0 * 0.5) * k / (points * 4)
             clock = 1.2 if any(e <= t < e + 50e-9 for e in edges) else 0.0
@@ -67,7 +67,7 @@ def write_settle(path, rise_tau, fall_tau, row=40e-6, t0=2e-6):
                 if t >= edge + DELAY:
                     start = value if edge == edges[0] else design[codes[codes.index(code) - 1]]
                     value = design[code] + (start - design[code]) * math.exp(-(t - edge - DELAY) / tau)
-            handle.write(f" {t:.9e} {clock:.6e} {value:.9e}\n")
+            handle.write(f" {t:.9e} {clock:.6e} {value:.9e} {design[26]:.9e} {design[37]:.9e}\n")
     return edges
 
 
@@ -267,6 +267,12 @@ class SettlePost(unittest.TestCase):
             self.assertAlmostEqual(figures["ts_us"], (2e-6 * math.log(500) + DELAY) * 1e6, delta=0.1)
             self.assertLess(figures["level_error_mv"], 0.1)
 
+    def test_column_still_moving_before_row_1_fails(self):
+        # Row 0 from 2.7 V with a 4 us time constant still moves 1.3 mV over its last 10 us
+        code, figures = run_post("settle_post.py", {"settle.txt": lambda path: write_settle(path, 1e-6, 1e-6, first_tau=4e-6)})
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("ts_us", figures)
+
     def test_flat_column_fails(self):
         code, figures = run_post("settle_post.py", {"settle.txt": os.path.join(CASES, "settle_flat.txt")})
         self.assertEqual(code, 0)
@@ -345,13 +351,15 @@ def write_settled(path, drift=0.0):
             handle.write(" ".join(f"{v:.9e}" for v in [t] + [design[tap] + drift * (t - 100e-6) / 10e-6 for tap in DRIVE_TAPS]) + "\n")
 
 
-def write_point(offset=0.0, where=63):
-    """An operating point of the drive points, one of them off by offset."""
+def write_point(offset=0.0, where=63, column=63, column_offset=0.0):
+    """An operating point of the drive points, one of them off by offset, and the column on its tap."""
     def write(path):
         design = measure.design_voltages()
+        values = [design[tap] + (offset if tap == where else 0.0) for tap in DRIVE_TAPS]
+        values.append(design[column] + column_offset)
         with open(path, "w") as handle:
-            handle.write(" ".join(f"v(t{tap})" for tap in DRIVE_TAPS) + "\n")
-            handle.write(" ".join(f"{design[tap] + (offset if tap == where else 0.0):.9e}" for tap in DRIVE_TAPS) + "\n")
+            handle.write(" ".join(f"v(t{tap})" for tap in DRIVE_TAPS) + " v(colfar)\n")
+            handle.write(" ".join(f"{value:.9e}" for value in values) + "\n")
     return write
 
 
@@ -379,9 +387,9 @@ def write_load(capacitance):
 
 
 def stability_files(columns=132):
-    files = {f"loop{k}.txt": write_loop(100e3) for k in range(13)}
-    files.update({f"load{k}.txt": write_load(columns * 20e-12) for k in range(13)})
-    files.update({f"op{k}.txt": write_point() for k in range(13)})
+    files = {f"loop{tap}.txt": write_loop(100e3) for tap in DRIVE_TAPS}
+    files.update({f"load{tap}.txt": write_load(columns * 20e-12) for tap in DRIVE_TAPS})
+    files.update({f"op{tap}.txt": write_point(column=tap) for tap in DRIVE_TAPS})
     files["settled.txt"] = write_settled
     return files
 
@@ -406,7 +414,7 @@ class StabilityPost(unittest.TestCase):
         for first, second in [(100e3, 50e3), (50e3, 100e3)]:
             files = stability_files()
             files["loop0.txt"] = write_loop(first)
-            files["loop12.txt"] = write_loop(second)
+            files["loop63.txt"] = write_loop(second)
             code, figures = run_stability(files)
             self.assertEqual(code, 0)
             frequency = [10 ** (1 + k / 40) for k in range(241)]
@@ -416,14 +424,14 @@ class StabilityPost(unittest.TestCase):
     def test_unsettled_operating_point_fails(self):
         # The first circuit's ss_cold low-power state: T63 at 0.438 V instead of 0.303 V
         files = stability_files()
-        files["op12.txt"] = write_point(0.138)
+        files["op63.txt"] = write_point(0.138)
         code, figures = run_stability(files)
         self.assertNotEqual(code, 0)
         self.assertNotIn("pm_deg", figures)
 
     def test_operating_point_just_off_fails(self):
         files = stability_files()
-        files["op5.txt"] = write_point(-0.2e-3, where=20)
+        files["op20.txt"] = write_point(-0.2e-3, where=20, column=20)
         code, figures = run_stability(files)
         self.assertNotEqual(code, 0)
 
@@ -435,7 +443,7 @@ class StabilityPost(unittest.TestCase):
 
     def test_missing_operating_point_fails(self):
         files = stability_files()
-        del files["op7.txt"]
+        del files["op43.txt"]
         code, figures = run_stability(files)
         self.assertNotEqual(code, 0)
 
@@ -447,16 +455,31 @@ class StabilityPost(unittest.TestCase):
     def test_column_load_twice_too_large_fails(self):
         # The lumped load of the other columns counted twice
         files = stability_files(12)
-        files["load3.txt"] = write_load(24 * 20e-12)
+        files["load8.txt"] = write_load(24 * 20e-12)
         code, figures = run_stability(files, 12)
         self.assertNotEqual(code, 0)
         self.assertNotIn("pm_deg", figures)
 
     def test_column_load_just_off_fails(self):
         files = stability_files(132)
-        files["load12.txt"] = write_load(132 * 20e-12 * 1.06)
+        files["load63.txt"] = write_load(132 * 20e-12 * 1.06)
         code, figures = run_stability(files, 132)
         self.assertNotEqual(code, 0)
+
+    def test_column_on_the_next_tap_fails(self):
+        # The channel of the buffer on T32 selecting T33, 25 mV lower
+        files = stability_files()
+        files["op32.txt"] = write_point(column=33)
+        code, figures = run_stability(files)
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("pm_deg", figures)
+
+    def test_column_within_newton_tolerance_passes(self):
+        for offset in [2e-3, -2e-3]:
+            files = stability_files()
+            files["op8.txt"] = write_point(column=8, column_offset=offset)
+            code, figures = run_stability(files)
+            self.assertEqual(code, 0, offset)
 
     def test_missing_column_count_fails(self):
         code, figures = run_post("stability_post.py", stability_files())
@@ -464,7 +487,7 @@ class StabilityPost(unittest.TestCase):
 
     def test_missing_load_fails(self):
         files = stability_files()
-        del files["load5.txt"]
+        del files["load20.txt"]
         code, figures = run_stability(files)
         self.assertNotEqual(code, 0)
 
