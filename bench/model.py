@@ -14,6 +14,11 @@ MODEL_FILES = ["model/humlad_model.sv", "bench/model/rows_tb.sv"]
 MODEL_TOP = "humlad_model_rows"
 STEP_TIME = 5e-6
 
+# Rows of the transistor settle: the first as long as the settle bench's, so
+# that its drift figure holds, and the compared rows only as long as they need
+FIRST_ROW = 40e-6
+ROW = 30e-6
+
 # Steps of the settle bench, and the units of string from each tap to its drive points
 DESIGN = measure.design_voltages()
 RISE = {"step": DESIGN[26] - DESIGN[63], "above": 12, "below": 12}
@@ -41,13 +46,19 @@ def run_deck(folder, name, deck, parameters):
     spiceinit(folder)
     with open(os.path.join(ROOT, deck)) as handle:
         body = handle.read().split("\n", 1)[1].replace("$ROOT", ROOT)
+
+    # Set the parameters after the deck's own, since the last definition holds
+    body, end = body.rstrip().rsplit("\n", 1)
+    if end.strip().lower() != ".end":
+        raise measure.MeasurementError(f"{deck} does not end with .end")
     text = [f"* Humlad model bench, {name}",
             f".include {os.environ['SIGNOFF_HEADER']}",
-            f".include {os.environ['SIGNOFF_NETLIST']}"]
+            f".include {os.environ['SIGNOFF_NETLIST']}",
+            body]
     text += [f".param {key}={value!r}" for key, value in parameters.items()]
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
-        handle.write("\n".join(text) + "\n" + body)
+        handle.write("\n".join(text) + "\n.end\n")
     print(f"model: running {name}", flush=True)
     result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
@@ -111,7 +122,7 @@ def buffers(folder, fast, unit, channel):
 def transistor_settle(folder):
     """Fast-range settle bench on the corner's netlist, through its own post script."""
     sub = os.path.join(folder, "settle")
-    run_deck(sub, "settle", "bench/settle.sp", {"fast": 1})
+    run_deck(sub, "settle", "bench/settle.sp", {"fast": 1, "row": ROW, "first": FIRST_ROW})
     result = subprocess.run([sys.executable, os.path.join(ROOT, "bench", "settle_post.py")],
                             env=dict(os.environ, SIGNOFF_DIR=sub), capture_output=True, text=True)
     echo(result.stdout, "settle")

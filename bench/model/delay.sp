@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
 
 * SEL0 edge through the bench's source resistance, the other selects held at code 26
-vsel seld 0 pwl(0 0 1u 0 1.002u {vddl})
+vsel seld 0 pwl(0 0 100n 0 102n {vddl})
 rsel seld sel0 2k
 xls vdd vddl 0 sel0 s0 s0b humlad_lvlshift
 xwsel s0 0 cparasitic c=200f
@@ -26,6 +26,6 @@ xmux tap26 tap27 tap26 tap27 tap26 tap27 tap26 tap27 tap26 tap27 tap26 tap27 tap
 xwcol out 0 cparasitic c=100f
 
 .options reltol=1e-4 method=gear
-.tran 0.1n 2u
+.tran 0.1n 300n
 .meas tran t_delay trig v(sel0) val={vddl/2} rise=1 targ v(out) val=1.6125 fall=1
 .end
