@@ -430,6 +430,9 @@ foreach i {0 1} {
 # Place the reference resistor along the top
 # The generator leaves a 0.13 um poly gap between the last segment and its end
 # contact, so the gap is painted inside the generated cell before it is turned.
+# Magic extracts the resistor body (pres) as a floating net of its own with
+# about 138 fF to VSS, and it is left so because the kit's rppd model already
+# puts that capacitance on both ends of the resistor.
 puts "humlad_bias: resistor"
 set x_res 55.0
 set y_res 74.8
