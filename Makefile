@@ -51,11 +51,11 @@ crossings: all layout pex
 
 # Draw a laid-out cell from its Magic script
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := humlad_buf_n humlad_bias
+LAYOUTS := humlad_buf_n humlad_buf_p humlad_bias
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/geometry.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl </dev/null
@@ -74,7 +74,7 @@ pex: $(LAYOUTS:%=build/pex/%.spice)
 
 build/pex/%.spice: build/layout/%.gds build/%.spice tools/merge_fingers.py
 	@mkdir -p build/pex
-	signoff extract signoff/humlad_drawn.toml $* -D merged_buf_n="" -D merged_bias=""
+	signoff extract signoff/humlad_drawn.toml $* -D merged_buf_n="" -D merged_buf_p="" -D merged_bias=""
 	python3 tools/merge_fingers.py build/extracted/$*.spice $@
 
 # Plot the drawn cells into doc/
