@@ -1,6 +1,8 @@
-* Humlad follower bench: buffer on T0 with its bias, loaded as in place
+* Humlad follower bench: a drive-point buffer with its bias, loaded as in place
 
 .param fast=1
+* pmos_input=1 puts humlad_buf_p on T63 in place of humlad_buf_n on T0
+.param pmos_input=0
 * others_line and others_mux64 stand for ncol - 1 columns, so 133 gives a row of 132
 .param ncol=133
 
@@ -25,52 +27,77 @@ vlegp2 ibp2 ibpleg 0
 vlegp3 ibp3 ibpleg 0
 vlegp4 ibp4 ibpleg 0
 vlegp5 ibp5 ibpleg 0
+.if (pmos_input == 1)
+vlegn0 ibn0 ibnleg 0
+.else
 vlegp6 ibp6 ibpleg 0
+.endif
 
+.if (pmos_input == 1)
+* Buffer on T63 from the IBP6 leg, its loop broken at the inverting input
+vr7 r7 0 0.3
+rin7 r7 vin7 1k
+xbuf vdd 0 vin7 fb tap ibp6 humlad_buf_p
+vprobe fb tap dc 0 ac 1
+
+* String seen from T63: 20 units of 80 Ohm to the buffer on T62
+vr62 r62 0 0.55
+rstring tap r62 1600
+
+* Row of 132 columns through their channels, code 63 selecting T63
+vsel sel 0 {vdd}
+vselb selb 0 0
+xrow rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest
++ rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest
++ rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest
++ rest rest rest rest tap col sel selb sel selb sel selb sel selb sel selb sel selb vdd 0 others_mux64
+.else
 * Buffer on T0, its loop broken at the inverting input
 vr0 r0 0 2.7
 rin0 r0 vin0 1k
-xbuf vdd 0 vin0 fb t0 ibn0 humlad_buf_n
-vprobe fb t0 dc 0 ac 1
+xbuf vdd 0 vin0 fb tap ibn0 humlad_buf_n
+vprobe fb tap dc 0 ac 1
 
 * String seen from T0: 22 units of 80 Ohm to the buffer on T1
 vr1 r1 0 2.425
-rstring t0 r1 1760
+rstring tap r1 1760
 
 * Row of 132 columns through their channels, code 0 selecting T0
 vsel sel 0 0
 vselb selb 0 {vdd}
-xrow t0 rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest
+xrow tap rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest
 + rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest
 + rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest
 + rest rest rest rest col sel selb sel selb sel selb sel selb sel selb sel selb vdd 0 others_mux64
+.endif
 vcol col colnear 0
 xline colnear colfar 0 others_line
-vrest rest 0 2.4
+* Hold the unselected taps near the selected one
+vrest rest 0 {pmos_input == 1 ? 0.6 : 2.4}
 
 .options klu rshunt=1e12 keepopinfo
 .control
 set wr_singlescale
 set wr_vecnames
-save v(t0) v(fb) i(vcol)
+save v(tap) v(fb) i(vcol)
 
 * Operating point, from a power-up where Newton fails
 optran 0 0 0 100n 60u 10u
 
 * Settled state, 20 us after the operating point
 tran 0.5u 20u
-wrdata settled.txt v(t0)
+wrdata settled.txt v(tap)
 destroy all
 
 * Loop gain and column load
 reset
 ac dec 20 10 10meg
-let loop = -v(t0)/v(fb)
+let loop = -v(tap)/v(fb)
 wrdata loop.txt loop
-let load = i(vcol)/v(t0)
+let load = i(vcol)/v(tap)
 wrdata load.txt load
 setplot op1
-wrdata op.txt v(t0)
+wrdata op.txt v(tap)
 .endc
 
 .end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Phase margin of the buffer on T0 with its bias"""
+"""Phase margin of a drive-point buffer with its bias"""
 
 import os
 import sys
@@ -11,7 +11,8 @@ COLUMNS = 132
 
 
 def main(folder):
-    names = ["v(t0)"]
+    names = ["v(tap)"]
+    tap = "T63" if float(os.environ.get("SIGNOFF_PMOS_INPUT", "0")) > 0.5 else "T0"
 
     # Settled state and the AC operating point
     table = measure.read_table(os.path.join(folder, "settled.txt"), ["time"] + names)
@@ -19,8 +20,8 @@ def main(folder):
     point = measure.read_point(os.path.join(folder, "op.txt"), names)
     difference, _ = measure.largest_difference(point, settled)
     if abs(difference) > measure.OPERATING_POINT_MATCH:
-        raise measure.MeasurementError(f"operating point of T0 is {difference * 1e3:+.3f} mV from the settled state")
-    print(f"T0 settled at {settled['v(t0)']:.4f} V, drift {drift * 1e6:.3f} uV, operating point within {abs(difference) * 1e3:.4f} mV")
+        raise measure.MeasurementError(f"operating point of {tap} is {difference * 1e3:+.3f} mV from the settled state")
+    print(f"{tap} settled at {settled['v(tap)']:.4f} V, drift {drift * 1e6:.3f} uV, operating point within {abs(difference) * 1e3:.4f} mV")
 
     # Hold the column load to the whole row
     frequency, admittance = measure.read_complex(os.path.join(folder, "load.txt"))
