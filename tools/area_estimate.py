@@ -10,10 +10,7 @@ import klayout.db as db
 COUNTS = {"humlad_buf_n": 6, "humlad_buf_p": 7, "humlad_bias": 1, "humlad_ladder": 1,
           "humlad_mux2": 63, "humlad_lvlshift": 7}
 DIVIDER_UNITS = [3 + 4, 6 + 6, 12 + 11, 6 + 6, 4 + 3]
-DRAWN = ["humlad_buf_n", "humlad_bias"]
-
-# humlad_buf_p is humlad_buf_n with the devices' types swapped, so it takes the same layout factor
-LIKE = {"humlad_buf_p": "humlad_buf_n"}
+DRAWN = ["humlad_buf_n", "humlad_buf_p", "humlad_bias"]
 
 
 def number(text):
@@ -60,7 +57,7 @@ def main():
     total = 0.0
     counts = dict(COUNTS, humlad_divider=1)
     for cell, count in counts.items():
-        each = drawn[cell] if cell in drawn else devices[cell] * factors.get(LIKE.get(cell), overall)
+        each = drawn[cell] if cell in drawn else devices[cell] * overall
         source = "drawn" if cell in drawn else "estimated"
         total += each * count
         print(f"area: {cell:<16} {count:>3} x {each:>9.0f} um2 = {each * count:>9.0f} um2 ({source})")
