@@ -13,9 +13,12 @@ DRIVE_TAPS = [0, 1, 4, 8, 14, 20, 32, 43, 49, 55, 59, 62, 63]
 def main(folder):
     names = [f"v(t{tap})" for tap in DRIVE_TAPS]
     try:
-        columns = int(os.environ["SIGNOFF_NCOL"])
+        count = float(os.environ["SIGNOFF_NCOL"])
     except (KeyError, ValueError) as error:
         raise measure.MeasurementError("SIGNOFF_NCOL does not give the number of columns") from error
+    if count < 1 or count != int(count):
+        raise measure.MeasurementError(f"SIGNOFF_NCOL of {count:g} is not a whole number of columns")
+    columns = int(count)
     expected = columns * measure.COLUMN_CAPACITANCE
 
     # Settled state of the drive points

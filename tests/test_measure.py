@@ -481,6 +481,15 @@ class StabilityPost(unittest.TestCase):
             code, figures = run_stability(files)
             self.assertEqual(code, 0, offset)
 
+    def test_column_count_as_a_real_number_passes(self):
+        # signoff sim --at ncol=132 gives the count as 132.0
+        code, figures = run_post("stability_post.py", stability_files(), {"SIGNOFF_NCOL": "132.0"})
+        self.assertEqual(code, 0)
+
+    def test_fractional_column_count_fails(self):
+        code, figures = run_post("stability_post.py", stability_files(), {"SIGNOFF_NCOL": "131.5"})
+        self.assertNotEqual(code, 0)
+
     def test_missing_column_count_fails(self):
         code, figures = run_post("stability_post.py", stability_files())
         self.assertNotEqual(code, 0)
