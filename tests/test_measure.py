@@ -506,16 +506,16 @@ class StabilityPost(unittest.TestCase):
         self.assertNotIn("pm_deg", figures)
 
 
-def follower_files():
+def follower_files(level=2.7003):
     def settled(path):
         with open(path, "w") as handle:
-            handle.write("time v(t0)\n")
+            handle.write("time v(tap)\n")
             for step in range(21):
-                handle.write(f"{step * 1e-6:.9e} 2.7003\n")
+                handle.write(f"{step * 1e-6:.9e} {level}\n")
 
     def point(path):
         with open(path, "w") as handle:
-            handle.write("v(t0)\n2.7003\n")
+            handle.write(f"v(tap)\n{level}\n")
 
     return {"settled.txt": settled, "op.txt": point, "loop.txt": write_loop(100e3), "load.txt": write_load(132 * 20e-12)}
 
@@ -527,6 +527,11 @@ class FollowerPost(unittest.TestCase):
         frequency = [10 ** (1 + k / 40) for k in range(241)]
         expected, _ = measure.phase_margin(frequency, [1000 / (1 + 1j * f / 100) / (1 + 1j * f / 100e3) for f in frequency])
         self.assertAlmostEqual(figures["pm_deg"], expected, delta=0.01)
+
+    def test_known_margin_of_the_pmos_input_buffer(self):
+        code, figures = run_post("follower_post.py", follower_files(0.2998), {"SIGNOFF_PMOS_INPUT": "1"})
+        self.assertEqual(code, 0)
+        self.assertGreater(figures["pm_deg"], 45)
 
     def test_one_column_fails(self):
         files = follower_files()
