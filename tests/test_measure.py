@@ -531,7 +531,9 @@ class FollowerPost(unittest.TestCase):
     def test_known_margin_of_the_pmos_input_buffer(self):
         code, figures = run_post("follower_post.py", follower_files(0.2998), {"SIGNOFF_PMOS_INPUT": "1"})
         self.assertEqual(code, 0)
-        self.assertGreater(figures["pm_deg"], 45)
+        frequency = [10 ** (1 + k / 40) for k in range(241)]
+        expected, _ = measure.phase_margin(frequency, [1000 / (1 + 1j * f / 100) / (1 + 1j * f / 100e3) for f in frequency])
+        self.assertAlmostEqual(figures["pm_deg"], expected, delta=0.01)
 
     def test_one_column_fails(self):
         files = follower_files()
