@@ -45,14 +45,11 @@ degrees. Run them with::
 Results
 -------
 
-These figures come from ``make crossings JOBS=7`` on 2026-12-23, with
-humlad_buf_n and humlad_bias simulated from their extracted layouts and the
-other cells from their schematics. The run ended SIGNOFF FAIL on the one
-missing value below, and took 1256 s of ngspice time in all (459 s for the
-longest run, the low-power stability run at ss_bcs). The taps bench was
-changed after that run (its operating point no longer uses source stepping),
-and its six crossing runs were repeated with ``signoff sim
-signoff/humlad_crossings.toml taps``, which gave the same figures.
+These figures come from ``make crossings JOBS=8`` on 2026-12-23, on commit
+{commit} with humlad_buf_n, humlad_buf_p and humlad_bias simulated from their
+extracted layouts and the other cells from their schematics. Every row was met
+at every crossing, and the run took 386 s of ngspice time in all, with 65 s of
+wall time on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -65,8 +62,8 @@ signoff/humlad_crossings.toml taps``, which gave the same figures.
    * - startup, 1 us ramp
      - 20 us
      - 1.45
-     - 2.13
-     - 1.73
+     - 2.12
+     - 1.72
    * - startup, 1 ms ramp
      - 20 us
      - 0
@@ -84,21 +81,18 @@ signoff/humlad_crossings.toml taps``, which gave the same figures.
      - 0.68
    * - phase_margin, fast range, 132 columns
      - 45 deg
-     - 52.8
-     - 52.1
-     - 53.5
+     - 52.2
+     - 51.6
+     - 52.9
    * - phase_margin, low-power range, 132 columns
      - 45 deg
-     - no value
-     - 56.2
-     - 57.1
+     - 55.5
+     - 55.9
+     - 56.6
 
-Every figure that was measured meets its limit, and no block stopped working
-at a crossing. The low-power stability run at ss_bcs gave no value because
-ngspice stopped in the loop of T4. Newton, gmin stepping and source stepping
-all failed there, and the power-up that follows stopped with "timestep too
-small". The other 12 loops of that run gave 55.9 degrees worst (T32), which
-was read from their loop files and is not a signoff figure. The same run on
-the schematic, before the layouts, stopped in the loops of T1 and T32. Three
-changes to the bench's power-up are recorded in the design failures. The run
-stands in signoff/pending as ``humlad_crossings:spec:phase_margin``.
+The low-power stability run at ss_bcs, which gave no value before, now takes
+every loop's operating point from the run's settled state, as the stability
+bench does at every corner since the sign-off's time was cut. All 13 loops
+converged, 12 by Newton from that state and one through the power-up. Three
+earlier changes to the bench's power-up, which did not mend that run, are
+recorded in the design failures.

@@ -258,6 +258,58 @@ operating-point check caught. One power-up for the whole run, with each loop
 settled by a 20 us transient from the state before, passed at ss_cold but
 stopped in the first loop at the crossing.
 
+- Attempt 4, each loop's operating point by Newton from the run's own settled
+  state, loaded as nodesets, as the stability bench now does at every corner
+  (see the sign-off time above): all 13 loops converged at the crossing, 12 by
+  Newton and T63 through the power-up, with 55.5 degrees worst, and the whole
+  crossings run met every row (``make crossings``, with the extracted buffers
+  and bias). The row left signoff/pending.
+
+Sign-off time of the operating points
+-------------------------------------
+
+CI took 136 to 188 CPU minutes, and half of it was the stability bench, where
+each of the 13 AC runs of a run found its own operating point, at the slow
+corners through a power-up of 60 us. These were met while cutting that time:
+
+- ngspice reads a nodeset only with the netlist. ``listing deck`` writes a
+  netlist that ngspice can't read back (``.if`` lines in another form, long
+  lines cut), a shell redirection in ``shell`` is taken by ngspice for its own
+  output unless the whole command is quoted, and ``source`` of several files
+  writes a joined copy into a folder under HOME that an empty HOME lacks. Fix:
+  the stability bench writes the settled state with ``wrnodev``, turns it into
+  nodesets with one quoted ``sed``, appends its own deck with one quoted
+  ``cat``, and sources that file.
+- Nodesets on the core alone, with the channels and columns left free because
+  each loop selects another tap, made Newton fail in six loops at tt with 12
+  columns and in several at ss_cold, and where it converged, the loop of T32
+  at tt came out 0.32 degrees above the run before the cut. The post script's
+  new check found the column of T8 1.8 mV from its tap. Fix: every node gets
+  its nodeset, and the loop of T63 at ss_cold, whose 63 channel switches all
+  change from the power-up's code 0, falls back to the power-up.
+- Reloading the circuit for each loop cost 2.3 s of parsing a loop, and a
+  power-up inside a loop leaves the circuit's sources at zero for every later
+  operating point (as met before). Fix: one circuit serves all 13 loops, and a
+  loop whose operating point finds T0 below 1 V reloads it with ``reset`` and
+  runs again. In CI only the last loop (T63) has fallen back so far, so the
+  reload was run once by hand on a copy of the ss_cold low-power deck with 132
+  columns and T63 first: the loop of T0 reloaded, and all 13 margins equalled
+  those of the run in CI to 0.001 degrees.
+- Newton stops within its relative tolerance, so a column, which carries no
+  current in DC, ends up to 2 mV from its tap (reltol = 1e-3), while the loop
+  gains equal those of a run that reloaded the circuit for each loop to 0.001
+  degrees. Fix: the column check allows 10 mV, half the step between
+  adjacent taps.
+- The settle bench's power-up ramped from 0 V (``optran 1 1 0 100n 60u 10u``
+  and ``optran 0 0 0``) stopped with "timestep too small" at ss_cold in both
+  ranges, with the register's bridges in the circuit. Fix: the power-up starts
+  from where source stepping stopped and takes no ramp (``optran 1 1 1 100n
+  60u 0``), as ngspice's own 10 us fallback did, and runs 60 us.
+- A taps power-up of 40 us with Newton and gmin stepping left out left T62
+  drifting by 28 uV over the last 10 us at ss_cold in the low-power range, and
+  stopped at once at ff_cold. The taps bench keeps Newton, gmin stepping and
+  the 60 us power-up, and only its drift window was cut to 11 us.
+
 Taps bench operating point with the extracted cells
 ---------------------------------------------------
 
