@@ -71,3 +71,47 @@ proc port_label {net x y layer} {
     label $net c $layer
     port make
 }
+
+# Draw row 1, the NMOS output device with its class-AB stack beside it
+# Both buffers share this row, and each script gives its own reach and land.
+proc output_row {} {
+    tap sub 131.0 0.0
+    rect metal1 0 -0.6 113.7 0.0
+
+    # Place the NMOS output XMNO in row 1
+    lassign [fet xmno sg13_hv_nmos 3.0 1.6 5 1 80] left bottom
+    set top [expr {$bottom + 5}]
+    for {set k 0} {$k <= 80} {incr k 2} { drop [stripe $left 1 $k] $bottom 0.0 }
+    for {set k 1} {$k < 80} {incr k 2} {
+        foreach y {2.2 3.0 3.8 4.6 5.4} { via via2 [stripe $left 1 $k] $y }
+    }
+    rect metal3 [expr {[stripe $left 1 1] - 0.2}] 2.0 [expr {[stripe $left 1 79] + 0.2}] 5.6
+    gatebar $left [expr {$left + 80 * 1.38 + 0.3}] $top
+    set x [finger $left 1 79]
+    via via2 $x 7.0
+    rect metal3 [expr {$x - 0.15}] 6.85 [expr {$x + 0.15}] 8.25
+    track 8.1 [expr {$x - 0.15}] [reach gn]
+    land gn 8.1
+
+    # Stack XMNS1 and XMNS2
+    lassign [fet xmns1 sg13_hv_nmos 116.0 1.6 5 1 3] left bottom
+    foreach k {0 2} { drop [stripe $left 1 $k] $bottom 0.0 }
+    foreach k {1 3} { tie [stripe $left 1 $k] $top; via via2 [stripe $left 1 $k] 2.4 }
+    gatebar $left [expr {$left + 4.44}] $top
+
+    lassign [fet xmns2 sg13_hv_nmos 122.0 1.6 5 1 3] left bottom
+    foreach k {0 2} { via via2 [stripe $left 1 $k] 2.4 }
+    foreach k {1 3} { tie [stripe $left 1 $k] $top; via via2 [stripe $left 1 $k] 3.4 }
+    track 2.4 117.33 125.11
+    track 3.4 123.33 [reach vbn]
+    land vbn 3.4
+
+    # Place XMNF from gn to gp, gate on the XMNS2 bar
+    lassign [fet xmnf sg13_hv_nmos 128.0 1.6 5 1 1] left bottom
+    gatebar 122.0 [expr {$left + 1.68}] $top
+    via via2 [stripe $left 1 0] 6.0
+    rect metal3 [expr {[stripe $left 1 0] - 0.15}] 5.85 [expr {[stripe $left 1 0] + 0.15}] 8.25
+    via via2 [stripe $left 1 1] 5.0
+    track 5.0 [expr {[stripe $left 1 1] - 0.2}] [reach gp]
+    land gp 5.0
+}
