@@ -50,7 +50,7 @@ xcol col colfar 0 column_line
 save i(vdd) v(colfar)
 
 * Power up where Newton fails, as in the settle bench
-optran 1 1 1 100n 60u 0
+optran 1 1 1 50n 60u 0
 run
 meas tran supply avg i(vdd) from=22u to=32u
 meas tran column find v(colfar) at=32u

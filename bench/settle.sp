@@ -92,7 +92,7 @@ save v(colfar) v(clk) v(t26) v(t37) v(col)
 * because with the register's bridges a power-up ramped from 0 V stops with
 * "timestep too small". The post script fails a run whose column or taps
 * still move before the first measured row.
-optran 1 1 1 100n 60u 0
+optran 1 1 1 50n 60u 0
 run
 set wr_singlescale
 set wr_vecnames

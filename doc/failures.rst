@@ -302,9 +302,14 @@ corners through a power-up of 60 us. These were met while cutting that time:
   adjacent taps.
 - The settle bench's power-up ramped from 0 V (``optran 1 1 0 100n 60u 10u``
   and ``optran 0 0 0``) stopped with "timestep too small" at ss_cold in both
-  ranges, with the register's bridges in the circuit. Fix: the power-up starts
-  from where source stepping stopped and takes no ramp (``optran 1 1 1 100n
-  60u 0``), as ngspice's own 10 us fallback did, and runs 60 us.
+  ranges, with the register's bridges in the circuit. The power-up from where
+  source stepping stopped, with no ramp, passed on the schematic of
+  humlad_buf_p at a 100 ns step (``optran 1 1 1 100n 60u 0``), but with
+  humlad_buf_p extracted it stopped in both ranges at ss_cold in the first CI
+  run, and so did ngspice's own 10 us fallback. On copies of those decks a step
+  of 50 ns passed all four runs that fall back (ss_hot and ss_cold, both
+  ranges), while 200 ns stopped at ss_hot and 30 us or a ramp stopped at
+  ss_cold. Fix: ``optran 1 1 1 50n 60u 0`` in the settle and iq benches.
 - A taps power-up of 40 us with Newton and gmin stepping left out left T62
   drifting by 28 uV over the last 10 us at ss_cold in the low-power range, and
   stopped at once at ff_cold. The taps bench keeps Newton, gmin stepping and
