@@ -10,6 +10,7 @@ import humlad_measure as measure
 CODES = [63, 26, 0, 37]
 CLOCK_THRESHOLD = 0.5
 SETTLED = ["v(colfar)", "v(t26)", "v(t37)"]
+DRIFT_SHARE = 0.1
 
 
 def main(folder):
@@ -23,10 +24,13 @@ def main(folder):
         raise measure.MeasurementError(f"{len(edges)} clock edges, not {len(CODES)}")
     ends = edges[1:] + [time[-1]]
 
-    # Hold the state before the first measured row to its drift limit
+    # Hold the state before the first measured row to a tenth of that row's band
+    # A slower drift than that moves no settling time, and a run can't settle
+    # a macro whose buffers recover slowly to the taps bench's 10 uV.
+    limit = DRIFT_SHARE * measure.SETTLE_BAND * abs(design[CODES[1]] - design[CODES[0]])
     before = {name: [value for t, value in zip(time, table[name]) if t <= edges[1]] for name in table}
-    _, drift, moving = measure.settled_state(before, SETTLED)
-    print(f"drift over the 10 us before row 1: {drift * 1e6:.3f} uV on {moving}")
+    _, drift, moving = measure.settled_state(before, SETTLED, limit=limit)
+    print(f"drift over the 10 us before row 1: {drift * 1e6:.3f} uV on {moving} (at most {limit * 1e6:.0f} uV)")
 
     # Measure each row against its design voltage
     errors, times = [], {}

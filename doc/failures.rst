@@ -310,6 +310,15 @@ corners through a power-up of 60 us. These were met while cutting that time:
   of 50 ns passed all four runs that fall back (ss_hot and ss_cold, both
   ranges), while 200 ns stopped at ss_hot and 30 us or a ramp stopped at
   ss_cold. Fix: ``optran 1 1 1 50n 60u 0`` in the settle and iq benches.
+- The settle bench's drift figure first failed a run above 10 uV, the taps
+  bench's limit. In the CI run of commit a41fcd4 the planted fault
+  miller_cap_4x, whose PMOS-input buffers recover four times slower, then
+  left T37 moving by 62 uV before the first measured row of the model bench's
+  transistor settle, so the model bench gave no value and the fault counted
+  as not caught. A drift that small moves no settling time against a band of
+  2.65 mV. Fix: the limit is a tenth of the first measured row's band
+  (265 uV), and the faulty copy's settle then gives 22.8 us against the
+  model's 15.7 us at tt. Runs without the fault drift by 0.46 uV at most.
 - A taps power-up of 40 us with Newton and gmin stepping left out left T62
   drifting by 28 uV over the last 10 us at ss_cold in the low-power range, and
   stopped at once at ff_cold. The taps bench keeps Newton, gmin stepping and

@@ -273,6 +273,12 @@ class SettlePost(unittest.TestCase):
         self.assertNotEqual(code, 0)
         self.assertNotIn("ts_us", figures)
 
+    def test_column_moving_less_than_a_tenth_of_the_band_passes(self):
+        # A 3 us time constant in row 0 leaves 0.11 mV of drift, under the 0.265 mV limit
+        code, figures = run_post("settle_post.py", {"settle.txt": lambda path: write_settle(path, 1e-6, 1e-6, first_tau=3e-6)})
+        self.assertEqual(code, 0)
+        self.assertIn("ts_us", figures)
+
     def test_flat_column_fails(self):
         code, figures = run_post("settle_post.py", {"settle.txt": os.path.join(CASES, "settle_flat.txt")})
         self.assertEqual(code, 0)
