@@ -102,3 +102,103 @@ Not faults, after checking: the tap map, segment counts, divider ratios and
 Thevenin resistances, the headroom of each buffer type at its design voltage,
 the transmission gates at mid-rail at ss_cold, charge injection at a code
 change and the bias after a range switch.
+
+Review of the signed-off macro
+------------------------------
+
+With every row of the specification met at the four corners, the signed-off
+macro was read again, netlists, benches, model and a CI run of the same
+commit, with a few small decks run beside it. The table keeps what that review
+showed and the run that shows each repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R8
+     - The model is optimistic at the drive-point codes. The settle bench's row
+       from T26 to code 0 takes 6.80, 8.99, 4.79 and 5.24 us on transistors at
+       tt, ss_hot, ss_cold and ff_cold, and 4.95, 6.79, 5.28 and 3.78 us in
+       the model. The model holds the column still for a fixed T_d + T_SR and
+       has no term for the drive points' loop recovery, so its errors cancel
+       only at T26 and T37. The low-power range is 12 % short and never
+       compared, and the datasheet's "drive-point codes settle in about 5 us"
+       comes from the model.
+     - major
+     - Not yet repaired. The model is to take each drive point's recovery from
+       its closed loop in place, slew only while a buffer's output current is
+       at its limit, and the low-power range from its own block figures, and
+       to be held to a transistor sweep of every code.
+     - Open. The datasheet's every-code curve and its drive-point sentence
+       still come from the model.
+   * - R9
+     - The settle bench took its operating point from ngspice's 10 us
+       transient fallback. At ss_cold T63 started at 0.416 V and T32 at
+       1.4968 V. Row 0 absorbed it, but nothing would have caught a corner
+       whose recovery outlasts row 0.
+     - minor
+     - The settle and iq benches fall back to a 60 us power-up, and the settle
+       bench's post script prints the drift of the column, T26 and T37 over
+       the 10 us before the first measured row and fails the run above a
+       tenth of that row's 0.2 % band (265 uV). doc/verification.rst explains signoff's note on a transient
+       fallback as these checked power-ups.
+     - The drift figure in every settle run's log: at most 0.46 uV (ss_hot,
+       fast range) in the CI run of commit 049d162, against the 265 uV
+       limit. With humlad_buf_p still from its schematic, every settle figure
+       equalled that of the run before the change.
+   * - R10
+     - CI took 136 to 188 minutes of CPU time, half of it in the stability
+       bench, so a machine with 2 cores would need 70 to 95 of CI's 120
+       minutes, and one more extracted cell or mode bench could stop every
+       landing.
+     - major
+     - One power-up a stability run, with every loop's operating point by
+       Newton from that settled state, shorter drift windows in the taps and
+       stability benches, a 300 ns delay deck and 30 us compared rows in the
+       model bench.
+     - The CPU total that .ci/run prints, 76.1 CPU minutes in the CI run of
+       commit 049d162 against 136 to 188 minutes of CPU time before, and the
+       comparison of values.csv before and after the cut in
+       doc/verification.rst: the tap error moved by 0.0004 mV at most, the
+       phase margin by 0.008 degrees, model_agree by 0.18 points at ss_hot,
+       and every other row not at all.
+   * - R11
+     - The extracted humlad_bias has a floating net (net_3_8_81_41 of the
+       merged netlist) with 138 fF to VSS.
+     - minor
+     - It is the body of the reference resistor's rppd, which Magic extracts
+       as a net of its own. The kit's rppd model already puts that
+       capacitance on both ends, so it stays, and layout/humlad_bias.tcl says
+       so beside the resistor.
+     - The merged netlist (the net has no device) and LVS of humlad_bias in
+       signoff/humlad_drawn.toml, which matches.
+   * - R12
+     - The low-power stability run at the crossing ss_bcs with 132 columns
+       stopped with "timestep too small" and gave no value.
+     - minor
+     - The stability bench's operating points from the run's settled state.
+     - ``make crossings``, recorded in doc/crossings.rst: 55.5 degrees, every
+       row met at every crossing.
+   * - R13
+     - bench/stability.sp held 13 blocks that differ only in an index,
+       bench/startup.sp copied 26 buffer-and-load groups by hand, and the
+       same 16-line block of reference sources stood in four decks.
+     - minor
+     - One loop over the probes in the stability bench's control section, one
+       leg-load subcircuit of each buffer type instanced per leg, and
+       bench/references.spice included by every deck that needs it.
+     - The decks, and values.csv of the phase_margin, startup and tap_error
+       rows, unchanged to within the figures under R10.
+   * - R14
+     - The README's opening carried CI provenance, the fault table and the CPU
+       table between the results and the blocks.
+     - minor
+     - The README opens with the macro, its block diagram and its results,
+       then how to run it and the blocks. The CI times, the CPU table and the
+       fault table are in doc/verification.rst.
+     - README and doc/verification.rst.

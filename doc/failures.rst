@@ -268,7 +268,7 @@ stopped in the first loop at the crossing.
 Sign-off time of the operating points
 -------------------------------------
 
-CI took 136 to 188 CPU minutes, and half of it was the stability bench, where
+CI took 136 to 188 minutes of CPU time, and half of it was the stability bench, where
 each of the 13 AC runs of a run found its own operating point, at the slow
 corners through a power-up of 60 us. These were met while cutting that time:
 

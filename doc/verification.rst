@@ -1,0 +1,285 @@
+Verification
+============
+
+Humlad is signed off by ``signoff``, the sign-off command of the project's
+flow, in two configurations. Only a run whose last line is SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed stands in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Kind
+     - What it judges
+   * - signoff/humlad.toml
+     - models
+     - every row of the specification at the four corners, on the whole
+       macro with humlad_buf_n, humlad_buf_p and humlad_bias from their
+       extracted layouts and the other cells from their schematics, the
+       logic bench, the flow of humlad_ctrl and three planted faults
+   * - signoff/humlad_drawn.toml
+     - analog
+     - DRC, LVS and extraction of the three drawn cells, one follower row
+       for each buffer type with its bias alone, and the layout fault
+
+The limits of the specification are in signoff/humlad.limits.toml, a locked
+copy that humlad.toml includes. The crossings of the specification's ranges
+run outside CI (doc/crossings.rst).
+
+Operating points
+----------------
+
+Newton's method does not converge for the whole macro at the slow corners, and
+ngspice's own fallback, a transient of 10 us, ends before the low-power range
+has settled. Every bench that needs an operating point therefore falls back to
+a longer power-up and checks that the state it measures has stopped moving.
+signoff notes each run whose operating point came from such a transient
+("converged only by ngspice's transient fallback"), and in this project that
+note always means one of the checked power-ups below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Operating point
+     - Check
+   * - taps
+     - Newton and gmin stepping, else a power-up of 60 us with the sources
+       ramped over 10 us, then 11 us of transient
+     - every tap moves by at most 10 uV over the last 10 us
+   * - stability
+     - one power-up of 60 us a run, ramped over 10 us, and 11 us of
+       transient. The deck is then loaded again with every node's settled
+       voltage as a nodeset, and each of the 13 loops finds its operating
+       point by Newton from there, or else through the power-up
+     - the settled state moves by at most 10 uV over its last 10 us, every
+       loop's drive points lie within 0.1 mV of it, and the column lies within
+       10 mV of the probed tap
+   * - settle, iq
+     - Newton, gmin and source stepping, else a power-up of 60 us from where
+       source stepping stopped
+     - settle: the column, T26 and T37 move by at most a tenth of the first
+       measured row's 0.2 % band (265 uV) over the 10 us before that row
+   * - follower
+     - a power-up of 60 us ramped over 10 us, 20 us of transient, then the AC
+       run's own operating point
+     - the tap moves by at most 10 uV over the last 10 us, and the AC
+       operating point lies within 0.1 mV of the settled tap
+
+A power-up of the settle bench is not ramped, because with the register's
+bridges a power-up from 0 V stops with "timestep too small". The design
+failures keep the variants that did not work.
+
+Planted faults
+--------------
+
+Each fault is a patch under tests/faults/ that signoff applies to a copy of
+the project before it builds that copy and runs the row named beside it. A
+fault counts as caught when that row fails on the copy and passes without it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Caught by
+   * - no_startup_kick
+     - the bias start-up kick devices left out of the schematic and the layout
+     - startup, 60 to 254 us at every corner and ramp
+   * - ctrl_range_without_load
+     - humlad_ctrl copies fast_in at every clock edge, load or not
+     - logic_bench, 97,269 failures
+   * - miller_cap_4x
+     - both Miller capacitors of humlad_buf_p 110 um square instead of 55 um,
+       in its schematic and its layout script
+     - model_agree, 18.2 to 36.0 % at the four corners
+   * - crossed_input_pair
+     - the gates of the upper row of the input cross-quad of humlad_buf_n
+       crossed in the layout
+     - LVS of humlad_buf_n (signoff/humlad_drawn.toml)
+
+CI run
+------
+
+The figures of the README and the datasheet come from ``.ci/run`` on a clean
+clone of commit 049d162 on 2026-12-23, with an empty HOME, on a machine with
+8 cores. Both configurations ended SIGNOFF PASS, and all four planted faults
+were caught. The run took 16.0 minutes and 76.1 CPU minutes in all, which is
+the total that ``.ci/run`` prints last. signoff/humlad.toml took 535 s for its
+rows and 298 s for its three faults, and signoff/humlad_drawn.toml 93 s for
+its rows and 16 s for its extraction, LVS, DRC and fault.
+
+The table gives the ngspice time of each bench at each corner, summed over its
+runs. Each ngspice run has one thread, so its time is CPU time. The model
+bench's time is that of its command, which runs its decks one after another.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - taps (40 runs a corner)
+     - 195 s
+     - 411 s
+     - 653 s
+     - 199 s
+   * - settle (2 runs)
+     - 166 s
+     - 226 s
+     - 266 s
+     - 178 s
+   * - stability (6 runs)
+     - 152 s
+     - 160 s
+     - 178 s
+     - 145 s
+   * - model (1 command)
+     - 95 s
+     - 121 s
+     - 146 s
+     - 98 s
+   * - startup (2 runs)
+     - 34 s
+     - 33 s
+     - 39 s
+     - 38 s
+   * - iq (2 runs, tt only)
+     - 19 s
+     -
+     -
+     -
+   * - logic (1 command, no corner)
+     - 11 s
+     -
+     -
+     -
+   * - flow (1 command, no corner)
+     - 38 s
+     -
+     -
+     -
+   * - follower (4 runs, humlad_drawn)
+     - 21 s
+     - 34 s
+     - 174 s
+     - 33 s
+
+The benches came to 3,601 s in signoff/humlad.toml and 261 s in
+signoff/humlad_drawn.toml. The rest of the 76.1 minutes went to the three
+faults, the build, the layouts and their checks, the unit tests and the plots.
+Spread over 2 cores, the same 76.1 CPU minutes would need about 38 of CI's
+120 minutes, an estimate that this run did not measure.
+
+Cutting the sign-off's time
+---------------------------
+
+Before the cut, CI took 136 to 188 minutes of CPU time, and the stability bench
+alone 61 of them, because each of its 13 AC runs found its own operating
+point, at the slow corners through a power-up. The cut changed the benches,
+not the circuit:
+
+- The stability bench powers up once a run, takes the settled state after
+  11 us more, loads its deck again with that state as nodesets, and finds
+  each loop's operating point by Newton from there.
+- The taps bench's transient after the operating point is 11 us instead of
+  50 us, just longer than its 10 us drift window.
+- The model bench's switching-delay deck runs 300 ns around its select edge
+  instead of 2 us, and its transistor settle ends each compared row after
+  30 us instead of 40 us, with the first row kept at 40 us for its drift
+  figure.
+
+The cut was measured with ``signoff run signoff/humlad.toml --only spec`` on
+this machine, before on commit 334e92e (at 6 jobs, with other work running
+beside it) and after on commit 8aeabb2 (at 8 jobs), both with humlad_buf_p
+still simulated from its schematic. The ngspice time of each bench, summed
+over its runs, fell from 8,822 s to 4,664 s, and the whole command's CPU time
+from 144 to 76 minutes. The settle and taps benches took about as long as
+before, because their operating points did not change in kind, and the run
+after the cut had two more jobs at a time on the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - All corners
+   * - stability (6 runs a corner)
+     - 436 / 182 s
+     - 1,334 / 194 s
+     - 2,454 / 228 s
+     - 535 / 210 s
+     - 4,759 / 814 s
+   * - taps (40 runs)
+     - 209 / 240 s
+     - 489 / 628 s
+     - 857 / 914 s
+     - 260 / 237 s
+     - 1,815 / 2,019 s
+   * - settle (2 runs)
+     - 162 / 202 s
+     - 273 / 263 s
+     - 339 / 316 s
+     - 179 / 213 s
+     - 953 / 994 s
+   * - model (1 command)
+     - 188 / 112 s
+     - 275 / 142 s
+     - 311 / 161 s
+     - 186 / 117 s
+     - 960 / 532 s
+   * - startup (2 runs)
+     - 50 / 58 s
+     - 50 / 52 s
+     - 64 / 58 s
+     - 65 / 50 s
+     - 229 / 218 s
+   * - iq, logic and flow
+     - 106 / 87 s
+     -
+     -
+     -
+     - 106 / 87 s
+
+Both runs' values.csv were compared row by row with ``python3
+tools/compare_values.py`` (225 values each). The table gives the largest
+change of each row that moved; every other row, including function, settle_fast,
+settle_lp, iq_fast, iq_lp, startup and the logic and flow rows, came out
+identical.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Largest change
+     - Where
+     - Before
+     - After
+   * - tap_error
+     - -0.0004 mV
+     - ss_hot, low-power range, sample 3
+     - 4.1727 mV
+     - 4.1723 mV
+   * - phase_margin
+     - -0.008 deg
+     - ss_cold, low-power range, 132 columns
+     - 57.058 deg
+     - 57.050 deg
+   * - model_agree
+     - -0.18 points
+     - ss_hot
+     - 6.402 %
+     - 6.223 %
+
+The tap error moved because the taps are read 39 us earlier, and the phase
+margin because each loop's operating point now comes from Newton rather
+than from a power-up of its own. model_agree moved because the model bench's
+transistor rows end 10 us earlier: its settling time at ss_hot came out
+0.027 us longer (16.315 against 16.287 us), while the settle bench's own
+figure stayed at 16.287 us.

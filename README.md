@@ -20,7 +20,7 @@ The macro uses two-stage gamma buffering, after section 4.4 of "Two-Stage Drivin
 
 ## Results
 
-Every figure below comes from one CI run, `.ci/run` on a clean clone of commit 451cd34 on 2026-12-23, which ran `signoff run signoff/humlad.toml` and `signoff run signoff/humlad_drawn.toml` at all four corners. Both ended SIGNOFF PASS. In every transistor run humlad_buf_n and humlad_bias are simulated from their extracted layouts (capacitance only, fingers merged, see Layout), and humlad_buf_p, the string, the dividers, the mux and the level shifters from their schematics, so the Netlist column says "extracted + schematic" for the macro. The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C, wcs passives), ss_cold (3.0 V, -20 C, wcs) and ff_cold (3.6 V, -20 C, bcs). The datasheet, doc/datasheet.md, gives the same run for a user of the macro.
+These figures come from the CI run of commit 049d162 on 2026-12-23 (`.ci/run` on a clean clone), in which `signoff run` ended SIGNOFF PASS for both signoff/humlad.toml and signoff/humlad_drawn.toml. In every transistor row humlad_buf_n, humlad_buf_p and humlad_bias are simulated from their extracted layouts (capacitance only, fingers merged) and the string, dividers, mux and level shifters from their schematics, so the Netlist column says "extracted + schematic". The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C, wcs passives), ss_cold (3.0 V, -20 C, wcs) and ff_cold (3.6 V, -20 C, bcs). doc/datasheet.md gives the same run for a user of the macro, and doc/verification.rst gives its times and planted faults.
 
 | Row of the specification | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist | Status |
 |---|---|---|---|---|---|---|---|
@@ -28,62 +28,56 @@ Every figure below comes from one CI run, `.ci/run` on a clean clone of commit 4
 | Column level error, low-power range (function) | 20 mV | 0.22 | 0.26 | 0.24 | 0.20 | extracted + schematic | met |
 | Fast-range settling, worst of both steps (settle_fast) | 20 us | 12.2 | 16.3 | 12.3 | 9.3 | extracted + schematic | met |
 | Fast-range settling, stretch (settle_fast_stretch) | 15 us | 12.2 | 16.3 | 12.3 | 9.3 | extracted + schematic | missed at ss_hot, gates nothing |
-| Low-power-range settling (settle_lp) | 45 us | 15.8 | 21.2 | 15.9 | 11.9 | extracted + schematic | met |
-| Tap error over 20 mismatch samples, fast range (tap_error) | 15 mV | 6.31 | 6.42 | 6.25 | 6.17 | extracted + schematic | met |
-| Tap error over 20 mismatch samples, low-power range (tap_error) | 15 mV | 5.59 | 5.64 | 5.59 | 5.50 | extracted + schematic | met |
-| Smallest phase margin, fast range, 1/12/132 columns (phase_margin) | 45 deg | 52.5 | 53.3 | 53.8 | 52.1 | extracted + schematic | met |
-| Smallest phase margin, low-power range, 1/12/132 columns (phase_margin) | 45 deg | 56.0 | 56.6 | 57.1 | 55.7 | extracted + schematic | met |
+| Low-power-range settling (settle_lp) | 45 us | 15.7 | 21.2 | 15.9 | 11.9 | extracted + schematic | met |
+| Tap error over 20 mismatch samples, fast range (tap_error) | 15 mV | 6.60 | 6.68 | 6.47 | 6.44 | extracted + schematic | met |
+| Tap error over 20 mismatch samples, low-power range (tap_error) | 15 mV | 5.87 | 5.92 | 5.79 | 5.73 | extracted + schematic | met |
+| Smallest phase margin, fast range, 1/12/132 columns (phase_margin) | 45 deg | 52.0 | 52.8 | 53.2 | 51.5 | extracted + schematic | met |
+| Smallest phase margin, low-power range, 1/12/132 columns (phase_margin) | 45 deg | 55.6 | 56.3 | 56.6 | 55.2 | extracted + schematic | met |
 | Quiescent current, fast range (iq_fast) | 1.0 mA | 0.840 | | | | extracted + schematic | met |
 | Quiescent current, low-power range (iq_lp) | 0.6 mA | 0.520 | | | | extracted + schematic | met |
-| Bias start-up, 1 us ramp (startup) | 20 us | 1.79 | 2.15 | 1.62 | 1.55 | extracted + schematic | met |
+| Bias start-up, 1 us ramp (startup) | 20 us | 1.79 | 2.14 | 1.61 | 1.54 | extracted + schematic | met |
 | Bias start-up, 1 ms ramp (startup) | 20 us | 0 | 0 | 0 | 0 | extracted + schematic | met |
-| Model against transistors, fast-range settling (model_agree) | 10 % | 5.2 | 6.4 | 5.1 | 3.8 | model and extracted + schematic | met |
-| Model's fast-range settling (ts_model_us of model_agree) | | 12.83 | 17.33 | 12.91 | 9.63 | model | |
+| Model against transistors, fast-range settling (model_agree) | 10 % | 5.3 | 6.3 | 5.2 | 4.0 | model and extracted + schematic | met |
+| Model's fast-range settling (ts_model_us of model_agree) | | 12.83 | 17.33 | 12.90 | 9.64 | model | |
 | Failures of the logic bench (logic_bench) | 0 | 0 | | | | RTL and model | met |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | | | | RTL | met |
 | Worst setup slack of humlad_ctrl, slow and fast Liberty, 5 % derate (flow_setup) | 0 ns | 8.95 | | | | routed | met |
 | Worst hold slack, the same (flow_hold) | 0 ns | 0.187 | | | | routed | met |
 | Violations after routing (flow_routed) | 0 | 0 | | | | routed | met |
 | Buffer on T0 with its bias alone, 132 columns, phase margin, fast / low-power (follower_phase_margin, humlad_drawn) | 45 deg | 66.8 / 72.0 | 69.7 / 74.8 | 68.9 / 74.0 | 64.0 / 69.2 | extracted | met |
+| Buffer on T63 with its bias alone, 132 columns, phase margin, fast / low-power (follower_p_phase_margin, humlad_drawn) | 45 deg | 65.8 / 70.8 | 69.1 / 74.1 | 67.6 / 72.5 | 62.1 / 67.1 | extracted | met |
 
-A start-up time of 0 means that every leg current was already within 5 % of its final value when the supply crossed 2.7 V. Every tap error and phase margin is taken from a settled state. In that run no tap moved by more than 0.41 uV over the last 10 us of its taps run, every AC operating point of the stability bench lay within 0.005 mV of the settled state, and every column load that a probed tap drove was ncol x 20 pF to better than 0.01 %. humlad_buf_n and humlad_bias pass the kit's DRC deck with zero errors and match their schematics in LVS. The logic and flow rows are judged once, since no analog corner bears on them, and the flow times its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners.
-
-All four planted faults are caught in that run:
-
-| Fault | Patch | Caught by |
-|---|---|---|
-| no_startup_kick | the bias start-up kick devices left out of the schematic and the layout | startup, 60 to 255 us at every corner |
-| crossed_input_pair | the gates of the upper row of the input cross-quad of humlad_buf_n crossed in the layout | LVS of humlad_buf_n (humlad_drawn) |
-| ctrl_range_without_load | humlad_ctrl copies fast_in at every clock edge, load or not | logic_bench, 97,284 failures |
-| miller_cap_4x | both Miller capacitors of humlad_buf_p drawn 110 um square instead of 55 um | model_agree, 31 to 36 % at every corner |
-
-The crossings of the specification's ranges that the four corners leave out are run outside CI and recorded in doc/crossings.rst. Every figure measured there meets its limit, and one stability run gave no value (it stands in signoff/pending).
-
-In that run the benches took these times, summed over their runs (each ngspice run is single-threaded, so its time is CPU time, and the model bench's time is that of its command, which runs its decks one after another). The flow runs on 2 cores. The whole CI run took 23.5 minutes on 8 cores and 136 CPU minutes.
-
-| Bench | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| settle (2 runs a corner) | 164 s | 279 s | 335 s | 179 s |
-| taps (40 runs) | 201 s | 441 s | 817 s | 237 s |
-| stability (6 runs) | 424 s | 1045 s | 1822 s | 386 s |
-| iq (2 runs, tt only) | 23 s | | | |
-| startup (2 runs) | 39 s | 38 s | 41 s | 38 s |
-| model (1 command) | 132 s | 187 s | 222 s | 138 s |
-| logic (1 command, no corner) | 11 s | | | |
-| flow (1 command, no corner) | 41 s | | | |
-| follower (2 runs, humlad_drawn) | 14 s | 9 s | 16 s | 9 s |
-
-The faults took 358 s in signoff/humlad.toml and 3 s in signoff/humlad_drawn.toml. Two later CI runs of the same benches on the same machine, on commits f078c5e and b82264d, gave the same figures but took 29.0 and 31.4 minutes (167 and 188 CPU minutes), every bench 20 to 40 % slower, so the 30-minute aim has no margin here.
-
-The plot below was drawn by that run from its own settle waveform at tt in the fast range.
+A start-up time of 0 means that every leg current was already within 5 % of its final value when the supply crossed 2.7 V. Every tap error and phase margin is taken from a settled state (doc/verification.rst). The stretch row for fast-range settling is missed at ss_hot and gates nothing; doc/failures.rst holds its three attempts.
 
 ![Column and tap waveforms of the settle bench at tt in the fast range](doc/settle_tt.png)
+
+The plot was drawn by that run from its own settle waveform at tt in the fast range.
+
+## Running it
+
+You need ngspice, xschem, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), Python 3 with venv, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of the project's flow. The plots install matplotlib and its dependencies, pinned in tools/requirements-plot.txt, from the Python package index into build/plotenv. `make` builds the leaf-cell netlists from the schematics into build/ and compiles the register for ngspice's d_cosim. `make layout pex` draws the three laid-out cells and writes their merged extracted netlists, and `make layout-plots` redraws the layout plots in doc/.
+
+The main job is the settle bench at the typical corner. It runs the whole macro with the register in Icarus, steps the column from 0.3 V to T26 and from 2.7 V to T37 at worst load in both ranges, and plots the fast-range column and tap waveforms into build/settle_tt.png:
+
+    make settle-tt
+
+The tests are the unit tests of the measurements, the model, the finger merge, the values comparison and the flow's figures, then the whole sign-off at all four corners in both configurations, signoff/humlad.toml and signoff/humlad_drawn.toml:
+
+    make test
+
+The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row, cell and planted fault not yet met or built. `.ci/run` builds everything, runs `make test`, draws build/settle_tt.png and the datasheet's curves (into build/plots) from the sign-off run's own results, and prints the time of each bench at each corner, signoff/pending and the CPU time of the whole run.
+
+The corner crossings run outside CI, with their own configuration, signoff/humlad_crossings.toml, and are recorded in doc/crossings.rst:
+
+    make crossings
+
+The records that are too long for CI come from the model. `make records` runs the model bench at tt, then settles all 64 codes from 0.3 V and from 2.7 V in both ranges in the model with that run's block parameters, and plots them into doc/model_codes.png. `make flow` runs the OpenROAD flow of humlad_ctrl on its own, `make area` measures the drawn cells and estimates the rest, and `make datasheet-plots` redraws the datasheet's curves from the last sign-off run in build/signoff/humlad/. `python3 tools/compare_values.py BEFORE AFTER` prints the largest change of each row between two sign-off runs' values.csv.
 
 ## Blocks
 
 | Block | Source | Contents |
 |---|---|---|
-| humlad_buf_n, humlad_buf_p | xschem/, layout/humlad_buf_n.tcl | two-stage Miller buffers with class-AB output, NMOS and PMOS input pairs |
+| humlad_buf_n, humlad_buf_p | xschem/, layout/humlad_buf_n.tcl, layout/humlad_buf_p.tcl | two-stage Miller buffers with class-AB output, NMOS and PMOS input pairs |
 | humlad_bias | xschem/, layout/humlad_bias.tcl | self-biased reference with start-up and the range switch, 13 cascoded legs of 2.5 or 1.25 uA |
 | humlad_ladder | xschem/ | 192 rsil units of 80 Ohm, taps T0 to T63 |
 | humlad_divider | xschem/ | rhigh pair with ratio parameters ntop and nbot |
@@ -98,16 +92,19 @@ The leaf cells are drawn in xschem, and doc/schematics.rst records how they are 
 
 ## Layout
 
-humlad_buf_n and humlad_bias are drawn by Magic scripts, which place the kit's device generators and draw every wire by hand. `make layout` writes their GDS into build/layout/.
+humlad_buf_n, humlad_buf_p and humlad_bias are drawn by Magic scripts, which place the kit's device generators and draw every wire by hand. The two buffers share their geometry procedures and their output row through layout/geometry.tcl. `make layout` writes their GDS into build/layout/.
 
 | Cell | Script | Size | Area | Matching |
 |---|---|---|---|---|
 | humlad_buf_n | layout/humlad_buf_n.tcl | 167.4 x 96.8 um | 16,204 um2 | input pair as a cross-quad and first-stage mirror as A B B A, each with dummies; nbias and pref mirrors side by side; class-AB stacks beside their output devices; two 55 um MIM Miller capacitors over the devices |
+| humlad_buf_p | layout/humlad_buf_p.tcl | 168.6 x 85.8 um | 14,466 um2 | PMOS input pair as a cross-quad with dummies in a well of its own tied to the tail; first-stage mirror as A B B A over B A A B with dummies; class-AB stacks beside their output devices; two 55 um MIM Miller capacitors over the devices |
 | humlad_bias | layout/humlad_bias.tcl | 154.9 x 88.4 um | 13,689 um2 | the PMOS and NMOS legs each in one mirror row with dummies and their cascodes above them; the vref devices together; the rppd serpentine, whose EXTBlock layout/humlad_bias_extblock.py adds; the 12 um MIM start-up capacitor |
 
-signoff/humlad_drawn.toml holds both cells to zero errors in the kit's DRC deck and to an LVS match, and runs one row on them alone: humlad_buf_n biased by humlad_bias as a follower on T0 (2.7 V), loaded by the string's Thevenin equivalent (1760 Ohm to T1) and a row of 132 columns. Magic extracts every gate finger as a transistor of its own, which made the simulations four times slower, so `make pex` merges the parallel fingers of its extracted netlist into devices of ng fingers (tools/merge_fingers.py) and keeps every extracted capacitor, and both configurations simulate that netlist. The wire loads of the drive-point nets in spice/humlad_core.spice stand for the routing between the cells and stay, since the cells' extraction does not cover it.
+signoff/humlad_drawn.toml holds the three cells to zero errors in the kit's DRC deck and to an LVS match, and runs one row on each buffer type with its bias alone: humlad_buf_n as a follower on T0 (2.7 V), loaded by the string's Thevenin equivalent (1760 Ohm to T1) and a row of 132 columns, and humlad_buf_p as a follower on T63 (0.3 V), loaded by 1600 Ohm to T62 and the same row. Magic extracts every gate finger as a transistor of its own, so `make pex` merges the parallel fingers of its extracted netlist into devices of ng fingers (tools/merge_fingers.py) and keeps every extracted capacitor, and both configurations simulate that netlist. The wire loads of the drive-point nets in spice/humlad_core.spice stand for the routing between the cells and stay, since the cells' extraction does not cover it.
 
 ![Layout of humlad_buf_n](doc/humlad_buf_n_layout.png)
+
+![Layout of humlad_buf_p](doc/humlad_buf_p_layout.png)
 
 ![Layout of humlad_bias](doc/humlad_bias_layout.png)
 
@@ -125,42 +122,31 @@ signoff/humlad_drawn.toml holds both cells to zero errors in the kit's DRC deck 
 
 The register humlad_ctrl has clk, rst_n (asynchronous, active low), load, code[5:0] and fast_in, and drives sel[5:0] and fast. A rising clk edge with load high copies code and fast_in to its outputs, so the range changes only at the start of a row. Reset gives sel = 63 (the lowest level) and fast = 1.
 
-## Running it
-
-You need ngspice, xschem, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), Python 3 with venv, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of the project's flow. The plot installs matplotlib and its dependencies, pinned in tools/requirements-plot.txt, from the Python package index into build/plotenv. `make` builds the leaf-cell netlists from the schematics into build/ and compiles the register for ngspice's d_cosim. `make layout pex` draws the two laid-out cells and writes their merged extracted netlists, and `make layout-plots` redraws the two layout plots in doc/.
-
-The main job is the settle bench at the typical corner. It runs the whole macro with the register in Icarus, steps the column from 0.3 V to T26 and from 2.7 V to T37 at worst load in both ranges, and plots the fast-range column and tap waveforms into build/settle_tt.png:
-
-    make settle-tt
-
-The tests are the unit tests of the measurements, the model, the finger merge and the flow's figures, then the whole sign-off at all four corners in both configurations, signoff/humlad.toml and signoff/humlad_drawn.toml:
-
-    make test
-
-The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row, cell and planted fault not yet met or built. `.ci/run` builds everything, runs `make test`, draws build/settle_tt.png and the datasheet's curves (into build/plots) from the sign-off run's own results, prints the time of each bench at each corner and prints signoff/pending.
-
-The corner crossings run outside CI, with their own configuration, signoff/humlad_crossings.toml:
-
-    make crossings
-
-The records that are too long for CI come from the model. `make records` runs the model bench at tt, then settles all 64 codes from 0.3 V and from 2.7 V in both ranges in the model with that run's block parameters, and plots them into doc/model_codes.png. `make flow` runs the OpenROAD flow of humlad_ctrl on its own, `make area` measures the drawn cells and estimates the rest, and `make datasheet-plots` redraws the datasheet's curves from the last sign-off run in build/signoff/humlad/.
-
 ## Benches
 
 | Bench | Deck | Kind | Prints |
 |---|---|---|---|
-| settle | bench/settle.sp | transient of the macro with humlad_ctrl in d_cosim, worst load | ts_us, ts_rise_us, ts_fall_us, level_error_mv |
-| taps | bench/taps.sp | operating point of the macro (Newton and gmin stepping, or else a 60 us power-up) and 50 us of transient after it, FAST and code from DC levels | error_mv, each tap and the largest drift over the last 10 us in the log |
-| stability | bench/stability.sp | AC loop gain of each of the 13 buffers in place, probe at its inverting input, each operating point from Newton or a 60 us power-up | pm_deg, each buffer's margin, unity-gain frequency, column load and operating-point match in the log |
+| settle | bench/settle.sp | transient of the macro with humlad_ctrl in d_cosim, worst load | ts_us, ts_rise_us, ts_fall_us, level_error_mv, with the drift before the first measured row in the log |
+| taps | bench/taps.sp | operating point of the macro and 11 us of transient after it, FAST and code from DC levels | error_mv, each tap and the largest drift over the last 10 us in the log |
+| stability | bench/stability.sp | AC loop gain of each of the 13 buffers in place, probe at its inverting input, all from one power-up | pm_deg, each buffer's margin, unity-gain frequency, column load and operating-point match in the log |
 | iq | bench/iq.sp | transient of the idle macro after one load | idd_ma |
 | startup | bench/startup.sp | transient of the bias and its 13 buffer loads in both ranges, supply ramp of ramp_us | time_us |
 | model | bench/model.py with the decks and testbench in bench/model/ | block decks for R_u, R_on, T_d and the drive points' recovery under the row's current, the model's settle sequence in Icarus and the fast-range settle bench on transistors | ts_model_us, ts_spice_us, error_pct, with the block figures, the model's parameters and each block's quiescent current in the log |
 | logic | bench/logic.sh with tb/ | self-checking testbench of humlad_ctrl around the model in Icarus, and the reset test with every input unknown | failures, unknown_outputs |
 | flow | flow/run.sh and bench/flow_post.py | the kit's OpenROAD flow on humlad_ctrl, routed, at the slow and fast Liberty corners with a 5 % derate | setup_slack_ns, hold_slack_ns, violations |
-| follower | bench/follower.sp | AC loop gain of humlad_buf_n on T0 with humlad_bias, the string's Thevenin equivalent and 132 columns (signoff/humlad_drawn.toml) | pm_deg, with its column load and operating-point match in the log |
+| follower | bench/follower.sp | AC loop gain of humlad_buf_n on T0 or humlad_buf_p on T63 with humlad_bias, the string's Thevenin equivalent and 132 columns (signoff/humlad_drawn.toml) | pm_deg, with its column load and operating-point match in the log |
 
-Every reference comes from a source through 1 kOhm. A column is a line of 15 kOhm and 20 pF in 20 sections, and the far end of the drawn column is measured. The other 131 columns of the worst load are a second tree whose kit devices carry m = ncol - 1, with its own select drivers and one scaled line, placed only when ncol > 1. Settling runs from the loading clock edge to the last exit from a band of 0.2 % of the design step, and counts only when the column ends its row within 20 mV of the tap's design voltage after moving at least 90 % of the design step. Start-up counts only when every final leg current is within 30 % of design. A taps run fails when any tap still moves by more than 10 uV over its last 10 us. A stability run fails when its settled state drifts in the same way, or when the operating point of any AC run lies more than 0.1 mV from that state at a drive point, because Newton fails at the slow corners in the low-power range and ngspice's own transient fallback stops too early. A stability or follower run also fails unless the column load that the probed tap drives, taken from the AC current into the lines at 10 Hz, is ncol x 20 pF within 5 %. The post scripts under bench/ take these figures from the waveforms, and tests/test_measure.py holds their known-answer tests.
+Every reference comes from a source through 1 kOhm (bench/references.spice). A column is a line of 15 kOhm and 20 pF in 20 sections, and the far end of the drawn column is measured. The other 131 columns of the worst load are a second tree whose kit devices carry m = ncol - 1, with its own select drivers and one scaled line, placed only when ncol > 1. Settling runs from the loading clock edge to the last exit from a band of 0.2 % of the design step, and counts only when the column ends its row within 20 mV of the tap's design voltage after moving at least 90 % of the design step. Start-up counts only when every final leg current is within 30 % of design. A stability or follower run fails unless the column load that the probed tap drives, taken from the AC current into the lines at 10 Hz, is ncol x 20 pF within 5 %. How each bench finds and checks its operating point is in doc/verification.rst. The post scripts under bench/ take these figures from the waveforms, and tests/test_measure.py holds their known-answer tests.
 
-Each bench's operating point rests on the runs that were made, not on a proof. ngspice can stop with "timestep too small" in a power-up that follows failed source stepping, and which runs it stops in changes with the deck's step and ramp. The benches as they stand gave a value in every run of CI at the four corners, and doc/failures.rst records the variants that did not.
+Each bench's operating point rests on the runs that were made, not on a proof. The benches as they stand gave a value in every run of CI at the four corners, and doc/failures.rst records the variants that did not.
 
-The design history, including the rows still missed, is in doc/failures.rst. The review of the plan and the run that covers each finding are in doc/design_review.rst.
+## Documents
+
+| Document | Contents |
+|---|---|
+| doc/datasheet.md | the macro for its user: characteristics, curves, supply current, area, layout and model |
+| doc/verification.rst | the sign-off's configurations, operating points, planted faults and CI times |
+| doc/crossings.rst | the corner crossings outside CI |
+| doc/failures.rst | design failures, and the attempts at rows still missed |
+| doc/design_review.rst | the reviews of the plan and of the signed-off macro, with the run that covers each finding |
+| doc/schematics.rst | how the leaf schematics are drawn |

@@ -56,7 +56,7 @@ The design voltages of the taps follow from the references. T4, T14, T32, T49 an
 
 ## Characteristics
 
-Every figure in this table comes from one CI run: `.ci/run` on a clean clone of commit 451cd34 on 2026-12-23, which ran `signoff run signoff/humlad.toml` (verdict SIGNOFF PASS) and `signoff run signoff/humlad_drawn.toml` (SIGNOFF PASS) at the four corners below. In the transistor rows humlad_buf_n and humlad_bias are simulated from their extracted layouts (capacitance only) and the rest of the macro from its schematics, which the Source column gives as "extracted + schematic". The worst load is 132 columns on the measured tap.
+Every figure in this table comes from one CI run: `.ci/run` on a clean clone of commit 049d162 on 2026-12-23, which ran `signoff run signoff/humlad.toml` (verdict SIGNOFF PASS) and `signoff run signoff/humlad_drawn.toml` (SIGNOFF PASS) at the four corners below. In the transistor rows humlad_buf_n, humlad_buf_p and humlad_bias are simulated from their extracted layouts (capacitance only) and the rest of the macro from its schematics, which the Source column gives as "extracted + schematic". The worst load is 132 columns on the measured tap.
 
 | Corner | Process | VDD | Temperature | Passives | VDDL |
 |---|---|---|---|---|---|
@@ -71,18 +71,19 @@ Every figure in this table comes from one CI run: `.ci/run` on a clean clone of 
 | Column level error at the end of a row, low-power range | 20 mV | 0.22 | 0.26 | 0.24 | 0.20 | extracted + schematic |
 | Settling to 0.2 %, fast range, worst of both steps | 20 us | 12.2 | 16.3 | 12.3 | 9.3 | extracted + schematic |
 | Settling to 0.2 %, fast range, stretch goal | 15 us | 12.2 | 16.3 | 12.3 | 9.3 | extracted + schematic, missed at ss_hot |
-| Settling to 0.2 %, low-power range, worst of both steps | 45 us | 15.8 | 21.2 | 15.9 | 11.9 | extracted + schematic |
-| Largest tap error over 20 mismatch samples, fast range | 15 mV | 6.31 | 6.42 | 6.25 | 6.17 | extracted + schematic |
-| Largest tap error over 20 mismatch samples, low-power range | 15 mV | 5.59 | 5.64 | 5.59 | 5.50 | extracted + schematic |
-| Smallest phase margin of the 13 buffers, fast range, 1 / 12 / 132 columns | 45 deg | 79.9 / 76.5 / 52.5 | 80.7 / 77.3 / 53.3 | 79.7 / 76.6 / 53.8 | 78.9 / 75.6 / 52.1 | extracted + schematic |
-| Smallest phase margin of the 13 buffers, low-power range, 1 / 12 / 132 columns | 45 deg | 81.1 / 78.3 / 56.0 | 81.9 / 79.1 / 56.6 | 80.9 / 78.2 / 57.1 | 80.2 / 77.4 / 55.7 | extracted + schematic |
+| Settling to 0.2 %, low-power range, worst of both steps | 45 us | 15.7 | 21.2 | 15.9 | 11.9 | extracted + schematic |
+| Largest tap error over 20 mismatch samples, fast range | 15 mV | 6.60 | 6.68 | 6.47 | 6.44 | extracted + schematic |
+| Largest tap error over 20 mismatch samples, low-power range | 15 mV | 5.87 | 5.92 | 5.79 | 5.73 | extracted + schematic |
+| Smallest phase margin of the 13 buffers, fast range, 1 / 12 / 132 columns | 45 deg | 79.3 / 75.9 / 52.0 | 80.2 / 76.8 / 52.8 | 79.0 / 75.9 / 53.2 | 78.2 / 74.9 / 51.5 | extracted + schematic |
+| Smallest phase margin of the 13 buffers, low-power range, 1 / 12 / 132 columns | 45 deg | 80.7 / 77.8 / 55.6 | 81.5 / 78.7 / 56.3 | 80.4 / 77.8 / 56.6 | 79.7 / 76.9 / 55.2 | extracted + schematic |
 | Quiescent supply current, fast range | 1.0 mA | 0.840 | | | | extracted + schematic |
 | Quiescent supply current, low-power range | 0.6 mA | 0.520 | | | | extracted + schematic |
-| Bias start-up from VDD crossing 2.7 V, 1 us ramp | 20 us | 1.79 | 2.15 | 1.62 | 1.55 | extracted + schematic |
+| Bias start-up from VDD crossing 2.7 V, 1 us ramp | 20 us | 1.79 | 2.14 | 1.61 | 1.54 | extracted + schematic |
 | Bias start-up from VDD crossing 2.7 V, 1 ms ramp | 20 us | 0 | 0 | 0 | 0 | extracted + schematic |
 | Buffer on T0 with its bias alone, 132 columns, phase margin, fast / low-power | 45 deg | 66.8 / 72.0 | 69.7 / 74.8 | 68.9 / 74.0 | 64.0 / 69.2 | extracted |
-| Fast-range settling, model | | 12.83 | 17.33 | 12.91 | 9.63 | model |
-| Model against transistors, fast-range settling | 10 % | 5.2 | 6.4 | 5.1 | 3.8 | model and extracted + schematic |
+| Buffer on T63 with its bias alone, 132 columns, phase margin, fast / low-power | 45 deg | 65.8 / 70.8 | 69.1 / 74.1 | 67.6 / 72.5 | 62.1 / 67.1 | extracted |
+| Fast-range settling, model | | 12.83 | 17.33 | 12.90 | 9.64 | model |
+| Model against transistors, fast-range settling | 10 % | 5.3 | 6.3 | 5.2 | 4.0 | model and extracted + schematic |
 
 A start-up time of 0 means that every bias leg was already within 5 % of its final current when VDD crossed 2.7 V. The settling time runs from the clock edge that loads the code to the last time the far end of the column leaves a band of 0.2 % of the step, for the steps from 0.3 V to T26 (1.625 V) and from 2.7 V to T37 (1.350 V). These two taps lie farthest from a drive point.
 
@@ -103,7 +104,7 @@ The first plot shows the settle bench at tt in both ranges. Each row starts at a
 
 ![Column and taps of the settle bench at tt, both ranges](datasheet_settle.png)
 
-The second plot gives the model's settling time of every code, stepped from 0.3 V and from 2.7 V with 132 columns, in both ranges. It was made by `make records` on a clean clone of commit 451cd34 on 2026-12-23, with the block parameters of that command's own model bench run at tt. The slowest codes are those farthest from a drive point, T26 and T27 (12.8 us in the fast range, 13.8 us in the low-power range). The drive-point codes settle in about 5 us.
+The second plot gives the model's settling time of every code, stepped from 0.3 V and from 2.7 V with 132 columns, in both ranges. It was made by `make records` on a clean clone of commit 451cd34 on 2026-12-23, with the block parameters of that command's own model bench run at tt. The slowest codes are those farthest from a drive point, T26 and T27 (12.8 us in the fast range, 13.8 us in the low-power range). The drive-point codes settle in about 5 us in the model, which is optimistic there (see Known limitations).
 
 ![Model settling time of every code at tt](model_codes.png)
 
@@ -137,18 +138,18 @@ The dividers were not measured on their own. The level shifters and the channel 
 
 ## Area
 
-humlad_buf_n and humlad_bias are drawn, and their areas are the bounding boxes of their layouts. The other cells are not drawn, so their areas are estimates. Each is its summed device area (gate, resistor and capacitor bodies) times the ratio that the drawn cells take. humlad_buf_p takes humlad_buf_n's ratio (1.47), because it has the same devices with the types swapped, and the rest take the ratio of both drawn cells together (2.41). `make area` prints this table.
+humlad_buf_n, humlad_buf_p and humlad_bias are drawn, and their areas are the bounding boxes of their layouts. The other cells are not drawn, so their areas are estimates. Each is its summed device area (gate, resistor and capacitor bodies) times the ratio that the three drawn cells take together (1.99). `make area` prints this table.
 
 | Cell | Count | Each | Total | Source |
 |---|---|---|---|---|
 | humlad_buf_n | 6 | 16,204 um2 | 97,226 um2 | drawn |
-| humlad_buf_p | 7 | 14,476 um2 | 101,334 um2 | estimated |
+| humlad_buf_p | 7 | 14,466 um2 | 101,261 um2 | drawn |
 | humlad_bias | 1 | 13,689 um2 | 13,689 um2 | drawn |
-| humlad_ladder | 1 | 20,152 um2 | 20,152 um2 | estimated |
-| humlad_divider (five) | 1 | 18,805 um2 | 18,805 um2 | estimated |
-| humlad_mux2 | 63 | 23 um2 | 1,434 um2 | estimated |
-| humlad_lvlshift | 7 | 40 um2 | 281 um2 | estimated |
-| Analog cells | | | 0.253 mm2 | |
+| humlad_ladder | 1 | 16,681 um2 | 16,681 um2 | estimated |
+| humlad_divider (five) | 1 | 15,566 um2 | 15,566 um2 | estimated |
+| humlad_mux2 | 63 | 19 um2 | 1,187 um2 | estimated |
+| humlad_lvlshift | 7 | 33 um2 | 232 um2 | estimated |
+| Analog cells | | | 0.246 mm2 | |
 | humlad_ctrl | 1 | 20,508 um2 | 20,508 um2 | routed block with its power ring |
 
 The analog cells come to 0.25 mm2 before routing between them, against the 0.16 mm2 planned for the reference. The two Miller capacitors of each buffer take 6,050 um2 of it, drawn over its devices. The estimates for the mux and level shifter cells are likely low, because their small high-voltage devices need more spacing than the drawn cells' ratio allows.
@@ -157,9 +158,11 @@ The analog cells come to 0.25 mm2 before routing between them, against the 0.16 
 
 ![Layout of humlad_buf_n, 167.4 x 96.8 um](humlad_buf_n_layout.png)
 
+![Layout of humlad_buf_p, 168.6 x 85.8 um](humlad_buf_p_layout.png)
+
 ![Layout of humlad_bias, 154.9 x 88.4 um](humlad_bias_layout.png)
 
-Both cells pass the kit's DRC deck with zero errors and match their schematics in LVS. The input pair of humlad_buf_n is a cross-quad and its first-stage mirror is drawn as A B B A, each with dummies. The bias legs are one mirror row of each type with dummies, and their cascodes sit above them.
+The three cells pass the kit's DRC deck with zero errors and match their schematics in LVS. The input pair of each buffer is a cross-quad and its first-stage mirror is drawn as A B B A, each with dummies. The PMOS pair of humlad_buf_p sits in a well of its own, tied to the tail. Both buffers draw their NMOS output device with the class-AB stack beside it from one shared procedure. The bias legs are one mirror row of each type with dummies, and their cascodes sit above them.
 
 ## Model
 
@@ -187,5 +190,5 @@ The model bench measures the parameters at each corner. These are the values of 
 ## Known limitations
 
 - The fast-range stretch goal of 15 us is missed at ss_hot (16.3 us), where the rsil string is 34 % above typical.
-- At the crossing of ss devices with bcs passives (-20 C, 3.0 V), the low-power stability run with 132 columns gives no value for the buffer on T4, because ngspice stops with "timestep too small" while finding its operating point. The other twelve buffers give 55.9 degrees at least there. Every other run of the crossings met its row, as "Corner crossings" records.
+- The model is held to the transistors only on the two measured steps in the fast range. At the drive-point codes it is optimistic: in the CI run of commit 451cd34, the settle bench's row from T26 to code 0 took 6.80 us at tt on transistors against 4.95 us from the model's equations with that run's parameters, because the model has no term for the drive points' loop recovery. The every-code curve above and its "about 5 us" for the drive-point codes come from the model.
 - The model's low-power settling is 12 % short of the transistors at tt.
