@@ -73,8 +73,8 @@ proc port_label {net x y layer} {
 }
 
 # Draw row 1, the NMOS output device with its class-AB stack beside it
-# Both buffers share this row, and each script gives its own reach and land.
-proc output_row {} {
+# Both buffers share their output rows, and each script gives its own reach and land.
+proc nmos_output_row {} {
     tap sub 131.0 0.0
     rect metal1 0 -0.6 113.7 0.0
 
@@ -114,4 +114,51 @@ proc output_row {} {
     via via2 [stripe $left 1 1] 5.0
     track 5.0 [expr {[stripe $left 1 1] - 0.2}] [reach gp]
     land gp 5.0
+}
+
+# Draw the PMOS output device with its class-AB stack beside it, on the tap strip at y
+proc pmos_output_row {y} {
+    tap well 91.0 $y
+    rect metal1 0 [expr {$y - 0.6}] 75.0 $y
+
+    # Place the PMOS output XMPO
+    lassign [fet xmpo sg13_hv_pmos 3.0 [expr {$y + 1.2}] 5 0.5 80 0] left bottom
+    set top [expr {$bottom + 5}]
+    for {set k 0} {$k <= 80} {incr k 2} { drop [stripe $left 0.5 $k] $bottom $y }
+    for {set k 1} {$k < 80} {incr k 2} {
+        foreach dy {2.3 3.1 3.9 4.7 5.5} { via via2 [stripe $left 0.5 $k] [expr {$y + $dy}] }
+    }
+    rect metal3 [expr {[stripe $left 0.5 1] - 0.2}] [expr {$y + 2.1}] [expr {[stripe $left 0.5 79] + 0.2}] [expr {$y + 5.7}]
+    gatebar $left [expr {$left + 80 * 0.88 + 0.3}] $top
+    # Lift the gate bar above the drain stripes before changing to metal2
+    set x [finger $left 0.5 79]
+    rect metal1 [expr {$x - 0.15}] [expr {$y + 7.0}] [expr {$x + 0.15}] [expr {$y + 7.9}]
+    via via1 $x [expr {$y + 7.6}]
+    rect metal2 [expr {$x - 0.3}] [expr {$y + 7.4}] [expr {$x + 0.3}] [expr {$y + 7.8}]
+    via via2 $x [expr {$y + 7.6}]
+    track [expr {$y + 7.6}] [expr {$x - 0.2}] [reach gp]
+    land gp [expr {$y + 7.6}]
+
+    # Stack XMPS1 and XMPS2
+    lassign [fet xmps1 sg13_hv_pmos 77.0 [expr {$y + 1.2}] 5 0.5 3 0] left bottom
+    foreach k {0 2} { drop [stripe $left 0.5 $k] $bottom $y }
+    foreach k {1 3} { tie [stripe $left 0.5 $k] $top; via via2 [stripe $left 0.5 $k] [expr {$y + 2.4}] }
+    gatebar $left [expr {$left + 2.94}] $top
+
+    lassign [fet xmps2 sg13_hv_pmos 82.0 [expr {$y + 1.2}] 5 0.5 3 0] left bottom
+    foreach k {0 2} { via via2 [stripe $left 0.5 $k] [expr {$y + 2.4}] }
+    foreach k {1 3} { tie [stripe $left 0.5 $k] $top; via via2 [stripe $left 0.5 $k] [expr {$y + 3.2}] }
+    track [expr {$y + 2.4}] 78.45 84.73
+    track [expr {$y + 3.2}] 83.45 [reach vbp]
+    land vbp [expr {$y + 3.2}]
+
+    # Place XMPF from gp to gn, gate on the XMPS2 bar
+    lassign [fet xmpf sg13_hv_pmos 87.0 [expr {$y + 1.2}] 5 0.5 1 0] left bottom
+    gatebar 82.62 [expr {$left + 1.18}] $top
+    via via2 [stripe $left 0.5 0] [expr {$y + 4.0}]
+    via via2 [stripe $left 0.5 1] [expr {$y + 4.8}]
+    track [expr {$y + 4.0}] [expr {[stripe $left 0.5 0] - 0.2}] [reach gp]
+    track [expr {$y + 4.8}] [expr {[stripe $left 0.5 1] - 0.2}] [reach gn]
+    land gp [expr {$y + 4.0}]
+    land gn [expr {$y + 4.8}]
 }

@@ -17,8 +17,8 @@ array set column {
 proc reach {net} { global column; expr {$column($net) + 0.2} }
 proc land {net y} { global column; via via3 $column($net) $y }
 
-# Draw row 1 with the output stage
-output_row
+# Draw row 1 with the NMOS output stage
+nmos_output_row
 
 # Interleave XMREF (A) and XMBOT (B) as A A B B B B A A in row 2
 tap sub 135.0 9.0
@@ -166,50 +166,8 @@ foreach k {1 3 5} net {gp pref vbn} y {80.0 81.0 82.0} {
     land $net $y
 }
 
-# Tap row 8, with extra metal1 for the output current
-tap well 91.0 87.0
-rect metal1 0 86.4 75.0 87.0
-
-# Place the PMOS output XMPO in row 8
-lassign [fet xmpo sg13_hv_pmos 3.0 88.2 5 0.5 80 0] left bottom
-set top [expr {$bottom + 5}]
-for {set k 0} {$k <= 80} {incr k 2} { drop [stripe $left 0.5 $k] $bottom 87.0 }
-for {set k 1} {$k < 80} {incr k 2} {
-    foreach y {89.3 90.1 90.9 91.7 92.5} { via via2 [stripe $left 0.5 $k] $y }
-}
-rect metal3 [expr {[stripe $left 0.5 1] - 0.2}] 89.1 [expr {[stripe $left 0.5 79] + 0.2}] 92.7
-gatebar $left [expr {$left + 80 * 0.88 + 0.3}] $top
-# Lift the gate bar above the drain stripes before changing to metal2
-set x [finger $left 0.5 79]
-rect metal1 [expr {$x - 0.15}] 94.0 [expr {$x + 0.15}] 94.9
-via via1 $x 94.6
-rect metal2 [expr {$x - 0.3}] 94.4 [expr {$x + 0.3}] 94.8
-via via2 $x 94.6
-track 94.6 [expr {$x - 0.2}] [reach gp]
-land gp 94.6
-
-# Stack XMPS1 and XMPS2
-lassign [fet xmps1 sg13_hv_pmos 77.0 88.2 5 0.5 3 0] left bottom
-foreach k {0 2} { drop [stripe $left 0.5 $k] $bottom 87.0 }
-foreach k {1 3} { tie [stripe $left 0.5 $k] $top; via via2 [stripe $left 0.5 $k] 89.4 }
-gatebar $left [expr {$left + 2.94}] $top
-
-lassign [fet xmps2 sg13_hv_pmos 82.0 88.2 5 0.5 3 0] left bottom
-foreach k {0 2} { via via2 [stripe $left 0.5 $k] 89.4 }
-foreach k {1 3} { tie [stripe $left 0.5 $k] $top; via via2 [stripe $left 0.5 $k] 90.2 }
-track 89.4 78.45 84.73
-track 90.2 83.45 [reach vbp]
-land vbp 90.2
-
-# Place XMPF from gp to gn, gate on the XMPS2 bar
-lassign [fet xmpf sg13_hv_pmos 87.0 88.2 5 0.5 1 0] left bottom
-gatebar 82.62 [expr {$left + 1.18}] $top
-via via2 [stripe $left 0.5 0] 91.0
-via via2 [stripe $left 0.5 1] 91.8
-track 91.0 [expr {[stripe $left 0.5 0] - 0.2}] [reach gp]
-track 91.8 [expr {[stripe $left 0.5 1] - 0.2}] [reach gn]
-land gp 91.0
-land gn 91.8
+# Draw row 8 with the PMOS output stage
+pmos_output_row 87.0
 
 # Lay the Miller capacitors over the upper rows and join their bottom plates
 box values 3.0 40.0 3.0 40.0

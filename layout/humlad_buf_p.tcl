@@ -29,8 +29,8 @@ proc land {net y {type via3}} {
     lappend landings($net) $y
 }
 
-# Draw row 1 with the output stage
-output_row
+# Draw row 1 with the NMOS output stage
+nmos_output_row
 
 # Place XMBOT, XMNREF and XMSINKP in row 2, the reference diode in the middle
 tap sub 150.2 9.0
@@ -161,50 +161,8 @@ land refc 70.0
 land nref 71.5
 gatebar 3.62 [expr {$left + 3 * 4.38 + 0.3}] $top
 
-# Tap row 9, with extra metal1 for the output current
-tap well 91.0 77.0
-rect metal1 0 76.4 75.0 77.0
-
-# Place the PMOS output XMPO in row 9
-lassign [fet xmpo sg13_hv_pmos 3.0 78.2 5 0.5 80 0] left bottom
-set top [expr {$bottom + 5}]
-for {set k 0} {$k <= 80} {incr k 2} { drop [stripe $left 0.5 $k] $bottom 77.0 }
-for {set k 1} {$k < 80} {incr k 2} {
-    foreach y {79.3 80.1 80.9 81.7 82.5} { via via2 [stripe $left 0.5 $k] $y }
-}
-rect metal3 [expr {[stripe $left 0.5 1] - 0.2}] 79.1 [expr {[stripe $left 0.5 79] + 0.2}] 82.7
-gatebar $left [expr {$left + 80 * 0.88 + 0.3}] $top
-# Lift the gate bar above the drain stripes before changing to metal2
-set x [finger $left 0.5 79]
-rect metal1 [expr {$x - 0.15}] 84.0 [expr {$x + 0.15}] 84.9
-via via1 $x 84.6
-rect metal2 [expr {$x - 0.3}] 84.4 [expr {$x + 0.3}] 84.8
-via via2 $x 84.6
-track 84.6 [expr {$x - 0.2}] [reach gp]
-land gp 84.6
-
-# Stack XMPS1 and XMPS2
-lassign [fet xmps1 sg13_hv_pmos 77.0 78.2 5 0.5 3 0] left bottom
-foreach k {0 2} { drop [stripe $left 0.5 $k] $bottom 77.0 }
-foreach k {1 3} { tie [stripe $left 0.5 $k] $top; via via2 [stripe $left 0.5 $k] 79.4 }
-gatebar $left [expr {$left + 2.94}] $top
-
-lassign [fet xmps2 sg13_hv_pmos 82.0 78.2 5 0.5 3 0] left bottom
-foreach k {0 2} { via via2 [stripe $left 0.5 $k] 79.4 }
-foreach k {1 3} { tie [stripe $left 0.5 $k] $top; via via2 [stripe $left 0.5 $k] 80.2 }
-track 79.4 78.45 84.73
-track 80.2 83.45 [reach vbp]
-land vbp 80.2
-
-# Place XMPF from gp to gn, gate on the XMPS2 bar
-lassign [fet xmpf sg13_hv_pmos 87.0 78.2 5 0.5 1 0] left bottom
-gatebar 82.62 [expr {$left + 1.18}] $top
-via via2 [stripe $left 0.5 0] 81.0
-via via2 [stripe $left 0.5 1] 81.8
-track 81.0 [expr {[stripe $left 0.5 0] - 0.2}] [reach gp]
-track 81.8 [expr {[stripe $left 0.5 1] - 0.2}] [reach gn]
-land gp 81.0
-land gn 81.8
+# Draw row 9 with the PMOS output stage
+pmos_output_row 77.0
 
 # Lay the Miller capacitors over rows 3 to 9 and join their bottom plates
 # The pair keeps its lower right corner, so a larger side grows it away from

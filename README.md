@@ -92,7 +92,7 @@ The leaf cells are drawn in xschem, and doc/schematics.rst records how they are 
 
 ## Layout
 
-humlad_buf_n, humlad_buf_p and humlad_bias are drawn by Magic scripts, which place the kit's device generators and draw every wire by hand. The two buffers share their geometry procedures and their output row through layout/geometry.tcl. `make layout` writes their GDS into build/layout/.
+humlad_buf_n, humlad_buf_p and humlad_bias are drawn by Magic scripts, which place the kit's device generators and draw every wire by hand. The two buffers share their geometry procedures and their two output rows through layout/geometry.tcl. `make layout` writes their GDS into build/layout/.
 
 | Cell | Script | Size | Area | Matching |
 |---|---|---|---|---|

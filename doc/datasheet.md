@@ -162,7 +162,7 @@ The analog cells come to 0.25 mm2 before routing between them, against the 0.16 
 
 ![Layout of humlad_bias, 154.9 x 88.4 um](humlad_bias_layout.png)
 
-The three cells pass the kit's DRC deck with zero errors and match their schematics in LVS. The input pair of each buffer is a cross-quad and its first-stage mirror is drawn as A B B A, each with dummies. The PMOS pair of humlad_buf_p sits in a well of its own, tied to the tail. Both buffers draw their NMOS output device with the class-AB stack beside it from one shared procedure. The bias legs are one mirror row of each type with dummies, and their cascodes sit above them.
+The three cells pass the kit's DRC deck with zero errors and match their schematics in LVS. The input pair of each buffer is a cross-quad and its first-stage mirror is drawn as A B B A, each with dummies. The PMOS pair of humlad_buf_p sits in a well of its own, tied to the tail. Both buffers draw their NMOS and PMOS output devices, each with its class-AB stack beside it, from shared procedures. The bias legs are one mirror row of each type with dummies, and their cascodes sit above them.
 
 ## Model
 
