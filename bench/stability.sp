@@ -122,9 +122,11 @@ else
   wrdata settled.txt v(t0) v(t1) v(t4) v(t8) v(t14) v(t20) v(t32) v(t43) v(t49) v(t55) v(t59) v(t62) v(t63)
 
   * Load this deck again with that state as its nodesets
-  * A nodeset is read only with the netlist. The shell commands are quoted,
-  * so that ngspice does not take their redirections as its own. The loaded
-  * deck's control section takes the branch above.
+  * A nodeset is read only with the netlist, so the nodesets and this deck,
+  * which signoff writes as run.sp in the run folder, are joined into one
+  * file. The shell commands are quoted, so that ngspice does not take their
+  * redirections as its own. The loaded deck's control section takes the
+  * branch above, and a missing run.sp leaves it no circuit, which fails the run.
   wrnodev settled.ic
   shell 'sed "s/^[.]ic/.nodeset/" settled.ic > loops.sp'
   shell 'cat run.sp >> loops.sp'
