@@ -148,7 +148,7 @@ showed and the run that shows each repair.
        tenth of that row's 0.2 % band (265 uV). doc/verification.rst explains signoff's note on a transient
        fallback as these checked power-ups.
      - The drift figure in every settle run's log: at most 0.46 uV (ss_hot,
-       fast range) in the CI run of commit 049d162, against the 265 uV
+       fast range) in the CI run of commit 008bd5c, against the 265 uV
        limit. With humlad_buf_p still from its schematic, every settle figure
        equalled that of the run before the change.
    * - R10
@@ -161,8 +161,8 @@ showed and the run that shows each repair.
        Newton from that settled state, shorter drift windows in the taps and
        stability benches, a 300 ns delay deck and 30 us compared rows in the
        model bench.
-     - The CPU total that .ci/run prints, 76.1 CPU minutes in the CI run of
-       commit 049d162 against 136 to 188 minutes of CPU time before, and the
+     - The CPU total that .ci/run prints, 70.2 CPU minutes in the CI run of
+       commit 008bd5c against 136 to 188 minutes of CPU time before, and the
        comparison of values.csv before and after the cut in
        doc/verification.rst: the tap error moved by 0.0004 mV at most, the
        phase margin by 0.008 degrees, model_agree by 0.18 points at ss_hot,

@@ -103,12 +103,15 @@ CI run
 ------
 
 The figures of the README and the datasheet come from ``.ci/run`` on a clean
-clone of commit 049d162 on 2026-12-23, with an empty HOME, on a machine with
+clone of commit 008bd5c on 2026-12-23, with an empty HOME, on a machine with
 8 cores. Both configurations ended SIGNOFF PASS, and all four planted faults
-were caught. The run took 16.0 minutes and 76.1 CPU minutes in all, which is
-the total that ``.ci/run`` prints last. signoff/humlad.toml took 535 s for its
-rows and 298 s for its three faults, and signoff/humlad_drawn.toml 93 s for
-its rows and 16 s for its extraction, LVS, DRC and fault.
+were caught. The run took 14.5 minutes and 70.2 CPU minutes in all, which is
+the total that ``.ci/run`` prints last. signoff/humlad.toml took 493 s for its
+rows and 263 s for its three faults, and signoff/humlad_drawn.toml 83 s for
+its rows and 12 s for its extraction, LVS, DRC and fault. An earlier run of
+commit 049d162, whose circuits and benches differ from it only in comments and
+in how the layout scripts are organised, gave the same values.csv in both
+configurations and took 16.0 minutes and 76.1 CPU minutes on the same machine.
 
 The table gives the ngspice time of each bench at each corner, summed over its
 runs. Each ngspice run has one thread, so its time is CPU time. The model
@@ -123,32 +126,32 @@ bench's time is that of its command, which runs its decks one after another.
      - ss_cold
      - ff_cold
    * - taps (40 runs a corner)
-     - 195 s
-     - 411 s
-     - 653 s
-     - 199 s
+     - 183 s
+     - 376 s
+     - 575 s
+     - 162 s
    * - settle (2 runs)
-     - 166 s
-     - 226 s
-     - 266 s
-     - 178 s
+     - 158 s
+     - 212 s
+     - 247 s
+     - 164 s
    * - stability (6 runs)
-     - 152 s
-     - 160 s
+     - 150 s
+     - 157 s
      - 178 s
-     - 145 s
+     - 149 s
    * - model (1 command)
-     - 95 s
-     - 121 s
-     - 146 s
-     - 98 s
+     - 88 s
+     - 119 s
+     - 131 s
+     - 90 s
    * - startup (2 runs)
-     - 34 s
-     - 33 s
+     - 35 s
+     - 36 s
      - 39 s
-     - 38 s
+     - 37 s
    * - iq (2 runs, tt only)
-     - 19 s
+     - 20 s
      -
      -
      -
@@ -158,20 +161,20 @@ bench's time is that of its command, which runs its decks one after another.
      -
      -
    * - flow (1 command, no corner)
-     - 38 s
+     - 36 s
      -
      -
      -
    * - follower (4 runs, humlad_drawn)
-     - 21 s
-     - 34 s
-     - 174 s
-     - 33 s
+     - 18 s
+     - 29 s
+     - 157 s
+     - 26 s
 
-The benches came to 3,601 s in signoff/humlad.toml and 261 s in
-signoff/humlad_drawn.toml. The rest of the 76.1 minutes went to the three
+The benches came to 3,351 s in signoff/humlad.toml and 229 s in
+signoff/humlad_drawn.toml. The rest of the 70.2 minutes went to the three
 faults, the build, the layouts and their checks, the unit tests and the plots.
-Spread over 2 cores, the same 76.1 CPU minutes would need about 38 of CI's
+Spread over 2 cores, the same 70.2 CPU minutes would need about 35 of CI's
 120 minutes, an estimate that this run did not measure.
 
 Cutting the sign-off's time

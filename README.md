@@ -20,7 +20,7 @@ The macro uses two-stage gamma buffering, after section 4.4 of "Two-Stage Drivin
 
 ## Results
 
-These figures come from the CI run of commit 049d162 on 2026-12-23 (`.ci/run` on a clean clone), in which `signoff run` ended SIGNOFF PASS for both signoff/humlad.toml and signoff/humlad_drawn.toml. In every transistor row humlad_buf_n, humlad_buf_p and humlad_bias are simulated from their extracted layouts (capacitance only, fingers merged) and the string, dividers, mux and level shifters from their schematics, so the Netlist column says "extracted + schematic". The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C, wcs passives), ss_cold (3.0 V, -20 C, wcs) and ff_cold (3.6 V, -20 C, bcs). doc/datasheet.md gives the same run for a user of the macro, and doc/verification.rst gives its times and planted faults.
+These figures come from the CI run of commit 008bd5c on 2026-12-23 (`.ci/run` on a clean clone), in which `signoff run` ended SIGNOFF PASS for both signoff/humlad.toml and signoff/humlad_drawn.toml. In every transistor row humlad_buf_n, humlad_buf_p and humlad_bias are simulated from their extracted layouts (capacitance only, fingers merged) and the string, dividers, mux and level shifters from their schematics, so the Netlist column says "extracted + schematic". The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C, wcs passives), ss_cold (3.0 V, -20 C, wcs) and ff_cold (3.6 V, -20 C, bcs). doc/datasheet.md gives the same run for a user of the macro, and doc/verification.rst gives its times and planted faults.
 
 | Row of the specification | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist | Status |
 |---|---|---|---|---|---|---|---|

@@ -56,7 +56,7 @@ The design voltages of the taps follow from the references. T4, T14, T32, T49 an
 
 ## Characteristics
 
-Every figure in this table comes from one CI run: `.ci/run` on a clean clone of commit 049d162 on 2026-12-23, which ran `signoff run signoff/humlad.toml` (verdict SIGNOFF PASS) and `signoff run signoff/humlad_drawn.toml` (SIGNOFF PASS) at the four corners below. In the transistor rows humlad_buf_n, humlad_buf_p and humlad_bias are simulated from their extracted layouts (capacitance only) and the rest of the macro from its schematics, which the Source column gives as "extracted + schematic". The worst load is 132 columns on the measured tap.
+Every figure in this table comes from one CI run: `.ci/run` on a clean clone of commit 008bd5c on 2026-12-23, which ran `signoff run signoff/humlad.toml` (verdict SIGNOFF PASS) and `signoff run signoff/humlad_drawn.toml` (SIGNOFF PASS) at the four corners below. In the transistor rows humlad_buf_n, humlad_buf_p and humlad_bias are simulated from their extracted layouts (capacitance only) and the rest of the macro from its schematics, which the Source column gives as "extracted + schematic". The worst load is 132 columns on the measured tap.
 
 | Corner | Process | VDD | Temperature | Passives | VDDL |
 |---|---|---|---|---|---|
