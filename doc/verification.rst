@@ -60,7 +60,9 @@ note always means one of the checked power-ups below.
      - Newton, gmin and source stepping, else a power-up of 60 us from where
        source stepping stopped
      - settle: the column, T26 and T37 move by at most a tenth of the first
-       measured row's 0.2 % band (265 uV) over the 10 us before that row
+       measured row's 0.2 % band (265 uV) over the 10 us before that row.
+       iq has no check of its own: it runs at tt only, where gmin stepping
+       converges and the power-up has not been needed
    * - follower
      - a power-up of 60 us ramped over 10 us, 20 us of transient, then the AC
        run's own operating point
