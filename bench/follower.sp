@@ -75,29 +75,47 @@ xline colnear colfar 0 others_line
 * Hold the unselected taps near the selected one
 vrest rest 0 {pmos_input == 1 ? 0.6 : 2.4}
 
-.options klu rshunt=1e12 keepopinfo
+* Newton's current test at the default abstol of 1 pA fails in the PMOS-input
+* runs at the slow corners, so their power-up took 75 s at ss_cold and Newton
+* from the settled state failed. 10 pA lies far below reltol times the smallest
+* bias current (2.45 uA).
+.options klu rshunt=1e12 keepopinfo abstol=1e-11
 .control
 set wr_singlescale
 set wr_vecnames
 save v(tap) v(fb) i(vcol)
 
-* Operating point, from a power-up where Newton fails
-optran 0 0 0 100n 60u 10u
+if $?settled
+  * Find the operating point by Newton from the nodesets, else by a power-up
+  optran 1 0 0 100n 60u 10u
 
-* Settled state, 20 us after the operating point
-tran 0.5u 20u
-wrdata settled.txt v(tap)
-destroy all
+  * Measure the loop gain and column load
+  ac dec 20 10 10meg
+  let loop = -v(tap)/v(fb)
+  wrdata loop.txt loop
+  let load = i(vcol)/v(tap)
+  wrdata load.txt load
+  setplot op1
+  wrdata op.txt v(tap)
+else
+  * Power up once
+  optran 0 0 0 100n 60u 10u
 
-* Loop gain and column load
-reset
-ac dec 20 10 10meg
-let loop = -v(tap)/v(fb)
-wrdata loop.txt loop
-let load = i(vcol)/v(tap)
-wrdata load.txt load
-setplot op1
-wrdata op.txt v(tap)
+  * Record the settled state 20 us after the operating point
+  tran 0.5u 20u
+  wrdata settled.txt v(tap)
+
+  * Load this deck again with the settled state as nodesets
+  * ngspice reads a nodeset only with the netlist, so the nodesets and run.sp,
+  * this deck as signoff writes it, are joined into one file. The shell
+  * commands are quoted, so that ngspice does not take their redirections.
+  wrnodev settled.ic
+  shell 'sed "s/^[.]ic/.nodeset/" settled.ic > loop.sp'
+  shell 'cat run.sp >> loop.sp'
+  destroy all
+  set settled
+  source loop.sp
+end
 .endc
 
 .end

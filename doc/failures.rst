@@ -323,6 +323,21 @@ corners through a power-up of 60 us. These were met while cutting that time:
   drifting by 28 uV over the last 10 us at ss_cold in the low-power range, and
   stopped at once at ff_cold. The taps bench keeps Newton, gmin stepping and
   the 60 us power-up, and only its drift window was cut to 11 us.
+- The follower bench took its AC operating point from a second power-up after
+  ``reset``. When the deck was loaded again with the settled state as
+  nodesets, as in the stability bench, Newton failed in the four PMOS-input
+  runs at ss_hot and ss_cold, and each fell back to a power-up as slow as the
+  first. ss_cold then took 294 s instead of 162 s (``signoff sim
+  signoff/humlad_drawn.toml follower -j 2 --corner ss_cold``). The first
+  power-up of a PMOS-input run at ss_cold already took 75 s and 52,806
+  iterations, while each whole run elsewhere took 5 to 12 s, and this made up
+  most of the 157 s of ss_cold in CI. Newton from the nodesets converged in 15
+  iterations with abstol at 10 pA or 100 pA, but not with 1000 iterations
+  allowed or with vntol at 10 uV. Fix: the follower bench sets abstol to
+  10 pA. Its power-up at ss_cold then takes 1,891 iterations, every AC
+  operating point converges by Newton from the nodesets, the bench's ngspice
+  time fell from 239 s to 66 s, and no phase margin moved by more than
+  0.001 degrees.
 
 Taps bench operating point with the extracted cells
 ---------------------------------------------------
