@@ -8,7 +8,7 @@ LOGIC := build/humlad_ctrl.vvp
 JOBS ?= 8
 PLOTS ?= doc
 
-.PHONY: all netlists logic layout pex layout-plots test unit signoff crossings settle-tt plot flow records datasheet-plots area clean
+.PHONY: all netlists logic layout pex layout-plots test unit signoff crossings string-sweep settle-tt plot flow records datasheet-plots area clean
 
 all: netlists logic
 
@@ -111,6 +111,13 @@ datasheet-plots: $(PLOT_PYTHON)
 # Measure the drawn cells and estimate the rest from their device areas
 area: all layout
 	python3 tools/area_estimate.py
+
+# Run the settle and iq benches against the string's unit resistance, outside CI
+SWEEP_UNITS ?= 54 58 62 70 80
+
+string-sweep: all layout pex $(PLOT_PYTHON)
+	python3 tools/string_sweep.py build/string_sweep $(SWEEP_UNITS) -j $(JOBS)
+	$(PLOT_PYTHON) tools/plot_string_sweep.py build/string_sweep/sweep.csv $(PLOTS)/datasheet_string.png
 
 # Settle every code in the model, with the block parameters of a model bench run at tt
 records: all layout pex $(PLOT_PYTHON)

@@ -40,9 +40,9 @@ rin7 r7 vin7 1k
 xbuf vdd 0 vin7 fb tap ibp6 humlad_buf_p
 vprobe fb tap dc 0 ac 1
 
-* String seen from T63: 20 units of 80 Ohm to the buffer on T62
+* String seen from T63: 20 units of 62 Ohm to the buffer on T62
 vr62 r62 0 0.55
-rstring tap r62 1600
+rstring tap r62 1240
 
 * Row of 132 columns through their channels, code 63 selecting T63
 vsel sel 0 {vdd}
@@ -58,9 +58,9 @@ rin0 r0 vin0 1k
 xbuf vdd 0 vin0 fb tap ibn0 humlad_buf_n
 vprobe fb tap dc 0 ac 1
 
-* String seen from T0: 22 units of 80 Ohm to the buffer on T1
+* String seen from T0: 22 units of 62 Ohm to the buffer on T1
 vr1 r1 0 2.425
-rstring tap r1 1760
+rstring tap r1 1364
 
 * Row of 132 columns through their channels, code 0 selecting T0
 vsel sel 0 0

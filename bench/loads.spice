@@ -90,10 +90,10 @@ c19 FAR VSS {1p*(ncol-1)}
 
 * Transmission gates of the other channels, one device standing for ncol - 1
 .subckt others_mux2 A B OUT S SB VDD VSS
-xna A SB OUT VSS sg13_hv_nmos w=2.5u l=0.45u m={ncol-1}
-xpa OUT S A VDD sg13_hv_pmos w=8u l=0.45u m={ncol-1}
-xnb B S OUT VSS sg13_hv_nmos w=2.5u l=0.45u m={ncol-1}
-xpb OUT SB B VDD sg13_hv_pmos w=8u l=0.45u m={ncol-1}
+xna A SB OUT VSS sg13_hv_nmos w=5u l=0.45u ng=2 m={ncol-1}
+xpa OUT S A VDD sg13_hv_pmos w=16u l=0.45u ng=2 m={ncol-1}
+xnb B S OUT VSS sg13_hv_nmos w=5u l=0.45u ng=2 m={ncol-1}
+xpb OUT SB B VDD sg13_hv_pmos w=16u l=0.45u ng=2 m={ncol-1}
 .ends
 
 * 4:1 level

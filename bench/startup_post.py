@@ -7,7 +7,7 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
 import humlad_measure as measure
 
-RANGES = {"fast": ("vsf", 2.5e-6), "low-power": ("vsl", 1.25e-6)}
+RANGES = {"fast": ("vsf", 2.75e-6), "low-power": ("vsl", 1.25e-6)}
 LEGS = [f"n{k}" for k in range(6)] + [f"p{k}" for k in range(7)]
 
 

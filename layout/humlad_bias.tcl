@@ -296,7 +296,7 @@ puts "humlad_bias: vref row"
 mos DUMMY_NREF_L sg13_hv_nmos 1 10 1 6.0 $ring_nref 1
 mos XMN1 sg13_hv_nmos 1 10 2 23.19 $ring_nref 1
 mos XMMASTER sg13_hv_nmos 1 10 1 40.38 $ring_nref 1
-mos XMMASTER_HALF sg13_hv_nmos 1 10 1 52.38 $ring_nref 1
+mos XMMASTER_HALF sg13_hv_nmos 1.2 10 1 52.38 $ring_nref 1
 mos XMCASCP_SINK sg13_hv_nmos 1 10 1 64.38 $ring_nref 1
 mos XMSU_SENSE sg13_hv_nmos 1 10 1 76.38 $ring_nref 1
 mos DUMMY_NREF_R sg13_hv_nmos 1 10 1 88.38 $ring_nref 1

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {Humlad bias reference} -200 -720 0 0 0.4 0.4 {}
-T {The core current is Vgs(MN1)/R1, 1.25 uA. FAST switches in the second half of the master,
-which doubles every leg and leaves the core unchanged.} -200 -670 0 0 0.25 0.25 {}
+T {The core current is Vgs(MN1)/R1, 1.25 uA. FAST switches in the second part of the master,
+which raises every leg 2.2 times and leaves the core unchanged.} -200 -670 0 0 0.25 0.25 {}
 T {MCOMP is needed because the cascoded drive node gives the core loop 80 dB of gain.
 Without it the core oscillates and falls back to zero current.} -200 -610 0 0 0.2 0.2 {}
 T {CSU is needed because the channel charge of MSU_PULL pulls kick below VSS during a 1 us ramp.
@@ -15,7 +15,7 @@ T {Start-up} -40 -470 0 0 0.3 0.3 {}
 T {Core, Vgs(MN1)/R1 with cascoded mirror} 600 -470 0 0 0.3 0.3 {}
 T {Cascode gate bias} 1080 -470 0 0 0.3 0.3 {}
 T {Master with switched half, PMOS and NMOS banks} 1560 -470 0 0 0.3 0.3 {}
-T {Output legs, 2.5 uA each in the fast range and 1.25 uA otherwise} 2160 -470 0 0 0.3 0.3 {}
+T {Output legs, 2.75 uA each in the fast range and 1.25 uA otherwise} 2160 -470 0 0 0.3 0.3 {}
 T {0.2 uA, about the
 only static cost} -120 -280 0 0 0.15 0.15 {}
 T {0.2 pF lifts kick
@@ -53,8 +53,8 @@ T {cascode} 1630 160 0 0 0.15 0.15 {}
 T {1 unit, 0.625 uA
 in both ranges} 1500 300 0 0 0.15 0.15 {}
 T {short, drops a few mV} 1765 140 0 0 0.15 0.15 {}
-T {1 unit, added
-in the fast range} 1850 300 0 0 0.15 0.15 {}
+T {1.2 units, added in the fast range,
+shorten the drive points' recovery} 1850 300 0 0 0.15 0.15 {}
 T {1 unit feeds
 the NMOS bank} 1930 -285 0 0 0.15 0.15 {}
 T {cascode} 1930 -165 0 0 0.15 0.15 {}
@@ -317,7 +317,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -320 0 0 {name=MCASCN_SRC l=4e-6 w=4e-6 ng=1
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -200 0 0 {name=MCASCN_SRCC l=2e-6 w=4e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1340 260 0 1 {name=MCASCN l=30e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1640 260 0 1 {name=MMASTER l=10e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1820 260 0 0 {name=MMASTER_HALF l=10e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1820 260 0 0 {name=MMASTER_HALF l=10e-6 w=1.2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1730 170 3 1 {name=MSWITCH l=0.5e-6 w=2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 120 0 0 {name=MMASTER_C l=1e-6 w=2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1640 -320 0 1 {name=MPBANK l=4e-6 w=4e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}

@@ -5,11 +5,9 @@ V {}
 S {}
 E {}
 T {Humlad tap ladder} -560 -400 0 0 0.4 0.4 {}
-T {Each rsil unit is 2 um x 21.79 um, 80 Ohm.
-The 2 um head holds five contacts (1.5 mA) for a drive point step,
-and the unit matches to 0.18 %.} -560 -350 0 0 0.2 0.2 {}
-T {The model widens w by xw a second time, so l is 0.5 % longer
-than the symbol formula asks for (80.2 Ohm there, 80.0 Ohm simulated at typ).} -560 -270 0 0 0.2 0.2 {}
+T {Each rsil unit is 2 um x 16.59 um, 62.0 Ohm at typ (3.465 Ohm per um and 4.5 Ohm of heads in the kit's model).
+62 Ohm puts 372 Ohm behind T26, which lets the fast range settle in 15 us at ss_hot, for 202 uA of string current.
+The 2 um head holds five contacts (1.5 mA) for a drive point step, and the unit matches to 0.21 %.} -560 -350 0 0 0.2 0.2 {}
 T {T0 to T1, 22 units} -560 -110 0 0 0.25 0.25 {}
 T {T1 to T8, 4 units per step} -560 90 0 0 0.25 0.25 {}
 T {T8 to T55, 2 units per step} -560 290 0 0 0.25 0.25 {}
@@ -37,11 +35,11 @@ N 300 670 300 640 {lab=T62,bot[1..19]
 bus=true}
 N 300 730 300 760 {lab=bot[1..19],T63
 bus=true}
-C {sg13g2_pr/rsil.sym} 300 -100 0 0 {name=R[1..22] w=2e-6 l=21.79e-6 model=rsil body=SUB spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rsil.sym} 300 100 0 0 {name=R[23..50] w=2e-6 l=21.79e-6 model=rsil body=SUB spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rsil.sym} 300 300 0 0 {name=R[51..144] w=2e-6 l=21.79e-6 model=rsil body=SUB spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rsil.sym} 300 500 0 0 {name=R[145..172] w=2e-6 l=21.79e-6 model=rsil body=SUB spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rsil.sym} 300 700 0 0 {name=R[173..192] w=2e-6 l=21.79e-6 model=rsil body=SUB spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 300 -100 0 0 {name=R[1..22] w=2e-6 l=16.59e-6 model=rsil body=SUB spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 300 100 0 0 {name=R[23..50] w=2e-6 l=16.59e-6 model=rsil body=SUB spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 300 300 0 0 {name=R[51..144] w=2e-6 l=16.59e-6 model=rsil body=SUB spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 300 500 0 0 {name=R[145..172] w=2e-6 l=16.59e-6 model=rsil body=SUB spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 300 700 0 0 {name=R[173..192] w=2e-6 l=16.59e-6 model=rsil body=SUB spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -160 0 0 {name=l1 lab=T0,top[1..21]}
 C {lab_pin.sym} 300 -40 0 0 {name=l2 lab=top[1..21],T1}
 C {lab_pin.sym} 300 40 0 0 {name=l3 lab=T[1..7],up[1..7],half[1..7],dn[1..7]}

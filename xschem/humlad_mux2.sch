@@ -6,8 +6,10 @@ S {}
 E {}
 T {Humlad 2:1 analog mux} 100 -580 0 0 0.4 0.4 {}
 T {S low passes A, S high passes B} 100 -540 0 0 0.25 0.25 {}
-T {covers the NMOS fade above 2 V} 340 -440 0 0 0.15 0.15 {}
-T {1 kOhm at mid-rail} 340 -70 0 0 0.15 0.15 {}
+T {covers the NMOS fade above 2 V,
+two fingers for 15 us at ss_hot} 340 -440 0 0 0.15 0.15 {}
+T {0.48 kOhm with MPA at mid-rail,
+2.9 kOhm through six levels} 340 -70 0 0 0.15 0.15 {}
 T {same as MPA} 340 60 0 0 0.15 0.15 {}
 T {same as MNA} 340 410 0 0 0.15 0.15 {}
 N 300 -400 300 -440 {lab=S}
@@ -31,10 +33,10 @@ N 420 -240 420 0 {lab=OUT}
 N 420 0 420 240 {lab=OUT}
 N 420 0 540 0 {lab=OUT}
 N 300 400 300 440 {lab=S}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -380 3 1 {name=MPA l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 -100 3 0 {name=MNA l=0.45u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 100 3 1 {name=MPB l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 380 3 0 {name=MNB l=0.45u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -380 3 1 {name=MPA l=0.45u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -100 3 0 {name=MNA l=0.45u w=5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 100 3 1 {name=MPB l=0.45u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 380 3 0 {name=MNB l=0.45u w=5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 300 -360 3 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 300 -120 1 0 {name=l2 lab=VSS}
 C {lab_pin.sym} 300 120 3 0 {name=l3 lab=VDD}
