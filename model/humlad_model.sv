@@ -15,23 +15,23 @@ module humlad_model #(
     parameter real VIN7 = 0.300,
 
     // String, channel and column
-    parameter real    R_UNIT = 80.0,
-    parameter real    R_ON   = 5.75e3,
+    parameter real    R_UNIT = 62.0,
+    parameter real    R_ON   = 2.87e3,
     parameter real    R_LINE = 15.0e3,
     parameter real    C_COL  = 20.0e-12,
     parameter integer NCOL   = 132,
 
     // Switching delay of level shifter and mux, s
-    parameter real T_DELAY = 4.4e-9,
+    parameter real T_DELAY = 5.1e-9,
 
     // Drive-point buffers in each range: recovery slew rate (V/s), output resistance (Ohm)
     // and the output current at which both were taken (A)
-    parameter real SLEW_FAST  = 0.0765e6,
-    parameter real SLEW_LP    = 0.066e6,
-    parameter real R_OUT_FAST = 234.0,
-    parameter real R_OUT_LP   = 258.0,
-    parameter real I_REF_FAST = 1.18e-3,
-    parameter real I_REF_LP   = 1.18e-3,
+    parameter real SLEW_FAST  = 0.0986e6,
+    parameter real SLEW_LP    = 0.0833e6,
+    parameter real R_OUT_FAST = 200.0,
+    parameter real R_OUT_LP   = 220.0,
+    parameter real I_REF_FAST = 1.53e-3,
+    parameter real I_REF_LP   = 1.53e-3,
 
     // Settling band as a fraction of the step, and the update interval in ns
     parameter real BAND    = 0.002,
