@@ -37,15 +37,22 @@ xdut vdd 0 vddl vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 sel0 sel1 sel2 sel3 sel4
 + t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 humlad
 xcol col colfar 0 column_line
 
-.options klu rshunt=1e12
+* Settled state as nodesets
+.include $ROOT/bench/taps_nodesets.spice
+
+* Newton from the nodesets stops within a few steps, and at the default
+* reltol it leaves nodes of the buffers off by enough that the first transient
+* steps kick a tap by up to 0.5 mV, which the drift check fails. reltol=1e-6
+* removes the kick and costs the run no time where Newton converges.
+.options klu rshunt=1e12 reltol=1e-6
 .control
 * Operating point, then the drift window
-* Newton fails at the slow corners in the low-power range, and where source
-* stepping fails too it leaves a state from which ngspice's transient fallback
-* can stop with "timestep too small". Source stepping is left out, and the
-* fallback is a power-up of 60 us with the sources ramped over 10 us. The taps
-* are read at the end of the 11 us transient after it, and the post script
-* fails a run whose taps still move over its last 10 us.
+* Newton converges from the nodesets at the four corners and the crossings.
+* Where it fails, gmin stepping and then a power-up of 60 us with the sources ramped over 10 us
+* follow. Source stepping is left out, because where it fails it leaves a
+* state from which the power-up can stop with "timestep too small". The taps
+* are read at the end of the 11 us transient after the operating point, and
+* the post script fails a run whose taps still move over its last 10 us.
 optran 1 1 0 100n 60u 10u
 save v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14)
 + v(t15) v(t16) v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23) v(t24) v(t25) v(t26) v(t27) v(t28)

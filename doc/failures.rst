@@ -338,6 +338,52 @@ corners through a power-up of 60 us. These were met while cutting that time:
   operating point converges by Newton from the nodesets, the bench's ngspice
   time fell from 239 s to 66 s, and no phase margin moved by more than
   0.001 degrees.
+- The taps bench then took 1,609 s of ngspice time over its 160 runs, 1,180 s
+  of it at ss_hot and ss_cold, where 46 of the 80 runs fell back to the
+  power-up. In such a run at ss_cold, gmin stepping took 9 s, the power-up
+  7.6 s and the drift window 3 s. Newton failed in every run, and where gmin
+  stepping converged (every run at tt and ff_cold, and the other 34 at the
+  slow corners), it still took 2 to 3 s of a 5 s run. Nodesets on the 64
+  taps at their design voltages changed nothing, and Newton still failed at
+  tt and in both ranges at ss_cold.
+- Nodesets on the level shifters, the dividers and the bias as well let
+  dynamic gmin stepping converge at ss_cold, but only after about 1,100
+  iterations (3 s). With gmin stepping then left out (``optran 1 0 0``),
+  Newton failed at ff_cold and the power-up stopped at once on NaN node
+  voltages, so the run gave no taps.
+- Nodesets on every node, taken from the settled state of sample 1 at one
+  corner, let Newton converge in about 20 iterations, but at the default
+  reltol the state it stopped in was not at rest. At ff_cold the first
+  transient steps kicked T49 by 0.54 mV (low-power range, state from ss_cold)
+  and T63 by 0.12 mV (fast range, state from tt), and the post script failed
+  both runs on drifts of 360 uV and 37 uV. A state taken at tt also left
+  Newton failing at ss_cold in the low-power range. With reltol = 1e-4 or
+  1e-5 the kick of T49 fell to 6 uV, still 3.9 uV of drift, and with
+  reltol = 1e-6 it was gone.
+
+These were run with ngspice by hand on copies of the decks of a ``signoff
+sim signoff/humlad.toml taps -j 3`` run, one sample at a time.
+
+Fix: the taps bench sets every node but those inside the extracted devices
+and the sources to the settled state of sample 1 at ss_cold in its own range
+(bench/taps_nodesets.spice, at code 26), and runs at reltol = 1e-6. Newton's
+tolerance (3 uV at 3 V) is then below the drift check's 10 uV, and the tighter
+tolerance costs the transient at rest no time. Its fallback stays as it was.
+``signoff sim signoff/humlad.toml taps -j 3`` then found every one of the 160
+operating points by Newton, in 433 s and 388 s of ngspice time in two runs
+(96 to 113 s at each corner), and every tap_error value within 0.0002 mV of the run before, with
+0.56 uV of drift at most. The six taps runs of ``signoff sim
+signoff/humlad_crossings.toml taps`` and eight schematic runs at ss_cold and
+ff_cold (``--schematic --samples 2``) converged by Newton too, with the
+crossings' figures as in their record. The fallback at reltol = 1e-6 was run
+on three decks without the nodesets, and the power-up passed in 27 to 40 s
+against 20 s before.
+
+Note that ngspice ignores a nodeset on a node that no longer exists, with only
+a warning ("Nodeset on non-existent node"). After a change to the circuit or
+its node names, Newton can then fail and the run falls back to the power-up,
+which signoff notes. Write the table again from a settled run with
+``wrnodev`` when that happens.
 
 Taps bench operating point with the extracted cells
 ---------------------------------------------------
