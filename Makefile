@@ -8,7 +8,7 @@ LOGIC := build/humlad_ctrl.vvp
 JOBS ?= 8
 PLOTS ?= doc
 
-.PHONY: all netlists logic layout pex layout-plots test unit signoff crossings string-sweep settle-tt plot flow records datasheet-plots area clean
+.PHONY: all netlists logic layout pex layout-plots test unit signoff crossings string-sweep taps-nodesets settle-tt plot flow records datasheet-plots area clean
 
 all: netlists logic
 
@@ -48,6 +48,13 @@ build/%.spice: xschem/%.sch xschem/%.sym
 # Run the corner crossings, outside CI
 crossings: all layout pex
 	signoff run signoff/humlad_crossings.toml --only spec -j $(JOBS)
+
+# Write the taps bench's nodesets from its settled state at ss_cold, after a circuit change
+taps-nodesets: all layout pex
+	rm -rf build/nodesets
+	signoff sim signoff/humlad.toml taps --corner ss_cold --samples 0 --at fast=0,1 -j 2 --out build/nodesets
+	python3 tools/taps_nodesets.py build/nodesets/spec/taps/ss_cold_fast_0.0/settled.ic \
+	  build/nodesets/spec/taps/ss_cold_fast_1.0/settled.ic bench/taps_nodesets.spice
 
 # Draw a laid-out cell from its Magic script
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

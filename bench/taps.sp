@@ -60,6 +60,9 @@ save v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v
 + v(t43) v(t44) v(t45) v(t46) v(t47) v(t48) v(t49) v(t50) v(t51) v(t52) v(t53) v(t54) v(t55) v(t56)
 + v(t57) v(t58) v(t59) v(t60) v(t61) v(t62) v(t63)
 tran 0.5u 11u
+
+* Keep the settled state for tools/taps_nodesets.py
+wrnodev settled.ic
 set wr_singlescale
 set wr_vecnames
 wrdata taps.txt v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12)
