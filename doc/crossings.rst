@@ -36,20 +36,25 @@ swaps one axis of a sign-off corner:
      - 1.32 V
 
 Each crossing runs the startup bench (1 us and 1 ms ramps), the taps bench
-without mismatch in both ranges, and the stability bench with 132 columns in
-both ranges, against the specification's limits of 20 us, 15 mV and 45
-degrees. Run them with::
+without mismatch in both ranges, the stability bench with 132 columns in both
+ranges, and the settle bench in both ranges, against the specification's
+limits of 20 us, 15 mV, 45 degrees and 20 us (fast) or 45 us (low power).
+Fast-range settling is also held to the stretch limit of 15 us. Run them with::
 
     make crossings
 
 Results
 -------
 
-These figures come from ``make crossings JOBS=8`` on 2026-12-23, on commit
-{commit} with humlad_buf_n, humlad_buf_p and humlad_bias simulated from their
-extracted layouts and the other cells from their schematics. Every row was met
-at every crossing, and the run took 386 s of ngspice time in all, with 65 s of
-wall time on 8 cores.
+These figures come from ``make crossings`` (``signoff run
+signoff/humlad_crossings.toml --only spec -j 3``) on 2026-12-23, on commit
+ee33a24 with the 62 Ohm string, the doubled channel gates and the fast range's
+2.75 uA legs, and with humlad_buf_n, humlad_buf_p and humlad_bias simulated
+from their extracted layouts and the other cells from their schematics. Every
+row was met at every crossing, the stretch row included, and the run took
+1,130 s of ngspice time in all. Every settle run started from a state that
+moved by at most 0.31 uV before its first measured row, and every taps run
+converged by Newton from the bench's nodesets.
 
 .. list-table::
    :header-rows: 1
@@ -71,9 +76,9 @@ wall time on 8 cores.
      - 0
    * - tap_error, fast range, no mismatch
      - 15 mV
-     - 0.90
-     - 1.62
-     - 0.90
+     - 0.97
+     - 1.78
+     - 0.94
    * - tap_error, low-power range, no mismatch
      - 15 mV
      - 0.60
@@ -81,14 +86,29 @@ wall time on 8 cores.
      - 0.68
    * - phase_margin, fast range, 132 columns
      - 45 deg
-     - 52.2
-     - 51.6
-     - 52.9
+     - 53.2
+     - 53.1
+     - 54.4
    * - phase_margin, low-power range, 132 columns
      - 45 deg
-     - 55.5
-     - 55.9
-     - 56.6
+     - 58.7
+     - 59.7
+     - 60.0
+   * - settle, fast range
+     - 20 us (stretch 15 us)
+     - 8.38
+     - 12.65
+     - 10.56
+   * - settle, low-power range
+     - 45 us
+     - 11.28
+     - 17.43
+     - 14.47
+
+The settle bench's operating point at ss_cold with a string of 62 Ohm units
+once failed in the sign-off (see the design failures on the stretch row). With
+the checked power-up it converges there and at every crossing, and ff_hot_low,
+with typical passives at 85 C, settles slowest of the three.
 
 The low-power stability run at ss_bcs, which gave no value before, now takes
 every loop's operating point from the run's settled state, as the stability

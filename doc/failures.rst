@@ -503,7 +503,17 @@ ss_hot --at fast=1``.
   smaller time constant of the string, the drive points' recovery tail sets
   more of the row's settling than the model's additive T_SR allows for.
 
-The design stays at 80 Ohm units and single-width gates, with the stretch goal
-missed at ss_hot. Meeting it needs a settle operating point that converges at
-ss_cold with the lower-resistance string and a model in which the drive
-points' recovery tail runs alongside the row's exponential, not after it.
+The design then stayed at 80 Ohm units and single-width gates, with the
+stretch goal missed at ss_hot.
+
+- Attempt 4, once the settle bench started from its checked 60 us power-up:
+  units of 62 Ohm (16.59 um) with the doubled gates gave 14.76 us at ss_hot,
+  and 58 Ohm units 14.47 us, but 58 Ohm units put iq_lp at 0.579 mA. The
+  fast range's legs 10 % higher (MMASTER_HALF of 1.2 units) took the
+  62 Ohm string to 14.22 us at ss_hot, with iq_fast at 0.952 mA. Every
+  settle run converged, ss_cold included, and the model came out 4.3 to
+  5.6 % short, within its 10 % (``signoff sim signoff/humlad.toml settle
+  stability model startup iq``). doc/string_trade.rst gives the trade and
+  its runs.
+
+Fix: attempt 4 is the design. settle_fast_stretch is met at every corner.

@@ -45,8 +45,11 @@ note always means one of the checked power-ups below.
      - Operating point
      - Check
    * - taps
-     - Newton and gmin stepping, else a power-up of 60 us with the sources
-       ramped over 10 us, then 11 us of transient
+     - Newton from nodesets at the settled state of the macro at ss_cold in
+       its range (bench/taps_nodesets.spice, written by ``make
+       taps-nodesets``), at reltol = 1e-6, else gmin stepping, else a
+       power-up of 60 us with the sources ramped over 10 us, then 11 us of
+       transient
      - every tap moves by at most 10 uV over the last 10 us
    * - stability
      - one power-up of 60 us a run, ramped over 10 us, and 11 us of
@@ -64,14 +67,23 @@ note always means one of the checked power-ups below.
        iq has no check of its own: it runs at tt only, where gmin stepping
        converges and the power-up has not been needed
    * - follower
-     - a power-up of 60 us ramped over 10 us, 20 us of transient, then the AC
-       run's own operating point
+     - one power-up of 60 us ramped over 10 us and 20 us of transient. The
+       deck is then loaded again with every node's settled voltage as a
+       nodeset, and the AC run's operating point comes from Newton from
+       there, at abstol = 10 pA, or else through the power-up
      - the tap moves by at most 10 uV over the last 10 us, and the AC
        operating point lies within 0.1 mV of the settled tap
 
 A power-up of the settle bench is not ramped, because with the register's
 bridges a power-up from 0 V stops with "timestep too small". The design
 failures keep the variants that did not work.
+
+The taps bench's nodesets belong to the circuit they were written from. After
+a change to a cell, run ``make taps-nodesets`` and commit the new
+bench/taps_nodesets.spice. Stale nodesets still give the right taps, because
+Newton converges only to a solution and a failed Newton falls back to the
+checked power-up, but the bench then takes about three times as long and
+signoff notes the transient fallback.
 
 Planted faults
 --------------
