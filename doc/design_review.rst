@@ -202,3 +202,66 @@ showed and the run that shows each repair.
        then how to run it and the blocks. The CI times, the CPU table and the
        fault table are in doc/verification.rst.
      - README and doc/verification.rst.
+
+Review of humlad_buf_p drawn and the halved sign-off
+----------------------------------------------------
+
+A fresh clone of commit b417f32 ran ``.ci/run`` with an empty HOME, and its
+netlists, layout script, extracted netlist and waveforms were read beside it,
+with a few decks of that run run again with one value changed. The review of
+the plan beyond the specification also set a CPU budget for each later step
+(R19).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - With sharing, the drawn cells, boost and standby, the sign-off would
+       pass 100 CPU minutes, and the boosted settle rows alone need about 16.
+     - minor
+     - A CPU budget for each step. For this step, time taken out of the taps
+       bench's operating point and the follower's second power-up (R21).
+       The later steps keep their own budgets.
+     - The CPU total that ``.ci/run`` prints: 65.1 CPU minutes in the CI run
+       of commit b72f6af. Open for the later steps.
+   * - R20
+     - The stretch row was missed at ss_hot (16.27 us), although its third
+       recorded attempt met it. That attempt was set aside because the settle
+       bench's operating point failed at ss_cold and the model came out 7 to
+       8 % short, and both had since moved.
+     - major
+     - 62 Ohm string units, channel gates of twice the width and fast-range
+       legs of 2.75 uA, chosen against settle_fast at ss_hot and iq_lp with
+       the trade recorded in doc/string_trade.rst.
+     - settle_fast_stretch met at every corner (14.22 us worst, at ss_hot),
+       iq_lp 0.565 mA and iq_fast 0.952 mA, model_agree 5.6 % worst, in the
+       CI run of commit b72f6af; ``make string-sweep``; ``make crossings``,
+       with settle rows added, every row met (doc/crossings.rst).
+   * - R21
+     - ``.ci/run`` took 76.4 CPU minutes on a fresh clone, over the 75-minute
+       aim. The taps bench was the largest (1,373 s, 1,001 s of it at the ss
+       corners, where gmin stepping failed before the power-up), and the
+       follower bench powered up twice in each run.
+     - minor
+     - The taps bench's operating point by Newton from nodesets at the
+       settled state, at reltol = 1e-6, written by ``make taps-nodesets``.
+       The follower bench loads its deck again with its settled state as
+       nodesets, at abstol = 10 pA.
+     - doc/verification.rst: on commit b417f32 the taps bench fell from
+       1,609 s to 433 s with tap_error unchanged to 0.0002 mV, and the
+       follower bench from 239 s to 66 s with its margins unchanged to
+       0.001 degrees. The CI run of commit b72f6af took 65.1 CPU minutes.
+   * - R22
+     - The three drawn cells take 0.246 mm2 against 0.16 mm2 planned, and the
+       26 Miller MIMs (78,650 um2) are 45 % of the kit's recommended MIM total
+       for a whole chip (MIM.gR).
+     - minor
+     - Open. Whether the Miller capacitance can shrink with the boost's
+       larger currents is left until the modes are in.
+     - The datasheet's area table and the DRC of the drawn cells.

@@ -155,3 +155,69 @@ Each 10 uA of string current saves about 0.24 us at ss_hot and costs 10 uA in
 both ranges. Of the 14.22 us at ss_hot, about 9.4 us are the row's own 6.2
 time constants, and most of the rest is the drive points' recovery, which the
 string does not shorten.
+
+Rows before and after
+---------------------
+
+The rows of the specification were compared between commit b417f32 (80 Ohm
+units, gates of the first width, 2.5 uA legs) and the CI run of commit
+b72f6af. The before values come from ``signoff sim signoff/humlad.toml settle
+stability model startup iq -j 3``, ``signoff sim signoff/humlad.toml taps -j
+3`` and ``signoff sim signoff/humlad_drawn.toml follower -j 2`` on b417f32,
+and the after values from that CI run's values.csv. ``python3
+tools/compare_values.py`` compared the 235 values that both hold (every row
+but the logic and flow rows, which did not change).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst before
+     - Worst after
+     - Largest change
+   * - settle_fast (and the stretch row)
+     - 16.27 us, ss_hot
+     - 14.22 us, ss_hot
+     - -2.05 us, ss_hot
+   * - settle_lp
+     - 21.20 us, ss_hot
+     - 19.54 us, ss_hot
+     - -1.66 us, ss_hot
+   * - phase_margin, smallest
+     - 51.49 deg, ff_cold, fast, 132 columns
+     - 52.98 deg, ff_cold, fast, 132 columns
+     - +3.48 deg, tt, low-power, 132 columns
+   * - tap_error over 20 samples
+     - 6.68 mV, ss_hot, fast, sample 9
+     - 6.82 mV, ss_hot, fast, sample 9
+     - +0.16 mV, ss_hot, fast, sample 10
+   * - model_agree
+     - 6.32 %, ss_hot
+     - 5.57 %, ss_cold
+     - -2.03 points, ss_hot
+   * - iq_fast
+     - 0.840 mA
+     - 0.952 mA
+     - +0.113 mA
+   * - iq_lp
+     - 0.520 mA
+     - 0.565 mA
+     - +0.045 mA
+   * - follower_phase_margin, follower_p_phase_margin
+     - 62.10 deg, T63, ff_cold, fast
+     - 63.79 deg, T63, ff_cold, fast
+     - +2.43 deg, T63, ff_cold, low-power
+   * - function
+     - 0.46 mV
+     - 0.47 mV
+     - -0.03 mV, ff_cold, low-power
+   * - startup
+     - 2.14 us
+     - 2.14 us
+     - -0.004 us, ss_cold
+
+Every row kept its met status. The phase margin rose in both ranges, and by
+most in the low-power range, where the buffers' currents did not change, so
+the string's lower resistance at each drive point is the likely cause of most
+of the rise. This was not run apart. The tap error moved by up to 0.16 mV with
+the buffers' new operating points.

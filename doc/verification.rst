@@ -103,11 +103,11 @@ fault counts as caught when that row fails on the copy and passes without it.
      - startup, 60 to 254 us at every corner and ramp
    * - ctrl_range_without_load
      - humlad_ctrl copies fast_in at every clock edge, load or not
-     - logic_bench, 97,269 failures
+     - logic_bench, 97,234 failures
    * - miller_cap_4x
      - both Miller capacitors of humlad_buf_p 110 um square instead of 55 um,
        in its schematic and its layout script
-     - model_agree, 18.2 to 36.0 % at the four corners
+     - model_agree, 32.4 to 44.1 % at the four corners
    * - crossed_input_pair
      - the gates of the upper row of the input cross-quad of humlad_buf_n
        crossed in the layout
@@ -117,15 +117,14 @@ CI run
 ------
 
 The figures of the README and the datasheet come from ``.ci/run`` on a clean
-clone of commit 008bd5c on 2026-12-23, with an empty HOME, on a machine with
+clone of commit b72f6af on 2026-12-23, with an empty HOME, on a machine with
 8 cores. Both configurations ended SIGNOFF PASS, and all four planted faults
-were caught. The run took 14.5 minutes and 70.2 CPU minutes in all, which is
-the total that ``.ci/run`` prints last. signoff/humlad.toml took 493 s for its
-rows and 263 s for its three faults, and signoff/humlad_drawn.toml 83 s for
-its rows and 12 s for its extraction, LVS, DRC and fault. An earlier run of
-commit 049d162, whose circuits and benches differ from it only in comments and
-in how the layout scripts are organised, gave the same values.csv in both
-configurations and took 16.0 minutes and 76.1 CPU minutes on the same machine.
+were caught. The run took 20 minutes and 65.1 CPU minutes in all, which is
+the total that ``.ci/run`` prints last. Other simulations ran on the same
+machine at the time, which lengthened the wall time but not the CPU time.
+signoff/humlad.toml took 608 s for its rows and 373 s for its three faults,
+and signoff/humlad_drawn.toml 15 s for its rows and 12 s for its extraction,
+LVS, DRC and fault.
 
 The table gives the ngspice time of each bench at each corner, summed over its
 runs. Each ngspice run has one thread, so its time is CPU time. The model
@@ -140,56 +139,102 @@ bench's time is that of its command, which runs its decks one after another.
      - ss_cold
      - ff_cold
    * - taps (40 runs a corner)
-     - 183 s
-     - 376 s
-     - 575 s
-     - 162 s
-   * - settle (2 runs)
-     - 158 s
-     - 212 s
-     - 247 s
-     - 164 s
-   * - stability (6 runs)
-     - 150 s
-     - 157 s
+     - 170 s
      - 178 s
-     - 149 s
+     - 151 s
+     - 154 s
+   * - settle (2 runs)
+     - 291 s
+     - 310 s
+     - 529 s
+     - 337 s
+   * - stability (6 runs)
+     - 230 s
+     - 244 s
+     - 310 s
+     - 199 s
    * - model (1 command)
-     - 88 s
-     - 119 s
-     - 131 s
-     - 90 s
+     - 125 s
+     - 127 s
+     - 175 s
+     - 129 s
    * - startup (2 runs)
-     - 35 s
-     - 36 s
-     - 39 s
-     - 37 s
+     - 65 s
+     - 58 s
+     - 58 s
+     - 59 s
    * - iq (2 runs, tt only)
-     - 20 s
-     -
-     -
-     -
+     - 37 s
+     - 
+     - 
+     - 
    * - logic (1 command, no corner)
-     - 11 s
-     -
-     -
-     -
+     - 13 s
+     - 
+     - 
+     - 
    * - flow (1 command, no corner)
-     - 36 s
-     -
-     -
-     -
+     - 46 s
+     - 
+     - 
+     - 
    * - follower (4 runs, humlad_drawn)
-     - 18 s
-     - 29 s
-     - 157 s
+     - 21 s
+     - 21 s
+     - 19 s
      - 26 s
 
-The benches came to 3,351 s in signoff/humlad.toml and 229 s in
-signoff/humlad_drawn.toml. The rest of the 70.2 minutes went to the three
+The benches came to 3,996 s in signoff/humlad.toml and 87 s in
+signoff/humlad_drawn.toml. The rest of the 65.1 minutes went to the three
 faults, the build, the layouts and their checks, the unit tests and the plots.
-Spread over 2 cores, the same 70.2 CPU minutes would need about 35 of CI's
+Spread over 2 cores, the same 65.1 CPU minutes would need about 33 of CI's
 120 minutes, an estimate that this run did not measure.
+
+The times in this table are the wall times of single-threaded runs, taken
+from their files. In this run up to four other simulations shared the 8 cores
+with CI's 8 jobs, so each run's wall time lies above its CPU time, by up to
+about half. The settle bench's 1,467 s against 781 s in the run of commit
+008bd5c is mostly that. The whole run's 65.1 CPU minutes come from the shell's
+own accounting and are not inflated. The run of commit 008bd5c took 70.2 CPU
+minutes where it landed and 76.4 on a fresh clone elsewhere. The taps bench and
+the follower bench below make up most of the cut.
+
+Taps and follower benches
+-------------------------
+
+The taps bench finds its operating point by Newton from the macro's settled
+state, which bench/taps_nodesets.spice gives as nodesets, at reltol = 1e-6.
+The follower bench powers up once and loads its deck again with the settled
+state as nodesets, as the stability bench does, at abstol = 10 pA. Both were
+measured on commit b417f32, before the string and the bias changed, by
+``signoff sim signoff/humlad.toml taps -j 3`` and ``signoff sim
+signoff/humlad_drawn.toml follower -j 2``, with the values compared by
+``python3 tools/compare_values.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before
+     - After
+     - Largest change of its rows
+   * - taps (160 runs)
+     - 1,609 s
+     - 433 s and 388 s in two runs
+     - tap_error -0.0002 mV (ss_hot, low-power range, sample 17)
+   * - follower (16 runs)
+     - 239 s
+     - 66 s
+     - follower_p_phase_margin +0.001 deg, follower_phase_margin none
+
+Every taps operating point converged by Newton, and the largest drift over
+the last 10 us fell from 3.6 uV to 0.56 uV. In the CI run above, on the
+62 Ohm string with nodesets written again by ``make taps-nodesets``, the taps
+bench took 653 s of wall time on the shared machine against 1,296 s in the CI
+run of commit 008bd5c, and 440 s in a run of ``signoff sim
+signoff/humlad.toml taps -j 5`` on commit ee33a24, which has the same circuits
+and benches, with less beside it. Every operating point came from Newton, with
+0.30 uV of drift at most.
 
 Cutting the sign-off's time
 ---------------------------

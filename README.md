@@ -20,34 +20,34 @@ The macro uses two-stage gamma buffering, after section 4.4 of "Two-Stage Drivin
 
 ## Results
 
-These figures come from the CI run of commit 008bd5c on 2026-12-23 (`.ci/run` on a clean clone), in which `signoff run` ended SIGNOFF PASS for both signoff/humlad.toml and signoff/humlad_drawn.toml. In every transistor row humlad_buf_n, humlad_buf_p and humlad_bias are simulated from their extracted layouts (capacitance only, fingers merged) and the string, dividers, mux and level shifters from their schematics, so the Netlist column says "extracted + schematic". The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C, wcs passives), ss_cold (3.0 V, -20 C, wcs) and ff_cold (3.6 V, -20 C, bcs). doc/datasheet.md gives the same run for a user of the macro, and doc/verification.rst gives its times and planted faults.
+These figures come from the CI run of commit b72f6af on 2026-12-23 (`.ci/run` on a clean clone), in which `signoff run` ended SIGNOFF PASS for both signoff/humlad.toml and signoff/humlad_drawn.toml. In every transistor row humlad_buf_n, humlad_buf_p and humlad_bias are simulated from their extracted layouts (capacitance only, fingers merged) and the string, dividers, mux and level shifters from their schematics, so the Netlist column says "extracted + schematic". The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C, wcs passives), ss_cold (3.0 V, -20 C, wcs) and ff_cold (3.6 V, -20 C, bcs). doc/datasheet.md gives the same run for a user of the macro, and doc/verification.rst gives its times and planted faults.
 
 | Row of the specification | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| Column level error, fast range (function_tt, function) | 20 mV | 0.38 | 0.46 | 0.38 | 0.33 | extracted + schematic | met |
-| Column level error, low-power range (function) | 20 mV | 0.22 | 0.26 | 0.24 | 0.20 | extracted + schematic | met |
-| Fast-range settling, worst of both steps (settle_fast) | 20 us | 12.2 | 16.3 | 12.3 | 9.3 | extracted + schematic | met |
-| Fast-range settling, stretch (settle_fast_stretch) | 15 us | 12.2 | 16.3 | 12.3 | 9.3 | extracted + schematic | missed at ss_hot, gates nothing |
-| Low-power-range settling (settle_lp) | 45 us | 15.7 | 21.2 | 15.9 | 11.9 | extracted + schematic | met |
-| Tap error over 20 mismatch samples, fast range (tap_error) | 15 mV | 6.60 | 6.68 | 6.47 | 6.44 | extracted + schematic | met |
-| Tap error over 20 mismatch samples, low-power range (tap_error) | 15 mV | 5.87 | 5.92 | 5.79 | 5.73 | extracted + schematic | met |
-| Smallest phase margin, fast range, 1/12/132 columns (phase_margin) | 45 deg | 52.0 | 52.8 | 53.2 | 51.5 | extracted + schematic | met |
-| Smallest phase margin, low-power range, 1/12/132 columns (phase_margin) | 45 deg | 55.6 | 56.3 | 56.6 | 55.2 | extracted + schematic | met |
-| Quiescent current, fast range (iq_fast) | 1.0 mA | 0.840 | | | | extracted + schematic | met |
-| Quiescent current, low-power range (iq_lp) | 0.6 mA | 0.520 | | | | extracted + schematic | met |
-| Bias start-up, 1 us ramp (startup) | 20 us | 1.79 | 2.14 | 1.61 | 1.54 | extracted + schematic | met |
+| Column level error, fast range (function_tt, function) | 20 mV | 0.41 | 0.47 | 0.41 | 0.31 | extracted + schematic | met |
+| Column level error, low-power range (function) | 20 mV | 0.22 | 0.25 | 0.24 | 0.17 | extracted + schematic | met |
+| Fast-range settling, worst of both steps (settle_fast) | 20 us | 10.7 | 14.2 | 10.8 | 8.2 | extracted + schematic | met |
+| Fast-range settling, stretch (settle_fast_stretch) | 15 us | 10.7 | 14.2 | 10.8 | 8.2 | extracted + schematic | met, gates nothing |
+| Low-power-range settling (settle_lp) | 45 us | 14.6 | 19.5 | 14.7 | 11.1 | extracted + schematic | met |
+| Tap error over 20 mismatch samples, fast range (tap_error) | 15 mV | 6.74 | 6.82 | 6.61 | 6.59 | extracted + schematic | met |
+| Tap error over 20 mismatch samples, low-power range (tap_error) | 15 mV | 5.88 | 5.93 | 5.81 | 5.75 | extracted + schematic | met |
+| Smallest phase margin, fast range, 1/12/132 columns (phase_margin) | 45 deg | 53.3 | 53.9 | 54.4 | 53.0 | extracted + schematic | met |
+| Smallest phase margin, low-power range, 1/12/132 columns (phase_margin) | 45 deg | 59.1 | 59.7 | 59.9 | 58.6 | extracted + schematic | met |
+| Quiescent current, fast range (iq_fast) | 1.0 mA | 0.952 |  |  |  | extracted + schematic | met |
+| Quiescent current, low-power range (iq_lp) | 0.6 mA | 0.565 |  |  |  | extracted + schematic | met |
+| Bias start-up, 1 us ramp (startup) | 20 us | 1.79 | 2.14 | 1.61 | 1.55 | extracted + schematic | met |
 | Bias start-up, 1 ms ramp (startup) | 20 us | 0 | 0 | 0 | 0 | extracted + schematic | met |
-| Model against transistors, fast-range settling (model_agree) | 10 % | 5.3 | 6.3 | 5.2 | 4.0 | model and extracted + schematic | met |
-| Model's fast-range settling (ts_model_us of model_agree) | | 12.83 | 17.33 | 12.90 | 9.64 | model | |
-| Failures of the logic bench (logic_bench) | 0 | 0 | | | | RTL and model | met |
-| Unknown outputs after reset (logic_reset) | 0 | 0 | | | | RTL | met |
-| Worst setup slack of humlad_ctrl, slow and fast Liberty, 5 % derate (flow_setup) | 0 ns | 8.95 | | | | routed | met |
-| Worst hold slack, the same (flow_hold) | 0 ns | 0.187 | | | | routed | met |
-| Violations after routing (flow_routed) | 0 | 0 | | | | routed | met |
-| Buffer on T0 with its bias alone, 132 columns, phase margin, fast / low-power (follower_phase_margin, humlad_drawn) | 45 deg | 66.8 / 72.0 | 69.7 / 74.8 | 68.9 / 74.0 | 64.0 / 69.2 | extracted | met |
-| Buffer on T63 with its bias alone, 132 columns, phase margin, fast / low-power (follower_p_phase_margin, humlad_drawn) | 45 deg | 65.8 / 70.8 | 69.1 / 74.1 | 67.6 / 72.5 | 62.1 / 67.1 | extracted | met |
+| Model against transistors, fast-range settling (model_agree) | 10 % | 4.7 | 4.3 | 5.6 | 5.4 | model and extracted + schematic | met |
+| Model's fast-range settling (ts_model_us of model_agree) |  | 10.20 | 13.60 | 10.17 | 7.74 | model |  |
+| Failures of the logic bench (logic_bench) | 0 | 0 |  |  |  | RTL and model | met |
+| Unknown outputs after reset (logic_reset) | 0 | 0 |  |  |  | RTL | met |
+| Worst setup slack of humlad_ctrl, slow and fast Liberty, 5 % derate (flow_setup) | 0 ns | 8.95 |  |  |  | routed | met |
+| Worst hold slack, the same (flow_hold) | 0 ns | 0.187 |  |  |  | routed | met |
+| Violations after routing (flow_routed) | 0 | 0 |  |  |  | routed | met |
+| Buffer on T0 with its bias alone, 132 columns, phase margin, fast / low-power (follower_phase_margin, humlad_drawn) | 45 deg | 68.0 / 74.1 | 71.1 / 76.8 | 70.0 / 75.9 | 65.0 / 71.3 | extracted | met |
+| Buffer on T63 with its bias alone, 132 columns, phase margin, fast / low-power (follower_p_phase_margin, humlad_drawn) | 45 deg | 67.5 / 73.1 | 70.8 / 76.2 | 69.2 / 74.6 | 63.8 / 69.5 | extracted | met |
 
-A start-up time of 0 means that every leg current was already within 5 % of its final value when the supply crossed 2.7 V. Every tap error and phase margin is taken from a settled state (doc/verification.rst). The stretch row for fast-range settling is missed at ss_hot and gates nothing; doc/failures.rst holds its three attempts.
+A start-up time of 0 means that every leg current was already within 5 % of its final value when the supply crossed 2.7 V. Every tap error and phase margin is taken from a settled state (doc/verification.rst). The stretch row for fast-range settling is met at every corner, with 14.2 us at ss_hot. It rests on 62 Ohm string units, channel gates of twice the first width and fast-range legs of 2.75 uA, a trade that doc/string_trade.rst records.
 
 ![Column and tap waveforms of the settle bench at tt in the fast range](doc/settle_tt.png)
 
@@ -71,6 +71,8 @@ The corner crossings run outside CI, with their own configuration, signoff/humla
 
     make crossings
 
+`make string-sweep` runs the settle bench in the fast range at tt and ss_hot and the iq bench at tt for a set of string units (54 to 80 Ohm), and draws doc/datasheet_string.png. doc/string_trade.rst records it. After a change to a cell, `make taps-nodesets` writes the taps bench's nodesets again from the macro's settled state at ss_cold.
+
 The records that are too long for CI come from the model. `make records` runs the model bench at tt, then settles all 64 codes from 0.3 V and from 2.7 V in both ranges in the model with that run's block parameters, and plots them into doc/model_codes.png. `make flow` runs the OpenROAD flow of humlad_ctrl on its own, `make area` measures the drawn cells and estimates the rest, and `make datasheet-plots` redraws the datasheet's curves from the last sign-off run in build/signoff/humlad/. `python3 tools/compare_values.py BEFORE AFTER` prints the largest change of each row between two sign-off runs' values.csv.
 
 ## Blocks
@@ -78,10 +80,10 @@ The records that are too long for CI come from the model. `make records` runs th
 | Block | Source | Contents |
 |---|---|---|
 | humlad_buf_n, humlad_buf_p | xschem/, layout/humlad_buf_n.tcl, layout/humlad_buf_p.tcl | two-stage Miller buffers with class-AB output, NMOS and PMOS input pairs |
-| humlad_bias | xschem/, layout/humlad_bias.tcl | self-biased reference with start-up and the range switch, 13 cascoded legs of 2.5 or 1.25 uA |
-| humlad_ladder | xschem/ | 192 rsil units of 80 Ohm, taps T0 to T63 |
+| humlad_bias | xschem/, layout/humlad_bias.tcl | self-biased reference with start-up and the range switch, 13 cascoded legs of 2.75 or 1.25 uA |
+| humlad_ladder | xschem/ | 192 rsil units of 62 Ohm (202 uA), taps T0 to T63; 372 Ohm behind the worst tap, so 1.14 us of time constant with 132 columns at tt |
 | humlad_divider | xschem/ | rhigh pair with ratio parameters ntop and nbot |
-| humlad_mux2, humlad_lvlshift | xschem/ | HV transmission-gate pair, 1.2 V to VDD level shifter |
+| humlad_mux2, humlad_lvlshift | xschem/ | HV transmission-gate pair (PMOS 16 um, NMOS 5 um), 2.87 kOhm through six levels at tt; 1.2 V to VDD level shifter |
 | humlad_mux4 to humlad_mux64 | spice/humlad_mux.spice | tree mux, SEL0 at the tap side |
 | humlad_core | spice/humlad_core.spice | buffers, dividers, string and bias, each buffer's inverting input a port |
 | humlad | spice/humlad.spice | the macro: core with its loops closed, level shifters and one channel |
@@ -100,7 +102,7 @@ humlad_buf_n, humlad_buf_p and humlad_bias are drawn by Magic scripts, which pla
 | humlad_buf_p | layout/humlad_buf_p.tcl | 168.6 x 85.8 um | 14,466 um2 | PMOS input pair as a cross-quad with dummies in a well of its own tied to the tail; first-stage mirror as A B B A over B A A B with dummies; class-AB stacks beside their output devices; two 55 um MIM Miller capacitors over the devices |
 | humlad_bias | layout/humlad_bias.tcl | 154.9 x 88.4 um | 13,689 um2 | the PMOS and NMOS legs each in one mirror row with dummies and their cascodes above them; the vref devices together; the rppd serpentine, whose EXTBlock layout/humlad_bias_extblock.py adds; the 12 um MIM start-up capacitor |
 
-signoff/humlad_drawn.toml holds the three cells to zero errors in the kit's DRC deck and to an LVS match, and runs one row on each buffer type with its bias alone: humlad_buf_n as a follower on T0 (2.7 V), loaded by the string's Thevenin equivalent (1760 Ohm to T1) and a row of 132 columns, and humlad_buf_p as a follower on T63 (0.3 V), loaded by 1600 Ohm to T62 and the same row. Magic extracts every gate finger as a transistor of its own, so `make pex` merges the parallel fingers of its extracted netlist into devices of ng fingers (tools/merge_fingers.py) and keeps every extracted capacitor, and both configurations simulate that netlist. The wire loads of the drive-point nets in spice/humlad_core.spice stand for the routing between the cells and stay, since the cells' extraction does not cover it.
+signoff/humlad_drawn.toml holds the three cells to zero errors in the kit's DRC deck and to an LVS match, and runs one row on each buffer type with its bias alone: humlad_buf_n as a follower on T0 (2.7 V), loaded by the string's Thevenin equivalent (1364 Ohm to T1) and a row of 132 columns, and humlad_buf_p as a follower on T63 (0.3 V), loaded by 1240 Ohm to T62 and the same row. Magic extracts every gate finger as a transistor of its own, so `make pex` merges the parallel fingers of its extracted netlist into devices of ng fingers (tools/merge_fingers.py) and keeps every extracted capacitor, and both configurations simulate that netlist. The wire loads of the drive-point nets in spice/humlad_core.spice stand for the routing between the cells and stay, since the cells' extraction does not cover it.
 
 ![Layout of humlad_buf_n](doc/humlad_buf_n_layout.png)
 
@@ -127,7 +129,7 @@ The register humlad_ctrl has clk, rst_n (asynchronous, active low), load, code[5
 | Bench | Deck | Kind | Prints |
 |---|---|---|---|
 | settle | bench/settle.sp | transient of the macro with humlad_ctrl in d_cosim, worst load | ts_us, ts_rise_us, ts_fall_us, level_error_mv, with the drift before the first measured row in the log |
-| taps | bench/taps.sp | operating point of the macro and 11 us of transient after it, FAST and code from DC levels | error_mv, each tap and the largest drift over the last 10 us in the log |
+| taps | bench/taps.sp | operating point of the macro by Newton from its settled state (bench/taps_nodesets.spice) and 11 us of transient after it, FAST and code from DC levels | error_mv, each tap and the largest drift over the last 10 us in the log |
 | stability | bench/stability.sp | AC loop gain of each of the 13 buffers in place, probe at its inverting input, all from one power-up | pm_deg, each buffer's margin, unity-gain frequency, column load and operating-point match in the log |
 | iq | bench/iq.sp | transient of the idle macro after one load | idd_ma |
 | startup | bench/startup.sp | transient of the bias and its 13 buffer loads in both ranges, supply ramp of ramp_us | time_us |
@@ -148,5 +150,6 @@ Each bench's operating point rests on the runs that were made, not on a proof. T
 | doc/verification.rst | the sign-off's configurations, operating points, planted faults and CI times |
 | doc/crossings.rst | the corner crossings outside CI |
 | doc/failures.rst | design failures, and the attempts at rows still missed |
+| doc/string_trade.rst | the string's unit, the channel gates and the fast range's current against settling and supply current |
 | doc/design_review.rst | the reviews of the plan and of the signed-off macro, with the run that covers each finding |
 | doc/schematics.rst | how the leaf schematics are drawn |

@@ -2,7 +2,7 @@
 
 Humlad is the grayscale reference of a small-panel TFT-LCD source driver on the sg13_hv devices of IHP SG13G2. It turns eight gamma references VIN0 to VIN7 into the 64 gray levels T0 to T63 of a resistor string and holds each level while a whole row of up to 132 panel columns is switched onto it. One channel of the 6-bit column multiplexer is part of the macro, and the taps go out to the multiplexers of the other channels.
 
-Each reference drives the string through a buffer of its own (two-stage Miller amplifier, class-AB output). Five rhigh dividers between the outputs of adjacent middle buffers feed five second-stage buffers, which drive the string halfway between, so 13 drive points share a row's charge. This is the two-stage gamma buffering of section 4.4 of "Two-Stage Driving Circuit for One-Chip TFT-LCD Driver IC". You set every buffer's bias with the FAST pin: the fast range, or the low-power range, which draws about 40 % less current and settles about 30 % slower.
+Each reference drives the string through a buffer of its own (two-stage Miller amplifier, class-AB output). Five rhigh dividers between the outputs of adjacent middle buffers feed five second-stage buffers, which drive the string halfway between, so 13 drive points share a row's charge. This is the two-stage gamma buffering of section 4.4 of "Two-Stage Driving Circuit for One-Chip TFT-LCD Driver IC". You set every buffer's bias with the FAST pin: the fast range, or the low-power range, which draws about 40 % less current and settles about 35 % slower.
 
 ```
  VIN0..VIN7
@@ -52,11 +52,11 @@ Drive SEL0 to SEL5 and FAST from the control register humlad_ctrl in the 1.2 V d
 | VIN0 to VIN7 | 0.3 to 2.7 V, falling from VIN0 to VIN7, each through up to 1 kOhm |
 | Column | 15 kOhm and 20 pF as a distributed line, up to 132 columns on one tap |
 
-The design voltages of the taps follow from the references. T4, T14, T32, T49 and T59 take the dividers' ideal ratios of their two neighbouring references (3:4, 6:6, 12:11, 6:6 and 4:3), and every other tap lies between its two drive points by the string's unit counts (80 Ohm units, 22 from T0 to T1, 4 a step to T8, 2 a step to T55, 4 a step to T62 and 20 from T62 to T63). With the nominal references (2.700, 2.425, 2.075, 1.775, 1.200, 0.900, 0.550 and 0.300 V) the string carries 156 uA and the middle buffers carry no DC current.
+The design voltages of the taps follow from the references. T4, T14, T32, T49 and T59 take the dividers' ideal ratios of their two neighbouring references (3:4, 6:6, 12:11, 6:6 and 4:3), and every other tap lies between its two drive points by the string's unit counts (62 Ohm units, 22 from T0 to T1, 4 a step to T8, 2 a step to T55, 4 a step to T62 and 20 from T62 to T63). With the nominal references (2.700, 2.425, 2.075, 1.775, 1.200, 0.900, 0.550 and 0.300 V) the string carries 202 uA and the middle buffers carry no DC current.
 
 ## Characteristics
 
-Every figure in this table comes from one CI run: `.ci/run` on a clean clone of commit 008bd5c on 2026-12-23, which ran `signoff run signoff/humlad.toml` (verdict SIGNOFF PASS) and `signoff run signoff/humlad_drawn.toml` (SIGNOFF PASS) at the four corners below. In the transistor rows humlad_buf_n, humlad_buf_p and humlad_bias are simulated from their extracted layouts (capacitance only) and the rest of the macro from its schematics, which the Source column gives as "extracted + schematic". The worst load is 132 columns on the measured tap.
+Every figure in this table comes from one CI run: `.ci/run` on a clean clone of commit b72f6af on 2026-12-23, which ran `signoff run signoff/humlad.toml` (verdict SIGNOFF PASS) and `signoff run signoff/humlad_drawn.toml` (SIGNOFF PASS) at the four corners below. In the transistor rows humlad_buf_n, humlad_buf_p and humlad_bias are simulated from their extracted layouts (capacitance only) and the rest of the macro from its schematics, which the Source column gives as "extracted + schematic". The worst load is 132 columns on the measured tap.
 
 | Corner | Process | VDD | Temperature | Passives | VDDL |
 |---|---|---|---|---|---|
@@ -67,23 +67,23 @@ Every figure in this table comes from one CI run: `.ci/run` on a clean clone of 
 
 | Parameter | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
-| Column level error at the end of a row, fast range | 20 mV | 0.38 | 0.46 | 0.38 | 0.33 | extracted + schematic |
-| Column level error at the end of a row, low-power range | 20 mV | 0.22 | 0.26 | 0.24 | 0.20 | extracted + schematic |
-| Settling to 0.2 %, fast range, worst of both steps | 20 us | 12.2 | 16.3 | 12.3 | 9.3 | extracted + schematic |
-| Settling to 0.2 %, fast range, stretch goal | 15 us | 12.2 | 16.3 | 12.3 | 9.3 | extracted + schematic, missed at ss_hot |
-| Settling to 0.2 %, low-power range, worst of both steps | 45 us | 15.7 | 21.2 | 15.9 | 11.9 | extracted + schematic |
-| Largest tap error over 20 mismatch samples, fast range | 15 mV | 6.60 | 6.68 | 6.47 | 6.44 | extracted + schematic |
-| Largest tap error over 20 mismatch samples, low-power range | 15 mV | 5.87 | 5.92 | 5.79 | 5.73 | extracted + schematic |
-| Smallest phase margin of the 13 buffers, fast range, 1 / 12 / 132 columns | 45 deg | 79.3 / 75.9 / 52.0 | 80.2 / 76.8 / 52.8 | 79.0 / 75.9 / 53.2 | 78.2 / 74.9 / 51.5 | extracted + schematic |
-| Smallest phase margin of the 13 buffers, low-power range, 1 / 12 / 132 columns | 45 deg | 80.7 / 77.8 / 55.6 | 81.5 / 78.7 / 56.3 | 80.4 / 77.8 / 56.6 | 79.7 / 76.9 / 55.2 | extracted + schematic |
-| Quiescent supply current, fast range | 1.0 mA | 0.840 | | | | extracted + schematic |
-| Quiescent supply current, low-power range | 0.6 mA | 0.520 | | | | extracted + schematic |
-| Bias start-up from VDD crossing 2.7 V, 1 us ramp | 20 us | 1.79 | 2.14 | 1.61 | 1.54 | extracted + schematic |
+| Column level error at the end of a row, fast range | 20 mV | 0.41 | 0.47 | 0.41 | 0.31 | extracted + schematic |
+| Column level error at the end of a row, low-power range | 20 mV | 0.22 | 0.25 | 0.24 | 0.17 | extracted + schematic |
+| Settling to 0.2 %, fast range, worst of both steps | 20 us | 10.7 | 14.2 | 10.8 | 8.2 | extracted + schematic |
+| Settling to 0.2 %, fast range, stretch goal | 15 us | 10.7 | 14.2 | 10.8 | 8.2 | extracted + schematic |
+| Settling to 0.2 %, low-power range, worst of both steps | 45 us | 14.6 | 19.5 | 14.7 | 11.1 | extracted + schematic |
+| Largest tap error over 20 mismatch samples, fast range | 15 mV | 6.74 | 6.82 | 6.61 | 6.59 | extracted + schematic |
+| Largest tap error over 20 mismatch samples, low-power range | 15 mV | 5.88 | 5.93 | 5.81 | 5.75 | extracted + schematic |
+| Smallest phase margin of the 13 buffers, fast range, 1 / 12 / 132 columns | 45 deg | 79.4 / 76.3 / 53.3 | 80.3 / 77.2 / 53.9 | 79.1 / 76.3 / 54.4 | 78.5 / 75.5 / 53.0 | extracted + schematic |
+| Smallest phase margin of the 13 buffers, low-power range, 1 / 12 / 132 columns | 45 deg | 81.5 / 79.2 / 59.1 | 82.4 / 80.0 / 59.7 | 81.2 / 79.0 / 59.9 | 80.5 / 78.2 / 58.6 | extracted + schematic |
+| Quiescent supply current, fast range | 1.0 mA | 0.952 |  |  |  | extracted + schematic |
+| Quiescent supply current, low-power range | 0.6 mA | 0.565 |  |  |  | extracted + schematic |
+| Bias start-up from VDD crossing 2.7 V, 1 us ramp | 20 us | 1.79 | 2.14 | 1.61 | 1.55 | extracted + schematic |
 | Bias start-up from VDD crossing 2.7 V, 1 ms ramp | 20 us | 0 | 0 | 0 | 0 | extracted + schematic |
-| Buffer on T0 with its bias alone, 132 columns, phase margin, fast / low-power | 45 deg | 66.8 / 72.0 | 69.7 / 74.8 | 68.9 / 74.0 | 64.0 / 69.2 | extracted |
-| Buffer on T63 with its bias alone, 132 columns, phase margin, fast / low-power | 45 deg | 65.8 / 70.8 | 69.1 / 74.1 | 67.6 / 72.5 | 62.1 / 67.1 | extracted |
-| Fast-range settling, model | | 12.83 | 17.33 | 12.90 | 9.64 | model |
-| Model against transistors, fast-range settling | 10 % | 5.3 | 6.3 | 5.2 | 4.0 | model and extracted + schematic |
+| Buffer on T0 with its bias alone, 132 columns, phase margin, fast / low-power | 45 deg | 68.0 / 74.1 | 71.1 / 76.8 | 70.0 / 75.9 | 65.0 / 71.3 | extracted |
+| Buffer on T63 with its bias alone, 132 columns, phase margin, fast / low-power | 45 deg | 67.5 / 73.1 | 70.8 / 76.2 | 69.2 / 74.6 | 63.8 / 69.5 | extracted |
+| Fast-range settling, model |  | 10.20 | 13.60 | 10.17 | 7.74 | model |
+| Model against transistors, fast-range settling | 10 % | 4.7 | 4.3 | 5.6 | 5.4 | model and extracted + schematic |
 
 A start-up time of 0 means that every bias leg was already within 5 % of its final current when VDD crossed 2.7 V. The settling time runs from the clock edge that loads the code to the last time the far end of the column leaves a band of 0.2 % of the step, for the steps from 0.3 V to T26 (1.625 V) and from 2.7 V to T37 (1.350 V). These two taps lie farthest from a drive point.
 
@@ -104,11 +104,17 @@ The first plot shows the settle bench at tt in both ranges. Each row starts at a
 
 ![Column and taps of the settle bench at tt, both ranges](datasheet_settle.png)
 
-The second plot gives the model's settling time of every code, stepped from 0.3 V and from 2.7 V with 132 columns, in both ranges. It was made by `make records` on a clean clone of commit 451cd34 on 2026-12-23, with the block parameters of that command's own model bench run at tt. The slowest codes are those farthest from a drive point, T26 and T27 (12.8 us in the fast range, 13.8 us in the low-power range). The drive-point codes settle in about 5 us in the model, which is optimistic there (see Known limitations).
+The second plot gives the model's settling time of every code, stepped from 0.3 V and from 2.7 V with 132 columns, in both ranges. It was made by `make records` on commit ee33a24 on 2026-12-23, with the block parameters of that command's own model bench run at tt. The slowest codes are those farthest from a drive point, T26 and T27 (10.2 us in the fast range, 11.1 us in the low-power range). The drive-point codes settle in about 4 us in the model, which is optimistic there (see Known limitations).
 
 ![Model settling time of every code at tt](model_codes.png)
 
-The model is held to the transistors in the fast range only. In the low-power range it comes out 12 % short of the transistors at tt (13.8 us against 15.8 us), so the low-power records are a guide and not a bound.
+The model is held to the transistors in the fast range only. In the low-power range it comes out 24 % short of the transistors at tt (11.1 us against 14.6 us), so the low-power records are a guide and not a bound.
+
+## Settling against string current
+
+The string's unit sets how much of the row is the column's own time constant, and the string's current flows in both ranges. The plot gives the fast-range settling at tt and ss_hot, and the quiescent current at tt in both ranges, for units from 54 to 80 Ohm with the macro's channel gates and bias. The macro uses 62 Ohm units (202 uA), which leaves 14.2 us at ss_hot and 0.565 mA in the low-power range. T26 then sees 372 Ohm of string, and with the channel's 2.87 kOhm through six levels and 132 columns the row's time constant is 1.14 us at tt and about 1.5 us at ss_hot. The curve was made on transistors by `make string-sweep` on commit aa597a2, and doc/string_trade.rst gives its table. Use it to size your row time: with the worst load, each 10 uA of string current takes about 0.24 us off the settling at ss_hot.
+
+![Fast-range settling and quiescent current against string current](datasheet_string.png)
 
 ## Static accuracy
 
@@ -124,15 +130,15 @@ Each buffer's loop is opened at its inverting input while the other twelve stay 
 
 ## Supply current by block
 
-The block currents come from the model bench's buffer deck in the same CI run, at tt, where the bias and one buffer of each type have supplies of their own. Each block is loaded there by its string resistance at its design voltage and not by the rest of the macro, so the sum of the blocks lies 4 % above the macro's own quiescent current. The string current follows from the measured unit resistance (80.0 Ohm).
+The block currents come from the model bench's buffer deck in the same CI run, at tt, where the bias and one buffer of each type have supplies of their own. Each block is loaded there by its string resistance at its design voltage and not by the rest of the macro, so the sum of the blocks lies 3 to 4 % above the macro's own quiescent current. The string current follows from the measured unit resistance (62.0 Ohm).
 
 | Block | Count | Fast range, each | Low-power range, each |
 |---|---|---|---|
-| Bias core and its six NMOS-side legs | 1 | 19.0 uA | 11.5 uA |
-| NMOS-input buffer, without its IB | 6 | 56.8 uA | 30.8 uA |
-| PMOS-input buffer, with its IB leg | 7 | 50.6 uA | 26.1 uA |
-| String, 2.4 V across 192 units | 1 | 156 uA | 156 uA |
-| Whole macro, measured (iq bench) | | 840 uA | 520 uA |
+| Bias core and its six NMOS-side legs | 1 | 20.7 uA | 11.5 uA |
+| NMOS-input buffer, without its IB | 6 | 62.4 uA | 30.9 uA |
+| PMOS-input buffer, with its IB leg | 7 | 55.8 uA | 26.1 uA |
+| String, 2.4 V across 192 units | 1 | 202 uA | 202 uA |
+| Whole macro, measured (iq bench) | | 952 uA | 565 uA |
 
 The dividers were not measured on their own. The level shifters and the channel draw no static current.
 
@@ -145,14 +151,14 @@ humlad_buf_n, humlad_buf_p and humlad_bias are drawn, and their areas are the bo
 | humlad_buf_n | 6 | 16,204 um2 | 97,226 um2 | drawn |
 | humlad_buf_p | 7 | 14,466 um2 | 101,261 um2 | drawn |
 | humlad_bias | 1 | 13,689 um2 | 13,689 um2 | drawn |
-| humlad_ladder | 1 | 16,681 um2 | 16,681 um2 | estimated |
-| humlad_divider (five) | 1 | 15,566 um2 | 15,566 um2 | estimated |
-| humlad_mux2 | 63 | 19 um2 | 1,187 um2 | estimated |
+| humlad_ladder | 1 | 12,699 um2 | 12,699 um2 | estimated |
+| humlad_divider (five) | 1 | 15,565 um2 | 15,565 um2 | estimated |
+| humlad_mux2 | 63 | 38 um2 | 2,374 um2 | estimated |
 | humlad_lvlshift | 7 | 33 um2 | 232 um2 | estimated |
-| Analog cells | | | 0.246 mm2 | |
+| Analog cells | | | 0.243 mm2 | |
 | humlad_ctrl | 1 | 20,508 um2 | 20,508 um2 | routed block with its power ring |
 
-The analog cells come to 0.25 mm2 before routing between them, against the 0.16 mm2 planned for the reference. The two Miller capacitors of each buffer take 6,050 um2 of it, drawn over its devices. The estimates for the mux and level shifter cells are likely low, because their small high-voltage devices need more spacing than the drawn cells' ratio allows.
+The analog cells come to 0.24 mm2 before routing between them, against the 0.16 mm2 planned for the reference. The two Miller capacitors of each buffer take 6,050 um2 of it, drawn over its devices. The estimates for the mux and level shifter cells are likely low, because their small high-voltage devices need more spacing than the drawn cells' ratio allows.
 
 ## Layout
 
@@ -178,17 +184,16 @@ The model bench measures the parameters at each corner. These are the values of 
 
 | Parameter | Meaning | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| R_UNIT | string unit resistance | 80.0 Ohm | 107.0 Ohm | 77.4 Ohm | 59.4 Ohm |
-| R_ON | channel on-resistance, larger of T26 and T37 | 5.75 kOhm | 10.15 kOhm | 7.50 kOhm | 3.71 kOhm |
-| T_DELAY | level shifter and mux delay | 4.4 ns | 6.5 ns | 5.5 ns | 3.1 ns |
-| R_OUT_FAST | drive point's dip over its current, fast range | 234 Ohm | 314 Ohm | 221 Ohm | 179 Ohm |
-| SLEW_FAST | drive point's dip over its recovery time, fast range | 0.077 V/us | 0.056 V/us | 0.070 V/us | 0.104 V/us |
-| R_OUT_LP | the same, low-power range | 258 Ohm | 351 Ohm | 242 Ohm | 195 Ohm |
-| SLEW_LP | the same, low-power range | 0.066 V/us | 0.049 V/us | 0.060 V/us | 0.089 V/us |
-| I_REF_FAST, I_REF_LP | drive-point current at which both were taken | 1.18 mA | 0.876 mA | 1.18 mA | 1.57 mA |
+| R_UNIT | string unit resistance | 62.0 Ohm | 82.7 Ohm | 59.9 Ohm | 46.1 Ohm |
+| R_ON | channel on-resistance, larger of T26 and T37 | 2.87 kOhm | 5.08 kOhm | 3.75 kOhm | 1.85 kOhm |
+| T_DELAY | level shifter and mux delay | 5.1 ns | 7.3 ns | 6.2 ns | 3.5 ns |
+| R_OUT_FAST | drive point's dip over its current, fast range | 200 Ohm | 265 Ohm | 188 Ohm | 153 Ohm |
+| SLEW_FAST | drive point's dip over its recovery time, fast range | 0.099 V/us | 0.073 V/us | 0.092 V/us | 0.132 V/us |
+| R_OUT_LP | the same, low-power range | 220 Ohm | 297 Ohm | 206 Ohm | 168 Ohm |
+| SLEW_LP | the same, low-power range | 0.083 V/us | 0.063 V/us | 0.078 V/us | 0.110 V/us |
+| I_REF_FAST, I_REF_LP | drive-point current at which both were taken | 1.53 mA | 1.16 mA | 1.56 mA | 2.02 mA |
 
 ## Known limitations
 
-- The fast-range stretch goal of 15 us is missed at ss_hot (16.3 us), where the rsil string is 34 % above typical.
-- The model is held to the transistors only on the two measured steps in the fast range. At the drive-point codes it is optimistic: in the CI run of commit 451cd34, the settle bench's row from T26 to code 0 took 6.80 us at tt on transistors against 4.95 us from the model's equations with that run's parameters, because the model has no term for the drive points' loop recovery. The every-code curve above and its "about 5 us" for the drive-point codes come from the model.
-- The model's low-power settling is 12 % short of the transistors at tt.
+- The model is held to the transistors only on the two measured steps in the fast range. At the drive-point codes it is optimistic: in the CI run of commit b72f6af, the settle bench's row from T26 to code 0 took 5.69 us at tt and 7.51 us at ss_hot on transistors, while the model's every-code record gives about 4 us for the drive-point codes at tt, because the model has no term for the drive points' loop recovery. The every-code curve above comes from the model.
+- The model's low-power settling is 24 % short of the transistors at tt (T26 from 0.3 V, 11.1 us against 14.6 us).
