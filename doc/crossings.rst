@@ -53,8 +53,12 @@ ee33a24 with the 62 Ohm string, the doubled channel gates and the fast range's
 from their extracted layouts and the other cells from their schematics. Every
 row was met at every crossing, the stretch row included, and the run took
 1,130 s of ngspice time in all. Every settle run started from a state that
-moved by at most 0.31 uV before its first measured row, and every taps run
-converged by Newton from the bench's nodesets.
+moved by at most 0.31 uV before its first measured row, every stability run's
+settled state by at most 3.2 uV over its last 10 us with every loop's
+operating point within 0.0007 mV of it, and every taps run converged by Newton
+from the bench's nodesets. signoff notes a transient fallback in the settle
+and stability benches, and these checks show that each such state had
+settled.
 
 .. list-table::
    :header-rows: 1
