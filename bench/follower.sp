@@ -77,8 +77,8 @@ vrest rest 0 {pmos_input == 1 ? 0.6 : 2.4}
 
 * Newton's current test at the default abstol of 1 pA fails in the PMOS-input
 * runs at the slow corners, so their power-up took 75 s at ss_cold and Newton
-* from the settled state failed. 10 pA lies far below reltol times the smallest
-* bias current (2.45 uA).
+* from the settled state failed. 10 pA lies well below reltol times the
+* smallest branch current of the bias (0.2 uA in its start-up pull-up).
 .options klu rshunt=1e12 keepopinfo abstol=1e-11
 .control
 set wr_singlescale
