@@ -8,7 +8,7 @@ LOGIC := build/humlad_ctrl.vvp
 JOBS ?= 8
 PLOTS ?= doc
 
-.PHONY: all netlists logic layout pex layout-plots test unit signoff crossings string-sweep taps-nodesets settle-tt plot flow records datasheet-plots area clean
+.PHONY: all netlists logic layout pex layout-plots test unit signoff crossings string-sweep taps-nodesets settle-tt plot flow datasheet-plots area clean codes codes-model
 
 all: netlists logic
 
@@ -126,11 +126,21 @@ string-sweep: all layout pex $(PLOT_PYTHON)
 	python3 tools/string_sweep.py build/string_sweep $(SWEEP_UNITS) -j $(JOBS)
 	$(PLOT_PYTHON) tools/plot_string_sweep.py build/string_sweep/sweep.csv $(PLOTS)/datasheet_string.png
 
-# Settle every code in the model, with the block parameters of a model bench run at tt
-records: all layout pex $(PLOT_PYTHON)
-	signoff sim signoff/humlad.toml model --corner tt --out build/records/sim
-	python3 tools/model_records.py build/records/sim/spec/model/tt/model_parameters.txt build/records
-	$(PLOT_PYTHON) tools/plot_records.py build/records/codes.txt doc/model_codes.png
-
 clean:
 	rm -rf build
+
+# Settle every code on transistors from 0.3 V and from 2.7 V, both ranges, at tt and ss_hot,
+# then the same rows on the model with its block parameters at each corner, outside CI
+CODES_OUT ?= build/codes
+
+codes: all layout pex $(PLOT_PYTHON)
+	rm -rf $(CODES_OUT)
+	signoff sim signoff/humlad_codes.toml codes --corner tt,ss_hot --at fast=0,1 --at start=0,63 --at part=0,1 -j $(JOBS) --out $(CODES_OUT)/sim
+	python3 tools/codes_table.py $(CODES_OUT)/sim/spec/codes $(CODES_OUT)/model -j $(JOBS) --rst doc/codes_table.rst
+	$(PLOT_PYTHON) tools/plot_codes.py $(CODES_OUT)/model/codes.csv $(PLOTS)/datasheet_codes.png
+
+# Run the model on a codes sweep already made, after a change of the model alone
+codes-model: $(PLOT_PYTHON)
+	rm -rf $(CODES_OUT)/model
+	python3 tools/codes_table.py $(CODES_OUT)/sim/spec/codes $(CODES_OUT)/model -j $(JOBS) --rst doc/codes_table.rst
+	$(PLOT_PYTHON) tools/plot_codes.py $(CODES_OUT)/model/codes.csv $(PLOTS)/datasheet_codes.png

@@ -1,6 +1,12 @@
 #!/usr/bin/env python3
-"""Humlad model bench"""
+"""Humlad model bench
 
+Takes the model's parameters from block simulations at the corner, then runs the same
+rows on the model in Icarus and on the transistors in ngspice, in both ranges, and
+prints how far the model's settling lies from the transistors'.
+"""
+
+import math
 import os
 import re
 import subprocess
@@ -8,23 +14,34 @@ import sys
 
 ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "tools"))
+import code_rows  # noqa: E402
 import humlad_measure as measure  # noqa: E402
 
 MODEL_FILES = ["model/humlad_model.sv", "bench/model/rows_tb.sv"]
 MODEL_TOP = "humlad_model_rows"
-STEP_TIME = 5e-6
-
-# Rows of the transistor settle: the first as long as the settle bench's, so
-# that its drift figure holds, and the compared rows only as long as they need
-FIRST_ROW = 40e-6
-ROW = 30e-6
-
-# Steps of the settle bench, and the units of string from each tap to its drive points
 DESIGN = measure.design_voltages()
-RISE = {"step": DESIGN[26] - DESIGN[63], "above": 12, "below": 12}
-FALL = {"step": DESIGN[37] - DESIGN[0], "above": 10, "below": 12}
-NCOL = 132
-C_COL = 20e-12
+
+# Rows of both runs: the settle bench's three (63 to 26 and 0 to 37 at mid-string taps in
+# each half, 26 to 0 at the first-stage drive point at the string's top), a further
+# mid-string tap (11), the first-stage drive point at the string's foot (63) and the
+# second-stage drive point of the middle divider (32)
+CODES = [63, 26, 0, 37, 11, 63, 32]
+SETTLE_ROWS = (1, 3)
+# A short first row, since the power-up leaves the macro settled at code 63 (Newton's
+# operating point, or 60 us of transient where Newton fails); the others at least half as
+# long again as the slowest of these rows at ss_hot (14.2 us fast, 20.0 us in the
+# low-power range, in the codes sweep), so that each ends settled
+FIRST_ROW = 10e-6
+ROW = {1: 22e-6, 0: 30e-6}
+RANGES = {1: "fast", 0: "low_power"}
+
+# Dips of the output-stage deck: the step's currents, and the two times after it
+CURRENTS = [-16e-3, -8e-3, -4e-3, -2e-3, -1e-3, -0.5e-3, -0.25e-3, -0.1e-3, -0.05e-3, -0.02e-3,
+            0.02e-3, 0.05e-3, 0.1e-3, 0.25e-3, 0.5e-3, 1e-3, 2e-3, 4e-3, 8e-3, 16e-3]
+DIP_TIMES = (0.3e-6, 0.6e-6)
+# The output stage's drop is stated at 1 mA
+I1 = 1e-3
+CHANNEL_POINTS = ["03", "06", "09", "12", "15", "18", "21", "24", "27"]
 
 
 def spiceinit(folder):
@@ -83,98 +100,209 @@ def figure(log, name):
     return float(found[0])
 
 
-def row_current(step, above, below, unit, channel):
-    """Row current, the share of each drive point, and the row's time constant."""
-    thevenin = above * below / (above + below) * unit
-    resistance = thevenin + channel
-    current = abs(step) / resistance
-    return current * below / (above + below), current * above / (above + below), resistance * NCOL * C_COL
+def dips(log):
+    """Dips of the output-stage deck: {current: (n at t1, n at t2, p at t1, p at t2)}."""
+    found = {}
+    for line in log.splitlines():
+        fields = line.split()
+        if fields[:1] != ["dip"]:
+            continue
+        if len(fields) != 6:
+            raise measure.MeasurementError(f"unreadable dip line: {line}")
+        current = float(fields[1].replace("m", "e-3"))
+        found[current] = tuple(float(value) for value in fields[2:])
+    missing = [current for current in CURRENTS if not any(abs(current - key) < 1e-9 for key in found)]
+    if missing or len(found) != len(CURRENTS):
+        raise measure.MeasurementError(f"{len(found)} dips, not {len(CURRENTS)}")
+    return [found[key] for key in sorted(found)]
 
 
-def buffers(folder, fast, unit, channel):
-    """Slew recovery of the four drive points next to the two measured taps."""
-    rise20, rise32, tau_rise = row_current(RISE["step"], RISE["above"], RISE["below"], unit, channel)
-    fall32, fall43, tau_fall = row_current(FALL["step"], FALL["above"], FALL["below"], unit, channel)
-    parameters = {"fast": fast, "rstring20": 12 * unit, "rstring32": 12 * unit, "rstring43": 12 * unit,
-                  "irise20": rise20, "irise32": rise32, "ifall32": fall32, "ifall43": fall43,
-                  "taurise": tau_rise, "taufall": tau_fall}
-    sub = os.path.join(folder, f"buffer_fast{fast}")
-    log = run_deck(sub, "buffer", "bench/model/buffer.sp", parameters)
-    print(f"model: fast={fast} quiescent supply current: bias core and its six IBN legs "
-          f"{-figure(log, 'idd_bias') * 1e6:.1f} uA, NMOS-input buffer {-figure(log, 'idd_buf_n') * 1e6:.1f} uA, "
-          f"PMOS-input buffer with its IBP leg {-figure(log, 'idd_buf_p') / 3 * 1e6:.1f} uA")
-    table = measure.read_table(os.path.join(sub, "buffer.txt"), ["time", "v(t20)", "v(t32r)", "v(t32f)", "v(t43)"])
+def step_dip(drop, seconds, omega, slew):
+    """Dip of the model's drive point at a time after a step of output current.
 
-    # Measure each drive point, and keep the slowest for its current
-    cases = [("T20 sourcing", "v(t20)", 1, rise20), ("T32 sourcing", "v(t32r)", 1, rise32),
-             ("T32 sinking", "v(t32f)", -1, fall32), ("T43 sinking", "v(t43)", -1, fall43)]
-    slowest = None
-    for label, column, direction, current in cases:
-        dip, turn = measure.drive_recovery(table["time"], table[column], STEP_TIME, direction)
-        output_resistance, slew = dip / current, dip / turn
-        print(f"model: fast={fast} {label}: {current * 1e3:.3f} mA, dip {dip * 1e3:.1f} mV, "
-              f"turning point {turn * 1e6:.3f} us, R_out {output_resistance:.1f} Ohm, SR {slew * 1e-6:.4f} V/us")
-        if slowest is None or turn / current > slowest[2] / slowest[3]:
-            slowest = (output_resistance, slew, turn, current)
-    return slowest[0], slowest[1], slowest[3]
+    The output falls by the stage's drop at once; the first stage then recovers it at
+    omega times the dip, but no faster than its slew rate (equations 6 and 7).
+    """
+    corner = slew / omega
+    if drop <= corner:
+        return drop * math.exp(-omega * seconds)
+    slewing = (drop - corner) / slew
+    if seconds <= slewing:
+        return drop - slew * seconds
+    return corner * math.exp(-omega * (seconds - slewing))
 
 
-def transistor_settle(folder):
-    """Fast-range settle bench on the corner's netlist, through its own post script."""
-    sub = os.path.join(folder, "settle")
-    run_deck(sub, "settle", "bench/settle.sp", {"fast": 1, "row": ROW, "first": FIRST_ROW})
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "bench", "settle_post.py")],
-                            env=dict(os.environ, SIGNOFF_DIR=sub), capture_output=True, text=True)
-    echo(result.stdout, "settle")
-    if result.returncode != 0:
-        raise measure.MeasurementError(f"settle post script failed: {result.stderr.strip()}")
-    return figure(result.stdout, "ts_us") * 1e-6
+def recovered_drop(dip, seconds, omega, slew):
+    """The output stage's drop that the model's own step response turns into the dip."""
+    if dip <= 0:
+        raise measure.MeasurementError(f"dip {dip:g} V does not oppose the load")
+    low, high = dip, dip * math.exp(omega * seconds) + slew * seconds
+    for _ in range(100):
+        middle = 0.5 * (low + high)
+        if step_dip(middle, seconds, omega, slew) < dip:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
 
 
-def model_settle(folder, parameters):
-    """Settle sequence of the real-number model in Icarus."""
-    binary = os.path.join(folder, "model_settle.vvp")
-    command = ["iverilog", "-g2012", "-o", binary, "-s", MODEL_TOP]
-    command += [f"-P{MODEL_TOP}.{key}={value!r}" for key, value in parameters.items()]
-    command += [os.path.join(ROOT, name) for name in MODEL_FILES]
-    print("model: compiling the model", flush=True)
+def stage_drop(current, v1, beta, iq):
+    """x(i) = V1 [((|i| + IQ) / I1)^BETA - (IQ / I1)^BETA], the model's output stage."""
+    return v1 * (((abs(current) + iq) / I1) ** beta - (iq / I1) ** beta)
+
+
+def fit_output_stage(currents, drops):
+    """V1, BETA and IQ of the output stage, least squares on the drops' logarithms."""
+    if len(currents) != len(drops) or len(currents) < 4:
+        raise measure.MeasurementError("too few drops to fit the output stage")
+    if any(drop <= 0 for drop in drops):
+        raise measure.MeasurementError("a drop that is not positive")
+    best = None
+    for beta_step in range(101):
+        beta = 0.25 + 0.006 * beta_step
+        for iq_step in range(81):
+            iq = 1e-6 * 10 ** (iq_step / 40)
+            shape = [stage_drop(current, 1.0, beta, iq) for current in currents]
+            # For a fixed shape, the best V1 in log terms is the geometric mean of the ratios
+            v1 = math.exp(sum(math.log(d / s) for d, s in zip(drops, shape)) / len(drops))
+            error = sum(math.log(v1 * s / d) ** 2 for d, s in zip(drops, shape))
+            if best is None or error < best[0]:
+                best = (error, v1, beta, iq)
+    error, v1, beta, iq = best
+    return v1, beta, iq, math.sqrt(error / len(drops))
+
+
+def buffer_figures(folder, fast):
+    """Unity-gain frequency, slew rate and output stage of each buffer type in a range."""
+    label = RANGES[fast]
+    log = run_deck(os.path.join(folder, f"loop_{label}"), "loop", "bench/model/loop.sp", {"fast": fast})
+    table = dips(run_deck(os.path.join(folder, f"output_{label}"), "output", "bench/model/output.sp", {"fast": fast}))
+    suffix = "FAST" if fast else "LP"
+    parameters = {}
+    for column, kind in ((0, "n"), (2, "p")):
+        unity = figure(log, f"fu_{kind}")
+        margin = figure(log, f"pm_{kind}")
+        slew = min(figure(log, f"sr_{kind}_rise"), figure(log, f"sr_{kind}_fall"))
+        omega = 2 * math.pi * unity
+        drops = [recovered_drop(abs(row[column]), DIP_TIMES[0], omega, slew) for row in table]
+        v1, beta, iq, spread = fit_output_stage([abs(current) for current in CURRENTS], drops)
+
+        # The model's own dip at the later time, against the transistors'
+        later = [step_dip(stage_drop(current, v1, beta, iq), DIP_TIMES[1], omega, slew) for current in CURRENTS]
+        worst = max(abs(m / abs(row[column + 1]) - 1) for m, row in zip(later, table))
+        print(f"model: {label} {kind.upper()}-input buffer: unity gain at {unity * 1e-3:.1f} kHz with "
+              f"{margin:.1f} deg unloaded, slew {slew * 1e-6:.3f} V/us; output stage V1 {v1 * 1e3:.1f} mV, "
+              f"BETA {beta:.3f}, IQ {iq * 1e6:.1f} uA, fit within {spread * 100:.1f} % (rms of the log); "
+              f"the model's dip at {DIP_TIMES[1] * 1e6:.1f} us within {worst * 100:.1f} % of the transistors'")
+        kind = kind.upper()
+        parameters.update({f"FU_{kind}_{suffix}": unity, f"PM_{kind}_{suffix}": margin,
+                           f"SR_{kind}_{suffix}": slew, f"V1_{kind}_{suffix}": v1,
+                           f"BETA_{kind}_{suffix}": beta, f"IQ_{kind}_{suffix}": iq})
+    return parameters
+
+
+def block_parameters(folder):
+    """The model's parameters from block simulations at the corner."""
+    parameters = {}
+    parameters["R_UNIT"] = figure(run_deck(os.path.join(folder, "string"), "string", "bench/model/string.sp", {}), "r_unit")
+    channel = run_deck(os.path.join(folder, "channel"), "channel", "bench/model/channel.sp", {})
+    for point in CHANNEL_POINTS:
+        parameters[f"R_ON_{point}"] = figure(channel, f"r_on_{point}")
+    parameters["T_DELAY"] = figure(run_deck(os.path.join(folder, "delay"), "delay", "bench/model/delay.sp", {}), "t_delay")
+    print(f"model: R_u {parameters['R_UNIT']:.2f} Ohm, T_d {parameters['T_DELAY'] * 1e9:.2f} ns, R_on "
+          + ", ".join(f"{parameters['R_ON_' + p]:.0f}" for p in CHANNEL_POINTS) + " Ohm at 0.3 V to 2.7 V")
+    for fast in (1, 0):
+        parameters.update(buffer_figures(folder, fast))
+    with open(os.path.join(folder, "model_parameters.txt"), "w") as handle:
+        handle.write("".join(f"{key} {value!r}\n" for key, value in parameters.items()))
+    return parameters
+
+
+def transistor_rows(folder, name, fast, codes, first, row):
+    """Rows of the rows deck on the corner's netlist, each measured as the settle bench does."""
+    sub = os.path.join(folder, name)
+    os.makedirs(sub, exist_ok=True)
+    with open(os.path.join(sub, "rows_stimulus.spice"), "w") as handle:
+        handle.write(code_rows.stimulus(codes, first, row))
+    run_deck(sub, "rows", "bench/model/rows.sp", {"fast": fast})
+    table = measure.read_table(os.path.join(sub, "rows.txt"), ["time", "v(clk)", "v(colfar)"])
+    return code_rows.row_steps(table["time"], table["v(clk)"], table["v(colfar)"], codes, DESIGN)
+
+
+def model_rows(folder, name, parameters, fast, codes, first, row):
+    """The same rows on the model in Icarus, with the block parameters as a defparam module."""
+    if len(codes) < 2:
+        raise measure.MeasurementError("a sequence needs a code to start from and a row")
+    sub = os.path.join(folder, name)
+    os.makedirs(sub, exist_ok=True)
+    with open(os.path.join(sub, "rows_codes.txt"), "w") as handle:
+        handle.write(f"{fast} {first * 1e9:.0f} {row * 1e9:.0f}\n" + " ".join(str(code) for code in codes) + "\n")
+    corner = os.path.join(sub, "model_corner.sv")
+    with open(corner, "w") as handle:
+        handle.write("// Block parameters of the model at this corner, written by bench/model.py\n"
+                     "module humlad_model_corner;\n")
+        handle.writelines(f"  defparam {MODEL_TOP}.model.{key} = {value!r};\n" for key, value in parameters.items())
+        handle.write("endmodule\n")
+    binary = os.path.join(sub, "rows.vvp")
+    command = ["iverilog", "-g2012", "-o", binary, "-s", MODEL_TOP, "-s", "humlad_model_corner", corner]
+    command += [os.path.join(ROOT, path) for path in MODEL_FILES]
     compiled = subprocess.run(command, capture_output=True, text=True)
     if compiled.returncode != 0:
         raise measure.MeasurementError(f"iverilog failed: {compiled.stderr.strip()}")
-    result = subprocess.run(["vvp", "-n", binary], cwd=folder, capture_output=True, text=True)
-    echo(result.stdout, "Icarus")
-    if result.returncode != 0:
-        raise measure.MeasurementError(f"vvp failed: {result.stderr.strip()}")
-    return figure(result.stdout, "ts_us") * 1e-6
+    result = subprocess.run(["vvp", "-n", binary], cwd=sub, capture_output=True, text=True)
+    with open(os.path.join(sub, "rows.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout:
+        raise measure.MeasurementError(f"vvp failed on {name}, see its rows.log")
+    rows = []
+    for line in result.stdout.splitlines():
+        fields = line.split()
+        if fields[:1] == ["row"] and len(fields) == 6 and fields[1] != "from":
+            rows.append({"from": int(fields[2]), "code": int(fields[3]), "seconds": float(fields[4]) * 1e-6,
+                         "overshoot": float(fields[5]) / 100})
+    if len(rows) != len(codes) - 1:
+        raise measure.MeasurementError(f"{len(rows)} model rows in {name}, not {len(codes) - 1}")
+    return rows
+
+
+def compare(label, model, spice):
+    """Each row's error of the model against the transistors, in percent."""
+    errors = []
+    for m, s in zip(model, spice):
+        if (m["from"], m["code"]) != (s["from"], s["code"]):
+            raise measure.MeasurementError(f"model row {m['from']}->{m['code']} against {s['from']}->{s['code']}")
+        if not s["valid"]:
+            raise measure.MeasurementError(f"{label} row {s['from']} to {s['code']} did not settle on transistors")
+        error = (m["seconds"] - s["seconds"]) / s["seconds"] * 100.0
+        errors.append(error)
+        print(f"model: {label} {s['from']} to {s['code']}: model {m['seconds'] * 1e6:.3f} us, transistors "
+              f"{s['seconds'] * 1e6:.3f} us, {error:+.2f} %; overshoot {m['overshoot'] * 100:.2f} % and "
+              f"{s['overshoot'] * 100:.2f} %")
+    return errors
 
 
 def main(folder):
-    # String unit and channel
-    unit = figure(run_deck(os.path.join(folder, "string"), "string", "bench/model/string.sp", {}), "r_unit")
-    on_rise = figure(run_deck(os.path.join(folder, "channel_rise"), "channel", "bench/model/channel.sp", {"vtap": 1.625}), "r_on")
-    on_fall = figure(run_deck(os.path.join(folder, "channel_fall"), "channel", "bench/model/channel.sp", {"vtap": 1.350}), "r_on")
-    on_resistance = max(on_rise, on_fall)
-    delay = figure(run_deck(os.path.join(folder, "delay"), "delay", "bench/model/delay.sp", {}), "t_delay")
-    print(f"model: R_u {unit:.2f} Ohm, R_on {on_rise:.0f} Ohm at T26 and {on_fall:.0f} Ohm at T37, T_d {delay * 1e9:.2f} ns")
+    parameters = block_parameters(folder)
+    results = {}
+    for fast in (1, 0):
+        label = RANGES[fast]
+        model = model_rows(folder, f"model_{label}", parameters, fast, CODES, FIRST_ROW, ROW[fast])
+        spice = transistor_rows(folder, f"rows_{label}", fast, CODES, FIRST_ROW, ROW[fast])
+        results[fast] = (model, spice, compare(label, model, spice))
 
-    # Drive points in both ranges
-    channel = (on_resistance + 15e3 / 3) / NCOL
-    out_fast, slew_fast, current_fast = buffers(folder, 1, unit, channel)
-    out_lp, slew_lp, current_lp = buffers(folder, 0, unit, channel)
-    parameters = {"R_UNIT": unit, "R_ON": on_resistance, "T_DELAY": delay,
-                  "SLEW_FAST": slew_fast, "SLEW_LP": slew_lp, "R_OUT_FAST": out_fast, "R_OUT_LP": out_lp,
-                  "I_REF_FAST": current_fast, "I_REF_LP": current_lp}
-    with open(os.path.join(folder, "model_parameters.txt"), "w") as handle:
-        handle.write("".join(f"{key} {value!r}\n" for key, value in parameters.items()))
-
-    # Model against transistors
-    model = model_settle(folder, parameters)
-    spice = transistor_settle(folder)
-    error = (model - spice) / spice * 100.0
-    print(f"model: {model * 1e6:.3f} us from the model, {spice * 1e6:.3f} us from the transistors, {error:+.2f} %")
-    print(f"ts_model_us = {model * 1e6:.4f}")
-    print(f"ts_spice_us = {spice * 1e6:.4f}")
+    # The settle bench's figure, the worse of its two steps, on both
+    model, spice, errors = results[1]
+    ts_model = max(model[row - 1]["seconds"] for row in SETTLE_ROWS)
+    ts_spice = max(spice[row - 1]["seconds"] for row in SETTLE_ROWS)
+    error = (ts_model - ts_spice) / ts_spice * 100.0
+    print(f"model: settle bench's steps: {ts_model * 1e6:.3f} us from the model, {ts_spice * 1e6:.3f} us "
+          f"from the transistors, {error:+.2f} %")
+    print(f"ts_model_us = {ts_model * 1e6:.4f}")
+    print(f"ts_spice_us = {ts_spice * 1e6:.4f}")
     print(f"error_pct = {abs(error):.3f}")
+    print(f"codes_error_pct = {max(abs(e) for e in errors):.3f}")
+    print(f"lp_error_pct = {max(abs(e) for e in results[0][2]):.3f}")
+    print(f"fu_fast_khz = {min(parameters['FU_N_FAST'], parameters['FU_P_FAST']) * 1e-3:.2f}")
 
 
 if __name__ == "__main__":

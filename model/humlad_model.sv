@@ -1,8 +1,19 @@
 // Humlad real-number model
+//
+// A row is the paper's slew-then-exponential settling (Gao, Wei and Gao, "Two-Stage
+// Driving Circuit for One-Chip TFT-LCD Driver IC", section 4.3, equations 6 to 13),
+// completed for this circuit. The column's charge is drawn through the channel and
+// the tap's place in the string (equations 3 to 5), from the 13 drive points; each
+// drive point is its buffer's closed loop in place: a first stage that integrates the
+// error at the buffer's unity-gain frequency and slews at its slew rate (equations 6
+// and 7), and a class-AB output stage whose drop grows with the current it gives.
+// The string, the drive points and the column are solved together every STEP_NS,
+// so a drive point's dip, its recovery and overshoot, and the second-stage drive
+// points that follow their dividers come out of the same equations at every code.
 
 `timescale 1ns / 1ps
 
-// Defaults are the block figures at tt, fast and low-power range
+// Defaults are the block figures at tt
 module humlad_model #(
     // Gamma references, V
     parameter real VIN0 = 2.700,
@@ -14,27 +25,58 @@ module humlad_model #(
     parameter real VIN6 = 0.550,
     parameter real VIN7 = 0.300,
 
-    // String, channel and column
-    parameter real    R_UNIT = 62.0,
-    parameter real    R_ON   = 2.87e3,
+    // String unit, Ohm
+    parameter real R_UNIT = 61.99,
+
+    // Channel on-resistance through the six mux levels at tap voltages 0.3 V to 2.7 V, Ohm
+    parameter real R_ON_03 = 1854.7,
+    parameter real R_ON_06 = 2035.8,
+    parameter real R_ON_09 = 2299.2,
+    parameter real R_ON_12 = 2712.5,
+    parameter real R_ON_15 = 2872.6,
+    parameter real R_ON_18 = 2920.7,
+    parameter real R_ON_21 = 3186.3,
+    parameter real R_ON_24 = 3227.8,
+    parameter real R_ON_27 = 2645.2,
+
+    // Column line and load
     parameter real    R_LINE = 15.0e3,
     parameter real    C_COL  = 20.0e-12,
     parameter integer NCOL   = 132,
 
     // Switching delay of level shifter and mux, s
-    parameter real T_DELAY = 5.1e-9,
+    parameter real T_DELAY = 5.11e-9,
 
-    // Drive-point buffers in each range: recovery slew rate (V/s), output resistance (Ohm)
-    // and the output current at which both were taken (A)
-    parameter real SLEW_FAST  = 0.0986e6,
-    parameter real SLEW_LP    = 0.0833e6,
-    parameter real R_OUT_FAST = 200.0,
-    parameter real R_OUT_LP   = 220.0,
-    parameter real I_REF_FAST = 1.53e-3,
-    parameter real I_REF_LP   = 1.53e-3,
+    // Drive-point buffers, NMOS-input (T0 to T20) and PMOS-input (T32 to T63), in each range:
+    // unity-gain frequency (Hz), slew rate of the first stage (V/s), and the output stage's
+    // drop V1 at 1 mA, its exponent BETA and its quiescent current IQ (A)
+    parameter real FU_N_FAST   = 164.2e3,
+    parameter real FU_P_FAST   = 161.8e3,
+    parameter real FU_N_LP     = 103.5e3,
+    parameter real FU_P_LP     = 105.2e3,
+    parameter real SR_N_FAST   = 0.471e6,
+    parameter real SR_P_FAST   = 0.439e6,
+    parameter real SR_N_LP     = 0.217e6,
+    parameter real SR_P_LP     = 0.203e6,
+    parameter real V1_N_FAST   = 0.2362,
+    parameter real V1_P_FAST   = 0.2434,
+    parameter real V1_N_LP     = 0.2325,
+    parameter real V1_P_LP     = 0.2405,
+    parameter real BETA_N_FAST = 0.388,
+    parameter real BETA_P_FAST = 0.382,
+    parameter real BETA_N_LP   = 0.388,
+    parameter real BETA_P_LP   = 0.376,
+    parameter real IQ_N_FAST   = 31.6e-6,
+    parameter real IQ_P_FAST   = 25.1e-6,
+    parameter real IQ_N_LP     = 9.4e-6,
+    parameter real IQ_P_LP     = 6.7e-6,
+    // Phase margin of each type's loop unloaded, deg, which places its second pole
+    parameter real PM_N_FAST   = 85.3,
+    parameter real PM_P_FAST   = 83.4,
+    parameter real PM_N_LP     = 85.5,
+    parameter real PM_P_LP     = 83.3,
 
-    // Settling band as a fraction of the step, and the update interval in ns
-    parameter real BAND    = 0.002,
+    // Update interval in ns
     parameter real STEP_NS = 10.0
 ) (
     input  logic [5:0] sel,
@@ -45,10 +87,43 @@ module humlad_model #(
 
   localparam int NTAP = 64;
   localparam int NDRIVE = 13;
+  localparam real PI = 3.14159265358979;
+  // Reference current of the output stage's drop
+  localparam real I1 = 1.0e-3;
+  // Newton on the drive points' currents, started from the last step's: two passes, or one
+  // within this tolerance (A); a third moves a row's settling by less than 10 ns
+  localparam int NEWTON = 2;
+  localparam real NEWTON_TOL = 1.0e-11;
+  // A row is settled, and the model stops updating, once every buffer's error and the
+  // column's distance from its tap are below this
+  localparam real IDLE_V = 1.0e-6;
+  localparam real DT = STEP_NS * 1.0e-9;
 
-  real segment_ohm[0:NTAP-2];
   real level[0:NTAP-1];
-  real row_start, row_from, row_to, row_tau, row_slew_time;
+  real position[0:NTAP-1];
+
+  // State of each drive point: its first stage's integral, the output at zero current
+  // that the second pole makes of it, the drive point's voltage and its current
+  // (positive out of the buffer); and the column
+  real integral[0:NDRIVE-1];
+  real command[0:NDRIVE-1];
+  real drive_v[0:NDRIVE-1];
+  real drive_i[0:NDRIVE-1];
+  real column;
+  int  selected;
+  bit  range_fast;
+  real row_start;
+  bit  idle;
+
+  // Each buffer's figures in the present range
+  real omega[0:NDRIVE-1], pole_step[0:NDRIVE-1], slew[0:NDRIVE-1];
+  real stage_v1[0:NDRIVE-1], stage_beta[0:NDRIVE-1], stage_iq[0:NDRIVE-1], rest_drop[0:NDRIVE-1];
+
+  // The string as the present row sees it: its nodes, their links and the column's branch
+  int  count, tap_node;
+  int  node_tap[0:NDRIVE], node_drive[0:NDRIVE];
+  real g_link[0:NDRIVE];
+  real g_column;
 
   // Drive-point taps, top to bottom
   function automatic int drive_tap(input int d);
@@ -69,6 +144,43 @@ module humlad_model #(
     endcase
   endfunction
 
+  // Second-stage drive points: the upper first-stage drive point of their divider (the
+  // lower is the next drive point down), and the divider's ratio nbot / (ntop + nbot)
+  function automatic int divider_upper(input int d);
+    case (d)
+      2: return 1;
+      4: return 3;
+      6: return 5;
+      8: return 7;
+      10: return 9;
+      default: return -1;
+    endcase
+  endfunction
+
+  function automatic real divider_share(input int d);
+    case (d)
+      2: return 4.0 / 7.0;
+      4: return 6.0 / 12.0;
+      6: return 11.0 / 23.0;
+      8: return 6.0 / 12.0;
+      default: return 3.0 / 7.0;
+    endcase
+  endfunction
+
+  function automatic real reference(input int d);
+    case (d)
+      0: return VIN0;
+      1: return VIN1;
+      3: return VIN2;
+      5: return VIN3;
+      7: return VIN4;
+      9: return VIN5;
+      11: return VIN6;
+      12: return VIN7;
+      default: return 0.0;
+    endcase
+  endfunction
+
   // Units of rsil between tap k and tap k+1
   function automatic int units(input int k);
     if (k == 0) return 22;
@@ -78,138 +190,244 @@ module humlad_model #(
     return 20;
   endfunction
 
-  // Interpolate by unit counts between two drive points
-  function automatic void fill_between(input int top, input int bottom);
-    int total, below;
-    total = 0;
-    for (int k = top; k < bottom; k++) total += units(k);
-    below = total;
-    for (int k = top + 1; k < bottom; k++) begin
-      below -= units(k - 1);
-      level[k] = level[bottom] + (level[top] - level[bottom]) * below / total;
-    end
-  endfunction
-
-  // Tap voltages from the references and the dividers' ideal ratios
+  // Design voltage of every tap: references, the dividers' ideal ratios, and the string
+  // interpolating by unit count between drive points
   function automatic void build_taps();
-    level[0]  = VIN0;
-    level[1]  = VIN1;
-    level[8]  = VIN2;
-    level[20] = VIN3;
-    level[43] = VIN4;
-    level[55] = VIN5;
-    level[62] = VIN6;
-    level[63] = VIN7;
-    level[4]  = VIN1 - (VIN1 - VIN2) * 3.0 / 7.0;
-    level[14] = VIN2 - (VIN2 - VIN3) * 6.0 / 12.0;
-    level[32] = VIN3 - (VIN3 - VIN4) * 12.0 / 23.0;
-    level[49] = VIN4 - (VIN4 - VIN5) * 6.0 / 12.0;
-    level[59] = VIN5 - (VIN5 - VIN6) * 4.0 / 7.0;
-    for (int d = 0; d < NDRIVE - 1; d++) fill_between(drive_tap(d), drive_tap(d + 1));
-    for (int k = 0; k < NTAP - 1; k++) segment_ohm[k] = units(k) * R_UNIT;
-  endfunction
-
-  // Nearest drive points above and below a tap
-  function automatic int drive_above(input int k);
-    int found;
-    found = 0;
-    for (int d = 0; d < NDRIVE; d++) if (drive_tap(d) <= k) found = drive_tap(d);
-    return found;
-  endfunction
-
-  function automatic int drive_below(input int k);
-    for (int d = 0; d < NDRIVE; d++) if (drive_tap(d) >= k) return drive_tap(d);
-    return NTAP - 1;
-  endfunction
-
-  // String resistance between two taps
-  function automatic real string_ohm(input int from, input int to);
-    real sum;
-    sum = 0.0;
-    for (int k = from; k < to; k++) sum += segment_ohm[k];
-    return sum;
-  endfunction
-
-  // Thevenin resistance of the string at a tap, between its two drive points
-  function automatic real thevenin(input int k);
-    real above, below;
-    above = string_ohm(drive_above(k), k);
-    below = string_ohm(k, drive_below(k));
-    if (above == 0.0 || below == 0.0) return 0.0;
-    return above * below / (above + below);
-  endfunction
-
-  // Share of the row current taken by the nearer drive point
-  function automatic real nearer_share(input int k);
-    real above, below;
-    above = string_ohm(drive_above(k), k);
-    below = string_ohm(k, drive_below(k));
-    if (above == 0.0 || below == 0.0) return 1.0;
-    return (above < below ? below : above) / (above + below);
+    position[0] = 0.0;
+    for (int k = 1; k < NTAP; k++) position[k] = position[k-1] + units(k - 1);
+    for (int d = 0; d < NDRIVE; d++)
+      if (divider_upper(d) < 0) level[drive_tap(d)] = reference(d);
+    for (int d = 0; d < NDRIVE; d++)
+      if (divider_upper(d) >= 0)
+        level[drive_tap(d)] = level[drive_tap(d+1)]
+            + (level[drive_tap(d-1)] - level[drive_tap(d+1)]) * divider_share(d);
+    for (int d = 0; d < NDRIVE - 1; d++)
+      for (int k = drive_tap(d) + 1; k < drive_tap(d + 1); k++)
+        level[k] = level[drive_tap(d)] + (level[drive_tap(d+1)] - level[drive_tap(d)])
+            * (position[k] - position[drive_tap(d)]) / (position[drive_tap(d+1)] - position[drive_tap(d)]);
   endfunction
 
   function automatic real design_voltage(input int code);
     return level[code];
   endfunction
 
-  // Series resistance of the row: tap Thevenin plus the channels' share
-  function automatic real row_resistance(input int code);
-    return thevenin(code) + (R_ON + R_LINE / 3.0) / NCOL;
+  // Channel on-resistance at a tap voltage, interpolated between the block figures
+  function automatic real channel_ohm(input real v);
+    real points[0:8];
+    real x;
+    int  k;
+    points = '{R_ON_03, R_ON_06, R_ON_09, R_ON_12, R_ON_15, R_ON_18, R_ON_21, R_ON_24, R_ON_27};
+    x = (v - 0.3) / 0.3;
+    if (x <= 0.0) return points[0];
+    if (x >= 8.0) return points[8];
+    k = $floor(x);
+    return points[k] + (points[k+1] - points[k]) * (x - k);
   endfunction
 
-  // Row time constant, tau = (R_th + (R_on + R_line / 3) / N) N C_col
-  function automatic real row_time_constant(input int code);
-    return row_resistance(code) * NCOL * C_COL;
+  // Column as seen from the tap, equations 3 and 4: the channel and the line in series
+  // with N columns. The far end of a line of resistance R_LINE settles with the line's
+  // first pole, whose time constant holds R_LINE / 3.
+  function automatic real column_ohm(input int code);
+    return (channel_ohm(level[code]) + R_LINE / 3.0) / NCOL;
   endfunction
 
-  // Slew recovery of the nearer drive point, T_SR = I_dp R_out / SR
-  // The class-AB output resistance falls as the current rises, so the dip is held at its
-  // value at the reference current above it.
-  function automatic real slew_time(input int code, input bit fast_range, input real step);
-    real current, limit;
-    current = nearer_share(code) * (step < 0.0 ? -step : step) / row_resistance(code);
-    limit   = fast_range ? I_REF_FAST : I_REF_LP;
-    if (current > limit) current = limit;
-    if (fast_range) return current * R_OUT_FAST / SLEW_FAST;
-    return current * R_OUT_LP / SLEW_LP;
+  function automatic real column_farad();
+    return NCOL * C_COL;
   endfunction
 
-  // Settling time of a row, T_d + T_SR + tau ln(dV / band)
-  function automatic real settling_time(input int code, input bit fast_range, input real step);
-    if (step == 0.0) return 0.0;
-    return T_DELAY + slew_time(code, fast_range, step) + row_time_constant(code) * $ln(1.0 / BAND);
+  // Load each buffer's figures for a range: NMOS-input buffers on T0 to T20, PMOS-input
+  // buffers on T32 to T63
+  function automatic void set_range(input bit fast_range);
+    real unity, margin, pole;
+    bit  p;
+    range_fast = fast_range;
+    for (int d = 0; d < NDRIVE; d++) begin
+      p = d >= 6;
+      unity = fast_range ? (p ? FU_P_FAST : FU_N_FAST) : (p ? FU_P_LP : FU_N_LP);
+      margin = fast_range ? (p ? PM_P_FAST : PM_N_FAST) : (p ? PM_P_LP : PM_N_LP);
+      slew[d] = fast_range ? (p ? SR_P_FAST : SR_N_FAST) : (p ? SR_P_LP : SR_N_LP);
+      stage_v1[d] = fast_range ? (p ? V1_P_FAST : V1_N_FAST) : (p ? V1_P_LP : V1_N_LP);
+      stage_beta[d] = fast_range ? (p ? BETA_P_FAST : BETA_N_FAST) : (p ? BETA_P_LP : BETA_N_LP);
+      stage_iq[d] = fast_range ? (p ? IQ_P_FAST : IQ_N_FAST) : (p ? IQ_P_LP : IQ_N_LP);
+      rest_drop[d] = stage_v1[d] * $pow(stage_iq[d] / I1, stage_beta[d]);
+      omega[d] = 2.0 * PI * unity;
+      // Second pole from the unloaded phase margin, p2 = w_u / tan(90 deg - PM); a margin
+      // of 90 deg leaves the loop with its one pole
+      pole = margin >= 89.999 ? 0.0 : omega[d] / $tan((90.0 - margin) * PI / 180.0);
+      pole_step[d] = pole > 0.0 ? 1.0 - $exp(-pole * DT) : 1.0;
+    end
   endfunction
 
-  // Column after the row start: held through T_d and T_SR, then exponential
-  function automatic real column_at(input real t);
-    real elapsed;
-    elapsed = t - row_start - T_DELAY - row_slew_time;
-    if (elapsed <= 0.0) return row_from;
-    return row_to + (row_from - row_to) * $exp(-elapsed / row_tau);
+  // Order the string's nodes for a row: the drive points, with the selected tap between
+  // two of them, the string's resistance between neighbours, and the column's branch,
+  // its resistance in series with its capacitance as a conductance over DT (backward Euler)
+  function automatic void set_row(input int code);
+    selected = code;
+    count = 0;
+    tap_node = -1;
+    for (int d = 0; d < NDRIVE; d++) begin
+      if (tap_node < 0 && code < drive_tap(d)) begin
+        node_tap[count] = code;
+        node_drive[count] = -1;
+        tap_node = count;
+        count++;
+      end
+      node_tap[count] = drive_tap(d);
+      node_drive[count] = d;
+      if (drive_tap(d) == code) tap_node = count;
+      count++;
+    end
+    for (int n = 0; n < count - 1; n++)
+      g_link[n] = 1.0 / ((position[node_tap[n+1]] - position[node_tap[n]]) * R_UNIT);
+    g_column = 1.0 / (column_ohm(code) + DT / column_farad());
   endfunction
 
-  // Start a row at every change of code or range
+  // Output stage's drop at output current i:
+  // x(i) = sgn(i) V1 [((|i| + IQ) / I1)^BETA - (IQ / I1)^BETA]
+  // Both output devices conduct IQ at rest, which sets the small-signal output resistance;
+  // at a row's currents the conducting device's overdrive rises about as a root of i.
+  function automatic real drop(input int d, input real i);
+    real a;
+    a = stage_v1[d] * $pow(((i < 0.0 ? -i : i) + stage_iq[d]) / I1, stage_beta[d]) - rest_drop[d];
+    return i < 0.0 ? -a : a;
+  endfunction
+
+  // Reference of each buffer: its gamma input, or its divider between two first-stage drive points
+  function automatic real buffer_input(input int d);
+    int upper;
+    upper = divider_upper(d);
+    if (upper < 0) return reference(d);
+    return drive_v[d+1] + (drive_v[upper] - drive_v[d+1]) * divider_share(d);
+  endfunction
+
+  // Solve the string with its drive points and the column for one step
+  // Each drive point is its buffer's output, v = command - x(i), taken about its present
+  // current as a conductance 1/x'(i) and a source (Newton). The chain is tridiagonal, so
+  // each pass is one sweep down and one up.
+  task automatic step_network();
+    real diag[0:NDRIVE], rhs[0:NDRIVE], upper_c[0:NDRIVE], volts[0:NDRIVE];
+    real g, e, x, power, change, m, flow, magnitude;
+    int  d;
+
+    for (int pass = 0; pass < NEWTON; pass++) begin
+      for (int n = 0; n < count; n++) begin
+        diag[n] = 0.0;
+        rhs[n] = 0.0;
+        if (n > 0) diag[n] += g_link[n-1];
+        if (n < count - 1) diag[n] += g_link[n];
+        if (n == tap_node) begin
+          diag[n] += g_column;
+          rhs[n] += g_column * column;
+        end
+        d = node_drive[n];
+        if (d >= 0) begin
+          magnitude = drive_i[d] < 0.0 ? -drive_i[d] : drive_i[d];
+          power = $pow((magnitude + stage_iq[d]) / I1, stage_beta[d]);
+          x = stage_v1[d] * power - rest_drop[d];
+          if (drive_i[d] < 0.0) x = -x;
+          // x'(i) = V1 BETA / I1 ((|i| + IQ) / I1)^(BETA - 1)
+          g = (magnitude + stage_iq[d]) / (stage_v1[d] * stage_beta[d] * power);
+          e = command[d] - x + drive_i[d] / g;
+          diag[n] += g;
+          rhs[n] += g * e;
+        end
+      end
+
+      // Thomas sweep, with the links as the off-diagonal
+      upper_c[0] = -g_link[0] / diag[0];
+      volts[0] = rhs[0] / diag[0];
+      for (int n = 1; n < count; n++) begin
+        m = diag[n] + g_link[n-1] * upper_c[n-1];
+        upper_c[n] = n < count - 1 ? -g_link[n] / m : 0.0;
+        volts[n] = (rhs[n] + g_link[n-1] * volts[n-1]) / m;
+      end
+      for (int n = count - 2; n >= 0; n--) volts[n] = volts[n] - upper_c[n] * volts[n+1];
+
+      // Each buffer's current is what leaves its node into the string and the column
+      change = 0.0;
+      for (int n = 0; n < count; n++) begin
+        d = node_drive[n];
+        if (d < 0) continue;
+        flow = 0.0;
+        if (n > 0) flow += (volts[n] - volts[n-1]) * g_link[n-1];
+        if (n < count - 1) flow += (volts[n] - volts[n+1]) * g_link[n];
+        if (n == tap_node) flow += (volts[n] - column) * g_column;
+        m = flow - drive_i[d];
+        if (m < 0.0) m = -m;
+        if (m > change) change = m;
+        drive_i[d] = flow;
+        drive_v[d] = volts[n];
+      end
+      if (change < NEWTON_TOL) break;
+    end
+
+    // The column charges through its resistance, equation 5
+    column = column + (volts[tap_node] - column) * g_column * DT / column_farad();
+  endtask
+
+  // Each buffer's first stage integrates its error at the unity-gain frequency, and slews
+  // at SR while the error asks for more (equations 6 and 7); the second pole passes the
+  // integral on to the output stage
+  task automatic integrate();
+    real rate, largest, error;
+    largest = column - level[selected] < 0.0 ? level[selected] - column : column - level[selected];
+    for (int d = 0; d < NDRIVE; d++) begin
+      error = buffer_input(d) - drive_v[d];
+      rate  = omega[d] * error;
+      if (rate > slew[d]) rate = slew[d];
+      if (rate < -slew[d]) rate = -slew[d];
+      integral[d] = integral[d] + rate * DT;
+      command[d] = command[d] + (integral[d] - command[d]) * pole_step[d];
+      if (error < 0.0) error = -error;
+      if (error > largest) largest = error;
+    end
+    idle = largest < IDLE_V;
+  endtask
+
+  // Rest state at a code: every drive point at its design voltage, carrying the string's
+  // current, and the column at the tap
+  task automatic rest(input int code);
+    real above, below;
+    for (int d = 0; d < NDRIVE; d++) begin
+      above = d > 0 ? (level[drive_tap(d)] - level[drive_tap(d-1)])
+          / ((position[drive_tap(d)] - position[drive_tap(d-1)]) * R_UNIT) : 0.0;
+      below = d < NDRIVE - 1 ? (level[drive_tap(d)] - level[drive_tap(d+1)])
+          / ((position[drive_tap(d+1)] - position[drive_tap(d)]) * R_UNIT) : 0.0;
+      drive_v[d] = level[drive_tap(d)];
+      drive_i[d] = above + below;
+      command[d] = drive_v[d] + drop(d, drive_i[d]);
+      integral[d] = command[d];
+    end
+    column = level[code];
+    set_row(code);
+    idle = 1'b1;
+  endtask
+
   initial begin
     build_taps();
-    row_start     = 0.0;
-    row_from      = level[63];
-    row_to        = level[63];
-    row_tau       = 1.0e-9;
-    row_slew_time = 0.0;
-    col           = level[63];
-    tap           = level[63];
+    set_range(1'b1);
+    rest(63);
+    row_start = 0.0;
+    col = column;
+    tap = level[63];
   end
 
+  // Start a row at every change of code or range; the mux connects the new tap after T_d
   always @(sel or fast) begin
-    row_from      = column_at($realtime * 1.0e-9);
-    row_start     = $realtime * 1.0e-9;
-    row_to        = level[sel];
-    row_tau       = row_time_constant(sel);
-    row_slew_time = slew_time(sel, fast, row_to - row_from);
-    tap           = level[sel];
+    row_start = $realtime * 1.0e-9;
+    tap = level[sel];
+    idle = 1'b0;
   end
 
-  // Update the column
-  always #(STEP_NS) col = column_at($realtime * 1.0e-9);
+  // Update the macro every STEP_NS while a row is settling
+  always #(STEP_NS) begin
+    if (!idle && $realtime * 1.0e-9 >= row_start + T_DELAY) begin
+      if (selected != sel) set_row(sel);
+      if (range_fast != fast) set_range(fast);
+      step_network();
+      integrate();
+      col = column;
+    end
+  end
 
 endmodule

@@ -1,9 +1,8 @@
-"""Tests of the real-number model and the model bench's measurements"""
+"""Tests of the real-number model, the model bench's block figures and the row sequences"""
 
 import math
 import os
 import shutil
-import subprocess
 import sys
 import tempfile
 import unittest
@@ -13,115 +12,222 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 
+import code_rows  # noqa: E402
+import codes_sweep  # noqa: E402
 import humlad_measure as measure  # noqa: E402
 import model as bench  # noqa: E402
 
+DESIGN = measure.design_voltages()
 
-def recovery_wave(dip, load_tau, loop_tau, direction, step=5e-6, stop=40e-6, points=8000):
-    """Drive point behind R parallel L, loaded by a decaying current step."""
-    a, b = 1.0 / load_tau, 1.0 / loop_tau
-    time = [stop * k / points for k in range(points + 1)]
-    values = []
-    for t in time:
-        x = t - step
-        deviation = 0.0 if x < 0 else dip / (b - a) * (b * math.exp(-b * x) - a * math.exp(-a * x))
-        values.append(1.5 - direction * deviation)
-    return time, values
+# Drive points so stiff that a row is the column's own RC: a loop fast against the column
+# (w_u dt of 0.19 at the model's 10 ns step), a negligible output drop and no second pole
+# The column's backward Euler step adds about half a step to its time constant, so a row
+# lasts up to 6.2 x 5 ns and one sample longer than tau ln 500.
+RC_DELTA = 60e-9
+STIFF = {f"{name}_{kind}_{suffix}": value for suffix in ("FAST", "LP") for kind in ("N", "P")
+         for name, value in (("FU", 3e6), ("PM", 90.0), ("SR", 1e15), ("V1", 1e-9), ("BETA", 0.5), ("IQ", 1e-3))}
 
 
-def run_model(**parameters):
-    """Settle sequence of the model in Icarus, returning its printed figures."""
+def model_row(parameters, fast, codes, first=20e-6, row=20e-6):
+    """Rows of the model in Icarus, through the model bench's own runner."""
     folder = tempfile.mkdtemp()
     try:
-        binary = os.path.join(folder, "settle.vvp")
-        command = ["iverilog", "-g2012", "-o", binary, "-s", bench.MODEL_TOP]
-        command += [f"-P{bench.MODEL_TOP}.{key}={value!r}" for key, value in parameters.items()]
-        command += [os.path.join(ROOT, name) for name in bench.MODEL_FILES]
-        subprocess.run(command, check=True, capture_output=True, text=True)
-        result = subprocess.run(["vvp", "-n", binary], check=True, capture_output=True, text=True)
+        return bench.model_rows(folder, "rows", parameters, fast, codes, first, row)
     finally:
         shutil.rmtree(folder)
-    return {name: bench.figure(result.stdout, name) for name in ["ts_rise_us", "ts_fall_us", "ts_us"]}
 
 
-class DriveRecovery(unittest.TestCase):
-    def test_known_turning_point(self):
-        # The turning point of this response lies at 2 ln(b/a) / (b - a)
-        load_tau, loop_tau = 1.5e-6, 1.0e-6
-        expected = 2 * math.log(load_tau / loop_tau) / (1 / loop_tau - 1 / load_tau)
-        for direction in (1, -1):
-            time, values = recovery_wave(0.2, load_tau, loop_tau, direction)
-            dip, turn = measure.drive_recovery(time, values, 5e-6, direction)
-            print(f"direction {direction:+d}: dip {dip * 1e3:.1f} mV, turning point {turn * 1e6:.3f} us")
-            self.assertAlmostEqual(dip, 0.2, delta=0.002)
-            self.assertAlmostEqual(turn, expected, delta=0.01e-6)
+def column_ohm(code, r_on):
+    """The model's column branch with one on-resistance at every tap voltage."""
+    return (r_on + 15e3 / 3) / 132
 
-    def test_wrong_direction_fails(self):
-        time, values = recovery_wave(0.2, 1.5e-6, 1.0e-6, 1)
+
+class ModelSettling(unittest.TestCase):
+    R_ON = {f"R_ON_{point}": 3000.0 for point in bench.CHANNEL_POINTS}
+
+    def test_mid_string_row_is_rc_of_the_tap(self):
+        # T26 lies 12 units below T20 and 12 above T32: R_th is 6 units
+        parameters = dict(STIFF, **self.R_ON, R_UNIT=60.0, T_DELAY=0.0)
+        rows = model_row(parameters, 1, [63, 26])
+        tau = (6 * 60.0 + column_ohm(26, 3000.0)) * 132 * 20e-12
+        print(f"model: 63 to 26 in {rows[0]['seconds'] * 1e6:.3f} us against {tau * math.log(500) * 1e6:.3f} us")
+        self.assertAlmostEqual(rows[0]["seconds"], tau * math.log(500), delta=RC_DELTA)
+
+    def test_drive_point_row_is_rc_of_the_column(self):
+        parameters = dict(STIFF, **self.R_ON, R_UNIT=60.0, T_DELAY=0.0)
+        rows = model_row(parameters, 1, [63, 20])
+        tau = column_ohm(20, 3000.0) * 132 * 20e-12
+        self.assertAlmostEqual(rows[0]["seconds"], tau * math.log(500), delta=RC_DELTA)
+
+    def test_delay_adds(self):
+        base = model_row(dict(STIFF, **self.R_ON, T_DELAY=0.0), 1, [63, 26])[0]["seconds"]
+        late = model_row(dict(STIFF, **self.R_ON, T_DELAY=1e-6), 1, [63, 26])[0]["seconds"]
+        self.assertAlmostEqual(late - base, 1e-6, delta=0.02e-6)
+
+    def test_slow_loop_slows_its_range_only(self):
+        # A slow first stage in one range lengthens that range's rows and leaves the other's
+        slow = {"FU_N_FAST": 50e3, "FU_P_FAST": 50e3, "V1_N_FAST": 0.2, "V1_P_FAST": 0.2}
+        for fast in (1, 0):
+            base = model_row(dict(STIFF, **self.R_ON), fast, [63, 26])[0]["seconds"]
+            loaded = model_row(dict(STIFF, **self.R_ON, **slow), fast, [63, 26])[0]["seconds"]
+            if fast:
+                self.assertGreater(loaded, base + 1e-6)
+            else:
+                self.assertAlmostEqual(loaded, base, delta=0.02e-6)
+
+    def test_rows_end_on_the_design_voltage(self):
+        # With the block figures at tt, the column's overshoot is small and its rows settle
+        rows = model_row({}, 1, [63, 26, 0, 37], row=40e-6)
+        for row in rows:
+            self.assertLess(row["seconds"], 20e-6)
+            self.assertLess(row["overshoot"], 0.1)
+
+    def test_missing_sequence_fails(self):
         with self.assertRaises(measure.MeasurementError):
-            measure.drive_recovery(time, values, 5e-6, -1)
+            model_row({}, 1, [63])
 
-    def test_no_return_fails(self):
-        time = [k * 1e-8 for k in range(2000)]
-        values = [1.5 if t < 5e-6 else 1.3 for t in time]
-        with self.assertRaises(measure.MeasurementError):
-            measure.drive_recovery(time, values, 5e-6, 1)
 
-    def test_step_outside_run_fails(self):
-        time, values = recovery_wave(0.2, 1.5e-6, 1.0e-6, 1)
+class OutputStage(unittest.TestCase):
+    OMEGA = 2 * math.pi * 160e3
+
+    def test_step_dip_known_answers(self):
+        # Below the slew corner the dip decays at w_u; above it, it first falls at SR
+        self.assertAlmostEqual(bench.step_dip(0.1, 1e-6, self.OMEGA, 1e9), 0.1 * math.exp(-self.OMEGA * 1e-6), places=12)
+        corner = 0.2e6 / self.OMEGA
+        self.assertAlmostEqual(bench.step_dip(0.5, 0.5e-6, self.OMEGA, 0.2e6), 0.5 - 0.1, places=12)
+        slewing = (0.5 - corner) / 0.2e6
+        self.assertAlmostEqual(bench.step_dip(0.5, slewing + 1e-6, self.OMEGA, 0.2e6),
+                               corner * math.exp(-self.OMEGA * 1e-6), places=12)
+
+    def test_recovered_drop_inverts_the_step_dip(self):
+        for drop in (0.02, 0.3, 0.9):
+            for slew in (1e9, 0.2e6):
+                dip = bench.step_dip(drop, 0.3e-6, self.OMEGA, slew)
+                self.assertAlmostEqual(bench.recovered_drop(dip, 0.3e-6, self.OMEGA, slew), drop, delta=1e-6)
+
+    def test_dip_against_the_load_fails(self):
         with self.assertRaises(measure.MeasurementError):
-            measure.drive_recovery(time, values, 0.0, 1)
+            bench.recovered_drop(-0.01, 0.3e-6, self.OMEGA, 1e9)
+
+    def test_fit_recovers_a_known_stage(self):
+        currents = [abs(current) for current in bench.CURRENTS]
+        drops = [bench.stage_drop(current, 0.24, 0.40, 25e-6) for current in currents]
+        v1, beta, iq, spread = bench.fit_output_stage(currents, drops)
+        self.assertAlmostEqual(v1, 0.24, delta=0.01)
+        self.assertAlmostEqual(beta, 0.40, delta=0.01)
+        self.assertLess(abs(math.log(iq / 25e-6)), 0.1)
+        self.assertLess(spread, 0.01)
+
+    def test_fit_of_too_few_drops_fails(self):
+        with self.assertRaises(measure.MeasurementError):
+            bench.fit_output_stage([1e-3, 2e-3], [0.1, 0.15])
+
+    def test_fit_of_a_negative_drop_fails(self):
+        with self.assertRaises(measure.MeasurementError):
+            bench.fit_output_stage([1e-3, 2e-3, 4e-3, 8e-3], [0.1, -0.15, 0.2, 0.3])
+
+    def test_dips_read(self):
+        log = "".join(f"dip {c * 1e3:g}m 0.1 0.05 0.12 0.06\n" for c in bench.CURRENTS)
+        table = bench.dips(log)
+        self.assertEqual(len(table), len(bench.CURRENTS))
+        self.assertEqual(table[0], (0.1, 0.05, 0.12, 0.06))
+
+    def test_missing_dip_fails(self):
+        log = "".join(f"dip {c * 1e3:g}m 0.1 0.05 0.12 0.06\n" for c in bench.CURRENTS[1:])
+        with self.assertRaises(measure.MeasurementError):
+            bench.dips(log)
+
+    def test_garbled_dip_fails(self):
+        log = "".join(f"dip {c * 1e3:g}m 0.1 0.05 0.12\n" for c in bench.CURRENTS)
+        with self.assertRaises(measure.MeasurementError):
+            bench.dips(log)
 
 
 class BenchFigures(unittest.TestCase):
     def test_figure_read(self):
-        self.assertEqual(bench.figure("x\n r_on = 5.7e+03\n", "r_on"), 5.7e3)
+        self.assertEqual(bench.figure("x\n r_on_15 = 2.9e+03\n", "r_on_15"), 2.9e3)
 
     def test_missing_figure_fails(self):
         with self.assertRaises(measure.MeasurementError):
-            bench.figure("r_unit = 80\n", "r_on")
+            bench.figure("r_unit = 80\n", "r_on_15")
 
     def test_repeated_figure_fails(self):
         with self.assertRaises(measure.MeasurementError):
-            bench.figure("r_on = 1\nr_on = 2\n", "r_on")
+            bench.figure("r_unit = 1\nr_unit = 2\n", "r_unit")
 
-    def test_row_current_shares(self):
-        # T37 lies 10 units below T32 and 12 above T43, so T32 takes 12/22 of the row
-        upper, lower, tau = bench.row_current(-1.35, 10, 12, 80.0, 83.0)
-        total = 1.35 / (80.0 * 120 / 22 + 83.0)
-        self.assertAlmostEqual(upper, total * 12 / 22, places=9)
-        self.assertAlmostEqual(lower, total * 10 / 22, places=9)
-        self.assertAlmostEqual(tau, (80.0 * 120 / 22 + 83.0) * 132 * 20e-12, places=15)
+    def test_compare_in_both_orders(self):
+        spice = [{"from": 63, "code": 26, "seconds": 10e-6, "valid": True, "overshoot": 0.01},
+                 {"from": 26, "code": 0, "seconds": 5e-6, "valid": True, "overshoot": 0.05}]
+        model = [dict(spice[0], seconds=11e-6), dict(spice[1], seconds=4e-6)]
+        errors = bench.compare("fast", model, spice)
+        self.assertAlmostEqual(errors[0], 10.0, places=6)
+        self.assertAlmostEqual(errors[1], -20.0, places=6)
+
+    def test_compare_of_an_unsettled_row_fails(self):
+        spice = [{"from": 63, "code": 26, "seconds": 20e-6, "valid": False, "overshoot": 0.0}]
+        with self.assertRaises(measure.MeasurementError):
+            bench.compare("fast", [dict(spice[0], seconds=10e-6)], spice)
 
 
-class ModelSettling(unittest.TestCase):
-    def test_rc_row_is_6_21_tau(self):
-        # No delay and a stiff drive point leave tau ln 500
-        figures = run_model(T_DELAY=0.0, R_ON=6000.0, R_OUT_FAST=1e-6, SLEW_FAST=1e6)
-        tau = (480.0 + (6000.0 + 5000.0) / 132) * 132 * 20e-12
-        print(f"model rise {figures['ts_rise_us']:.3f} us against {tau * math.log(500) * 1e6:.3f} us")
-        self.assertAlmostEqual(figures["ts_rise_us"] * 1e-6, tau * math.log(500), delta=0.02e-6)
+class RowSequences(unittest.TestCase):
+    def test_stimulus_bits(self):
+        text = code_rows.stimulus([63, 26, 0], 40e-6, 30e-6)
+        self.assertIn(".param tend=0.000102", text)
+        # Bit 0 of 63 is high, of 26 low: it falls 200 ns before the second load at 42 us
+        line = next(line for line in text.splitlines() if line.startswith("vbit0 "))
+        self.assertIn("4.18e-05 {vddl} 4.1802e-05 0", line)
 
-    def test_slew_recovery_adds(self):
-        # T_SR = I_dp R_out / SR, with half the row current in each drive point of T26
-        stiff = run_model(T_DELAY=0.0, R_ON=6000.0, R_OUT_FAST=1e-6, SLEW_FAST=1e6)
-        slow = run_model(T_DELAY=0.0, R_ON=6000.0, R_OUT_FAST=100.0, SLEW_FAST=1e5, I_REF_FAST=1.0)
-        current = 0.5 * 1.325 / (480.0 + (6000.0 + 5000.0) / 132)
-        print(f"model rise {stiff['ts_rise_us']:.3f} us stiff, {slow['ts_rise_us']:.3f} us slewing")
-        self.assertAlmostEqual((slow["ts_rise_us"] - stiff["ts_rise_us"]) * 1e-6, current * 100.0 / 1e5, delta=0.02e-6)
+    def test_code_out_of_range_fails(self):
+        with self.assertRaises(measure.MeasurementError):
+            code_rows.stimulus([63, 64], 40e-6, 30e-6)
 
-    def test_dip_held_above_reference_current(self):
-        # Half the reference current halves the recovery time of T26's drive points
-        full = run_model(T_DELAY=0.0, R_ON=6000.0, R_OUT_FAST=100.0, SLEW_FAST=1e5, I_REF_FAST=1.0)
-        held = run_model(T_DELAY=0.0, R_ON=6000.0, R_OUT_FAST=100.0, SLEW_FAST=1e5, I_REF_FAST=0.588e-3)
-        current = 0.5 * 1.325 / (480.0 + (6000.0 + 5000.0) / 132)
-        expected = (current - 0.588e-3) * 100.0 / 1e5
-        self.assertAlmostEqual((full["ts_rise_us"] - held["ts_rise_us"]) * 1e-6, expected, delta=0.02e-6)
+    def row_wave(self, start, final, tau, overshoot=0.0):
+        time = [k * 10e-9 for k in range(8001)]
+        clock, column = [], []
+        for t in time:
+            clock.append(1.0 if (2e-6 <= t < 2.05e-6 or 42e-6 <= t < 42.05e-6) else 0.0)
+            x = t - 42e-6
+            if t < 42e-6:
+                column.append(start)
+            else:
+                column.append(final + (start - final) * math.exp(-x / tau)
+                              + overshoot * (final - start) * math.exp(-x / (4 * tau)) * math.sin(x / tau))
+        return time, clock, column
 
-    def test_delay_adds(self):
-        base = run_model(T_DELAY=0.0, R_OUT_FAST=1e-6, SLEW_FAST=1e6)
-        late = run_model(T_DELAY=1e-6, R_OUT_FAST=1e-6, SLEW_FAST=1e6)
-        self.assertAlmostEqual(late["ts_fall_us"] - base["ts_fall_us"], 1.0, delta=0.02)
+    def test_known_settling_in_both_directions(self):
+        for codes in ([63, 26], [0, 37]):
+            time, clock, column = self.row_wave(DESIGN[codes[0]], DESIGN[codes[1]], 1e-6)
+            rows = code_rows.row_steps(time, clock, column, codes, DESIGN)
+            self.assertAlmostEqual(rows[0]["seconds"], 1e-6 * math.log(500), delta=0.02e-6)
+            self.assertLess(rows[0]["overshoot"], 1e-9)
+
+    def test_known_overshoot(self):
+        time, clock, column = self.row_wave(DESIGN[63], DESIGN[26], 1e-6, overshoot=0.1)
+        rows = code_rows.row_steps(time, clock, column, [63, 26], DESIGN)
+        self.assertGreater(rows[0]["overshoot"], 0.01)
+        self.assertLess(rows[0]["overshoot"], 0.1)
+
+    def test_missing_clock_edge_fails(self):
+        time, clock, column = self.row_wave(DESIGN[63], DESIGN[26], 1e-6)
+        with self.assertRaises(measure.MeasurementError):
+            code_rows.row_steps(time, clock, column, [63, 26, 0], DESIGN)
+
+    def test_row_to_its_own_code_fails(self):
+        time, clock, column = self.row_wave(DESIGN[26], DESIGN[26], 1e-6)
+        with self.assertRaises(measure.MeasurementError):
+            code_rows.row_steps(time, clock, column, [26, 26], DESIGN)
+
+    def test_sweep_sequence(self):
+        codes = codes_sweep.sequence(63, 0)
+        self.assertEqual(codes[:5], [63, 0, 63, 1, 63])
+        self.assertEqual(len(codes), 1 + 2 * 32)
+        codes = codes_sweep.sequence(0, 0)
+        self.assertNotIn(0, codes[1::2])
+        self.assertEqual(len(codes), 1 + 2 * 31)
+
+    def test_sweep_from_a_mid_code_fails(self):
+        with self.assertRaises(measure.MeasurementError):
+            codes_sweep.sequence(26, 0)
 
 
 if __name__ == "__main__":

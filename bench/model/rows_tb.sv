@@ -1,95 +1,82 @@
 // Humlad model row runs
+//
+// Runs the rows listed in ROWS, a file of one line "fast first_ns row_ns" and then the
+// codes, the first of them the state the macro rests in. Each later row is measured as
+// the transistor benches measure it: from the row's start to the last time the column
+// leaves a band of 0.2 % of the design step around its value at the row's end. The
+// model's block parameters come from a defparam module compiled beside this one.
 
 `timescale 1ns / 1ps
 
 module humlad_model_rows #(
-    parameter real    R_UNIT     = 80.0,
-    parameter real    R_ON       = 5.75e3,
-    parameter real    T_DELAY    = 4.4e-9,
-    parameter real    SLEW_FAST  = 0.0765e6,
-    parameter real    SLEW_LP    = 0.066e6,
-    parameter real    R_OUT_FAST = 234.0,
-    parameter real    R_OUT_LP   = 258.0,
-    parameter real    I_REF_FAST = 1.18e-3,
-    parameter real    I_REF_LP   = 1.18e-3,
-    parameter integer FAST       = 1,
-    // 0 runs the settle bench's sequence in the range FAST, 1 every code in both ranges
-    parameter integer ALL_CODES  = 0
+    parameter string ROWS = "rows_codes.txt"
 );
+
+  localparam int MAX_SAMPLES = 20000;
+  localparam real SAMPLE_NS = 10.0;
 
   logic [5:0] sel;
   logic       fast;
   real        col, tap;
-  real        trace[0:8999];
+  real        trace[0:MAX_SAMPLES-1];
 
-  humlad_model #(
-      .R_UNIT(R_UNIT), .R_ON(R_ON), .T_DELAY(T_DELAY),
-      .SLEW_FAST(SLEW_FAST), .SLEW_LP(SLEW_LP), .R_OUT_FAST(R_OUT_FAST), .R_OUT_LP(R_OUT_LP),
-      .I_REF_FAST(I_REF_FAST), .I_REF_LP(I_REF_LP)
-  ) model (.sel(sel), .fast(fast), .col(col), .tap(tap));
+  humlad_model model (.sel(sel), .fast(fast), .col(col), .tap(tap));
 
-  // Run one row of the present range and return the last time the column leaves
-  // the band of its final value
-  task run_row(input int code, input real from_level, output real settled_ns);
-    real final_level, band;
+  // With +trace, the column and the 13 drive points every sample go to trace.txt
+  int trace_file = 0;
+  initial if ($test$plusargs("trace")) trace_file = $fopen("trace.txt", "w");
+  always #(SAMPLE_NS) if (trace_file != 0) begin
+    $fwrite(trace_file, "%.9e %.7f", $realtime * 1.0e-9, col);
+    for (int d = 0; d < 13; d++) $fwrite(trace_file, " %.7f", model.drive_v[d]);
+    $fwrite(trace_file, "\n");
+  end
+
+  // Run one row and return the last time its column leaves the band, and its overshoot
+  // beyond the end value as a share of the step
+  task automatic run_row(input int code, input real row_ns, input real from_level, output real settled_ns,
+                         output real overshoot);
+    real final_level, band, step, direction, beyond;
     int samples;
-    samples = fast ? 4000 : 9000;
+    samples = $rtoi(row_ns / SAMPLE_NS);
+    if (samples > MAX_SAMPLES) $fatal(1, "a row of %.0f ns is longer than the trace", row_ns);
     sel = code;
     for (int n = 0; n < samples; n++) begin
-      #10;
+      #(SAMPLE_NS);
       trace[n] = col;
     end
     final_level = trace[samples-1];
-    band = 0.002 * (model.design_voltage(code) - from_level);
-    if (band < 0.0) band = -band;
+    step = model.design_voltage(code) - from_level;
+    band = 0.002 * (step < 0.0 ? -step : step);
+    direction = step < 0.0 ? -1.0 : 1.0;
     settled_ns = 0.0;
-    for (int n = 0; n < samples; n++)
-      if (trace[n] > final_level + band || trace[n] < final_level - band) settled_ns = 10.0 * (n + 1);
-  endtask
-
-  // Follow the settle bench: 63, 26, 0, 37
-  task settle_sequence();
-    real rise, fall, unused;
-    run_row(63, model.design_voltage(63), unused);
-    run_row(26, model.design_voltage(63), rise);
-    $display("row 26 from 0.3 V: %.4f us, equation %.4f us", rise / 1000.0,
-             model.settling_time(26, FAST, model.design_voltage(26) - model.design_voltage(63)) * 1.0e6);
-    run_row(0, model.design_voltage(26), unused);
-    run_row(37, model.design_voltage(0), fall);
-    $display("row 37 from 2.7 V: %.4f us, equation %.4f us", fall / 1000.0,
-             model.settling_time(37, FAST, model.design_voltage(37) - model.design_voltage(0)) * 1.0e6);
-    $display("ts_rise_us = %.4f", rise / 1000.0);
-    $display("ts_fall_us = %.4f", fall / 1000.0);
-    $display("ts_us = %.4f", (rise > fall ? rise : fall) / 1000.0);
-  endtask
-
-  // Step to every code from both ends of the string, in both ranges
-  task every_code();
-    real settled, unused;
-    $display("range start code level_v settled_us equation_us");
-    for (int range = 1; range >= 0; range--) begin
-      fast = range;
-      for (int start = 63; start >= 0; start -= 63) begin
-        for (int code = 0; code < 64; code++) begin
-          run_row(start, model.design_voltage(start), unused);
-          run_row(code, model.design_voltage(start), settled);
-          $display("%s %.3f %0d %.4f %.3f %.3f", range ? "fast" : "low_power", model.design_voltage(start), code,
-                   model.design_voltage(code), settled / 1000.0,
-                   model.settling_time(code, range, model.design_voltage(code) - model.design_voltage(start)) * 1.0e6);
-        end
-      end
+    overshoot = 0.0;
+    for (int n = 0; n < samples; n++) begin
+      if (trace[n] > final_level + band || trace[n] < final_level - band) settled_ns = SAMPLE_NS * (n + 1);
+      beyond = direction * (trace[n] - final_level) / (step < 0.0 ? -step : step);
+      if (beyond > overshoot) overshoot = beyond;
     end
   endtask
 
   initial begin
-    sel  = 63;
-    fast = FAST;
-    if (ALL_CODES) begin
-      every_code();
-    end else begin
-      #2000;
-      settle_sequence();
+    int handle, range, code, previous, count;
+    real first_ns, row_ns, settled, overshoot;
+    handle = $fopen(ROWS, "r");
+    if (handle == 0) $fatal(1, "can't open %s", ROWS);
+    if ($fscanf(handle, "%d %f %f", range, first_ns, row_ns) != 3) $fatal(1, "%s has no header", ROWS);
+    if ($fscanf(handle, "%d", previous) != 1) $fatal(1, "%s has no codes", ROWS);
+    fast = range;
+    sel = previous;
+    #(first_ns);
+    count = 0;
+    $display("row from code settled_us overshoot_pct");
+    while ($fscanf(handle, "%d", code) == 1) begin
+      count++;
+      run_row(code, row_ns, model.design_voltage(previous), settled, overshoot);
+      $display("row %0d %0d %0d %.4f %.3f", count, previous, code, settled / 1000.0, overshoot * 100.0);
+      previous = code;
     end
+    $fclose(handle);
+    $display("rows = %0d", count);
     $finish;
   end
 
