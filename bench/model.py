@@ -21,18 +21,19 @@ MODEL_FILES = ["model/humlad_model.sv", "bench/model/rows_tb.sv"]
 MODEL_TOP = "humlad_model_rows"
 DESIGN = measure.design_voltages()
 
-# Rows of both runs: the settle bench's three (63 to 26 and 0 to 37 at mid-string taps in
-# each half, 26 to 0 at the first-stage drive point at the string's top), a further
-# mid-string tap (11), the first-stage drive point at the string's foot (63) and the
-# second-stage drive point of the middle divider (32)
-CODES = [63, 26, 0, 37, 11, 63, 32]
+# Rows of both runs: the settle bench's three (63 to 26 and 0 to 37 at the mid-string
+# taps farthest from a drive point in each half, 26 to 0 at the first-stage drive point
+# at the string's top), the first-stage drive point at its foot (37 to 63) and the
+# second-stage drive point of the middle divider (63 to 32)
+CODES = [63, 26, 0, 37, 63, 32]
 SETTLE_ROWS = (1, 3)
-# A short first row, since the power-up leaves the macro settled at code 63 (Newton's
-# operating point, or 60 us of transient where Newton fails); the others at least half as
-# long again as the slowest of these rows at ss_hot (14.2 us fast, 20.0 us in the
-# low-power range, in the codes sweep), so that each ends settled
-FIRST_ROW = 10e-6
-ROW = {1: 22e-6, 0: 30e-6}
+# A first row long enough for the macro to settle from its power-up state (every select
+# low, low-power range) to code 63 in the range under test, as it takes code 63 at 1 us
+# and its first load at 2 us; the others at least a third as long again as the slowest
+# of these rows at ss_hot (14.4 us fast, 20.2 us in the low-power range), so that each
+# ends settled
+FIRST_ROW = 15e-6
+ROW = {1: 20e-6, 0: 27e-6}
 RANGES = {1: "fast", 0: "low_power"}
 
 # Dips of the output-stage deck: the step's currents, and the two times after it

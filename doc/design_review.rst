@@ -265,3 +265,32 @@ the plan beyond the specification also set a CPU budget for each later step
      - Open. Whether the Miller capacitance can shrink with the boost's
        larger currents is left until the modes are in.
      - The datasheet's area table and the DRC of the drawn cells.
+   * - R23
+     - The model met model_agree on the settle bench's two steps but was
+       optimistic elsewhere: on the row from T26 to code 0 it gave 4.95 us
+       where the transistors took 6.80 us at tt (80 Ohm string), it was not
+       compared in the low-power range, and the datasheet's every-code curve
+       and its sentence "the drive-point codes settle in about 5 us" came
+       from the model.
+     - major
+     - The model solves the string with its 13 drive points and the column
+       every 10 ns, each drive point its buffer's closed loop (unity-gain
+       frequency and second pole from the loop deck, slew, and an output
+       stage fitted to held current steps), with every parameter from block
+       decks at the corner in both ranges. The datasheet's every-code curve
+       and its sentences come from the transistor sweep (``make codes``).
+     - Rows model_agree_codes and model_agree_lp (seven steps at every
+       corner); doc/codes.rst, the sweep at tt and ss_hot in both ranges with
+       the model beside it. The mid-string taps are held (94 to 100 of 102
+       within 10 %); the drive-point codes are not, and both rows stand
+       pending with their three attempts in the design failures (Model at
+       every code).
+   * - R24
+     - The every-code sweep shows fast-range rows slower than the
+       specification's two steps: code 58 from 0.3 V takes 16.77 us at
+       ss_hot (12.76 us at tt) against 14.22 us at T26, over the stretch's
+       15 us though within the 20 us limit.
+     - minor
+     - Stated in the datasheet. The row-start boost (step 6 of the plan) is
+       to be sized against the slowest code as well as the two steps.
+     - doc/codes.rst.

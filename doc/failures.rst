@@ -517,3 +517,56 @@ stretch goal missed at ss_hot.
   its runs.
 
 Fix: attempt 4 is the design. settle_fast_stretch is met at every corner.
+
+Model at every code
+-------------------
+
+The model is to lie within 10 % of the transistors at every code and in both
+ranges (the project's rows model_agree_codes and model_agree_lp, seven steps
+at every corner, and the every-code sweep in doc/codes.rst). It is met at the
+mid-string taps and missed at the drive-point codes and their neighbours.
+Each attempt kept the string as the chain of its 13 drive points and the
+column as its RC, and changed the buffers' loop. The every-code figures are
+steps from 0.3 V and 2.7 V, 126 in each range and corner, from
+``tools/codes_table.py`` on the sweep of ``make codes``; the model bench's
+figures are from ``signoff sim signoff/humlad.toml model``.
+
+- Attempt 1, each buffer a single-pole loop (its first stage integrating at
+  the unity-gain frequency of its unloaded loop deck, up to its slew rate)
+  with the output stage's drop fitted to the dips under held steps of
+  current: 24 to 31 steps beyond 10 % in each corner and range, median
+  error 3.1 % (fast) and 6.0 to 6.6 % (low-power), worst 40 % (fast) and
+  93 % (low-power). The mid-string taps missed by up to 28 % where the
+  transistors' column swings once more through the band (code 48 from
+  0.3 V: 11.7 against 8.4 us at tt, with the columns within 0.1 % of the
+  step of each other), and the drive points by 20 to 90 %.
+- Attempt 2, the loop's second pole added from the unloaded phase margin
+  (p2 = w_u / tan(90 deg - PM), 1.9 MHz in the fast range at tt): 18 to 20
+  steps beyond 10 %, median 1.5 to 1.8 % (fast) and 3.0 to 4.0 %
+  (low-power); 94 to 100 of the 102 mid-string taps within 10 %; the drive
+  points still off, worst +84 % (fast, 0 to 55) and +89 % (low-power, 0 to
+  62). On the model bench's seven steps at tt: 0.1 to 5.1 % at the mid taps
+  and the second-stage drive point in the fast range, +14.1 % (26 to 0) and
+  +18.6 % (11 to 63) at the first-stage drive points; in the low-power range
+  1.6 to 2.9 % at the mid taps, -11.5 % and -24.4 % at the first-stage drive
+  points and +11.8 % at T32.
+- Attempt 3, as attempt 2 with the unity-gain frequency taken from the
+  output's recovery rate under the held current steps instead of the loop
+  deck (175 and 178 kHz for 164 and 162 kHz in the fast range, 123 and
+  116 kHz for 104 and 105 kHz in the low-power range), on 20 steps at tt
+  (a study outside the benches, with the same sweep): the drive points
+  moved by a few percent, 0 to 55 still +85 % and 0 to 62 still +72 % in the
+  low-power range, and the mid taps moved off by up to 6 %.
+
+Cause: at a drive-point code the 132 columns hang on one buffer through the
+channel alone and draw tens of milliamperes for a few hundred nanoseconds.
+A block run of humlad_buf_p alone driving the column from 2.7 V to T55 in
+the low-power range shows its class-AB gates pushed apart through the Miller
+capacitors (gn from 1.43 to 1.10 V and gp from 1.66 to 2.08 V over the 3 us
+after the row starts), so the output stage gives far more current at a given
+drop than under a held step, and for microseconds afterwards. The model's
+output stage has no memory of the swing.
+
+The model is attempt 2. model_agree_codes and model_agree_lp stay pending
+with their figures until the whole specification is built; a model of the
+class-AB gates' state is the next step.

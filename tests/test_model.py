@@ -173,9 +173,14 @@ class RowSequences(unittest.TestCase):
     def test_stimulus_bits(self):
         text = code_rows.stimulus([63, 26, 0], 40e-6, 30e-6)
         self.assertIn(".param tend=0.000102", text)
-        # Bit 0 of 63 is high, of 26 low: it falls 200 ns before the second load at 42 us
-        line = next(line for line in text.splitlines() if line.startswith("vbit0 "))
-        self.assertIn("4.18e-05 {vddl} 4.1802e-05 0", line)
+        lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("v")}
+        # Every bit lies between the levels through the power-up and takes code 63 at 1 us;
+        # bit 0 of 26 is low, so it falls at the second load, 42 us
+        self.assertIn("pwl(0 {0.5*vddl} 1e-06 {0.5*vddl} 1.002e-06 {vddl}", lines["vbit0"])
+        self.assertIn("4.2e-05 {vddl} 4.2002e-05 0", lines["vbit0"])
+        # Bit 1 is high for 26 and for 63, so it holds until code 0 at 72 us
+        self.assertIn("7.2e-05 {vddl} 7.2002e-05 0", lines["vbit1"])
+        self.assertNotIn("4.2e-05", lines["vbit1"])
 
     def test_code_out_of_range_fails(self):
         with self.assertRaises(measure.MeasurementError):

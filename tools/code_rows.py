@@ -4,12 +4,10 @@ import humlad_measure as measure
 
 # Start of the first row, after the register's reset, as in the settle bench
 FIRST_LOAD = 2e-6
-# Bits change this long before their load edge
-BIT_LEAD = 200e-9
 EDGE = 2e-9
+# The bits leave the state between the logic levels, which the bridges take as unknown
+POWER_UP = 1e-6
 CLOCK_HIGH = 48e-9
-LOAD_LEAD = 100e-9
-LOAD_HIGH = 198e-9
 CLOCK_THRESHOLD = 0.5
 
 
@@ -21,15 +19,24 @@ def load_times(count, first, row):
 
 
 def pwl(points, level):
-    """A PWL source's points, with its high level written as a parameter expression."""
+    """A PWL source's points, high, low or (None) between the logic levels, as parameter expressions."""
     text = []
     for time, high in points:
-        text.append(f"{time:.6g} {{{level}}}" if high else f"{time:.6g} 0")
+        if high is None:
+            text.append(f"{time:.6g} {{0.5*{level}}}")
+        else:
+            text.append(f"{time:.6g} {{{level}}}" if high else f"{time:.6g} 0")
     return "pwl(" + " ".join(text) + ")"
 
 
 def stimulus(codes, first, row):
-    """Sources of the reset, clock, load and six code bits for a sequence of codes."""
+    """Code bits of a sequence, and a clock that marks each row's start.
+
+    The rows deck takes the bits through the register's own bridges, so each select
+    changes at its row's load edge with the register's drive. The bits start between
+    the logic levels, so that the bridges hold the register's state before its reset
+    through the power-up, and take the first code at 1 us; clk drives nothing.
+    """
     for code in codes:
         if not 0 <= code <= 63:
             raise measure.MeasurementError(f"code {code} lies outside 0 to 63")
@@ -37,25 +44,20 @@ def stimulus(codes, first, row):
     end = loads[-1] + row
     lines = ["* Stimulus of the rows deck, written by tools/code_rows.py",
              "* codes " + " ".join(str(code) for code in codes),
-             f".param tend={end:.6g}",
-             "vrst rst 0 pwl(0 {vddl} 100n {vddl} 102n 0 300n 0 302n {vddl})"]
+             f".param tend={end:.6g}"]
 
-    clock, load = [(0, False)], [(0, False)]
+    clock = [(0, False)]
     for when in loads:
         clock += [(when, False), (when + EDGE, True), (when + CLOCK_HIGH + EDGE, True), (when + CLOCK_HIGH + 2 * EDGE, False)]
-        load += [(when - LOAD_LEAD, False), (when - LOAD_LEAD + EDGE, True),
-                 (when - LOAD_LEAD + LOAD_HIGH, True), (when - LOAD_LEAD + LOAD_HIGH + EDGE, False)]
     lines.append(f"vclk clk 0 {pwl(clock, 'vddl')}")
-    lines.append(f"vload load 0 {pwl(load, 'vddl')}")
 
-    # Each bit holds its first row's value from the start, and changes before each later load
     for bit in range(6):
         value = bool(codes[0] >> bit & 1)
-        points = [(0, value)]
+        points = [(0, None), (POWER_UP, None), (POWER_UP + EDGE, value)]
         for when, code in zip(loads[1:], codes[1:]):
             new = bool(code >> bit & 1)
             if new != value:
-                points += [(when - BIT_LEAD, value), (when - BIT_LEAD + EDGE, new)]
+                points += [(when, value), (when + EDGE, new)]
                 value = new
         lines.append(f"vbit{bit} bit{bit} 0 {pwl(points, 'vddl')}")
     return "\n".join(lines) + "\n"

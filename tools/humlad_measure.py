@@ -311,33 +311,3 @@ def column_load(frequency, admittance):
     if capacitance <= 0:
         raise MeasurementError(f"load admittance {admittance[0]:.3e} S is not capacitive")
     return capacitance
-
-
-def drive_recovery(time, values, step_time, direction):
-    """Dip of a drive point under a load step and the time of its turning point.
-
-    direction is +1 where the load pulls the output down (the buffer sources) and -1
-    where it pushes it up. Returns the dip in volts (positive) and the time from the
-    step to the largest swing beyond the starting level after the output has come back.
-    """
-    if direction not in (1, -1):
-        raise MeasurementError(f"direction {direction} is neither +1 nor -1")
-    before = [v for t, v in zip(time, values) if t < step_time]
-    after = [(t - step_time, direction * (v - before[-1])) for t, v in zip(time, values) if t >= step_time] if before else []
-    if not before or len(after) < 3:
-        raise MeasurementError("no samples on both sides of the load step")
-
-    # Find the dip, then the return through the starting level
-    dip_index = min(range(len(after)), key=lambda n: after[n][1])
-    dip = -after[dip_index][1]
-    if dip <= 0.0:
-        raise MeasurementError("the output never moved against the load")
-    back = next((n for n in range(dip_index, len(after)) if after[n][1] >= 0.0), None)
-    if back is None:
-        raise MeasurementError("the output never came back to its starting level")
-
-    # Take the turning point of the swing after the return
-    turn = max(range(back, len(after)), key=lambda n: after[n][1])
-    if turn == len(after) - 1:
-        raise MeasurementError("the output was still swinging at the end of the run")
-    return dip, after[turn][0]

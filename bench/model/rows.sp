@@ -1,8 +1,14 @@
 * Humlad model bench: a sequence of worst-load rows at the far end of the drawn column
 
-* The rows' codes, clock and load pulses stand in rows_stimulus.spice, which
-* tools/code_rows.py writes into the run folder for each sequence, with the
-* parameter tend. Everything else is the settle bench's circuit.
+* The rows' code bits stand in rows_stimulus.spice, which tools/code_rows.py writes
+* into the run folder for each sequence, with the parameter tend. They reach the
+* selects through the register's own bridges at each row's load edge, in place of
+* the register in co-simulation, which halves the run; the settle bench keeps the
+* register. Until 1 us the bits lie between the logic levels, so that the bridges
+* give the power-up the state that the register's unknown outputs give it: every
+* select low and the low-power range. (With the selects driven from the start,
+* the power-up fails at ss_cold with "timestep too small".) The rest is the settle
+* bench's circuit.
 .param fast=1 ncol=132
 
 .include $ROOT/spice/humlad_mux.spice
@@ -18,17 +24,15 @@ vddl vddl 0 {vddl}
 * References
 .include $ROOT/bench/references.spice
 
-* Range
-vfastin fastin 0 {fast*vddl}
+* Range, from 1 us
+vfastin fastin 0 pwl(0 {0.5*vddl} 1u {0.5*vddl} 1.002u {fast*vddl})
 
-* Control register in Icarus
+* The register's bridges
 .model tologic adc_bridge(in_low={0.3*vddl} in_high={0.7*vddl})
 .model tovddl dac_bridge(out_low=0 out_high={vddl} out_undef=0 t_rise=2n t_fall=2n)
 .model tovdd dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=2n t_fall=2n)
-.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/humlad_ctrl.vvp"]
 .model tovddinv dac_bridge(out_low={vdd} out_high=0 out_undef={vdd} t_rise=2n t_fall=2n)
-aclk [clk rst load bit5 bit4 bit3 bit2 bit1 bit0 fastin] [dclk drst dload dc5 dc4 dc3 dc2 dc1 dc0 dfastin] tologic
-actrl [dclk drst dload dc5 dc4 dc3 dc2 dc1 dc0 dfastin] [ds5 ds4 ds3 ds2 ds1 ds0 dfast] ctrl
+abits [bit5 bit4 bit3 bit2 bit1 bit0 fastin] [ds5 ds4 ds3 ds2 ds1 ds0 dfast] tologic
 asel [ds5 ds4 ds3 ds2 ds1 ds0 dfast] [sel5d sel4d sel3d sel2d sel1d sel0d fastd] tovddl
 rsel0 sel0d sel0 2k
 rsel1 sel1d sel1 2k
