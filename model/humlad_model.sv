@@ -6,7 +6,11 @@
 // the tap's place in the string (equations 3 to 5), from the 13 drive points; each
 // drive point is its buffer's closed loop in place: a first stage that integrates the
 // error at the buffer's unity-gain frequency and slews at its slew rate (equations 6
-// and 7), and a class-AB output stage whose drop grows with the current it gives.
+// and 7), a second pole placed by the loop's phase margin, and a class-AB output stage
+// whose drop grows with the current it gives. The model holds the mid-string taps; at
+// the drive-point codes it misses the transistors, because the output stage here has
+// no memory of how far the row's first swing pushed its class-AB gates ("Every code on
+// transistors and in the model").
 // The string, the drive points and the column are solved together every STEP_NS,
 // so a drive point's dip, its recovery and overshoot, and the second-stage drive
 // points that follow their dividers come out of the same equations at every code.
