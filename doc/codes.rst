@@ -5,7 +5,8 @@ This record steps the column to every code from 0.3 V (code 63) and from 2.7 V
 (code 0), with 132 columns at worst load, in both ranges, at tt and ss_hot,
 on transistors, and runs the same rows on the real-number model with its block
 parameters at each corner. It is too long for CI. The model's own rows in CI
-(model_agree_codes, model_agree_lp) run seven of these steps at every corner.
+(model_agree_codes, model_agree_lp) run five rows of the same kind in each
+range at every corner.
 
 How it was made
 ---------------
@@ -26,16 +27,18 @@ the same sequences on the model in Icarus, and writes the table below
 (doc/codes_table.rst, which it generates) and the datasheet's every-code
 curve (doc/datasheet_codes.png, by tools/plot_codes.py).
 
-- Transistor sweep: run on 2026-12-23 from the files of commit 674088d, whose
-  circuit is that of commit aa597a2 and whose rows deck still drove the
+- Transistor sweep: run on 2026-12-23 from the files of commit 674088d,
+  whose circuit is that of commit aa597a2 and whose rows deck still drove the
   selects from the control register in d_cosim. The model bench's rows deck
-  has since taken its selects from sources at the register's drive, which at
-  tt moved the three settle bench steps by 0.003, 0.041 and 0.007 us. It took
-  295 CPU minutes (44 minutes on 8 cores); every row settled to its design
-  voltage.
-- Model rows: ``make codes-model`` on the final model of this record, with the
-  block parameters of the same run. The model runs take about 8 minutes on
-  6 cores.
+  has since taken the code bits through the register's bridges without the
+  register itself; in the CI run of commit e5c9461 its settle bench steps at
+  tt (10.716 and 10.571 us) lie within 0.01 us of the sweep's (10.707 and
+  10.567 us). The sweep took 295 CPU minutes (44 minutes on 8 cores), and
+  every row settled to its design voltage.
+- Model rows: ``make codes-model`` with the model of commit 674088d (the
+  model's equations have not changed since), with block parameters from the
+  model bench's block decks on each corner's netlist of the sweep. The model
+  runs take about 8 minutes on 6 cores.
 
 Both are schematic for humlad_ladder, humlad_divider, humlad_mux2 and
 humlad_lvlshift, and extracted for humlad_buf_n, humlad_buf_p and humlad_bias.

@@ -228,8 +228,10 @@ the plan beyond the specification also set a CPU budget for each later step
      - A CPU budget for each step. For this step, time taken out of the taps
        bench's operating point and the follower's second power-up (R21).
        The later steps keep their own budgets.
-     - The CPU total that ``.ci/run`` prints: 65.1 CPU minutes in the CI run
-       of commit b72f6af. Open for the later steps.
+     - The CPU total that ``.ci/run`` prints: 78.2 CPU minutes in the CI run
+       of commit e5c9461, with the model bench at 5.4 to 7.6 minutes a corner
+       (over its 6 at ss_cold, doc/verification.rst). Open for the later
+       steps.
    * - R20
      - The stretch row was missed at ss_hot (16.27 us), although its third
        recorded attempt met it. That attempt was set aside because the settle
@@ -279,8 +281,8 @@ the plan beyond the specification also set a CPU budget for each later step
        stage fitted to held current steps), with every parameter from block
        decks at the corner in both ranges. The datasheet's every-code curve
        and its sentences come from the transistor sweep (``make codes``).
-     - Rows model_agree_codes and model_agree_lp (seven steps at every
-       corner); doc/codes.rst, the sweep at tt and ss_hot in both ranges with
+     - Rows model_agree_codes and model_agree_lp (five rows in each range
+       at every corner); doc/codes.rst, the sweep at tt and ss_hot in both ranges with
        the model beside it. The mid-string taps are held (94 to 100 of 102
        within 10 %); the drive-point codes are not, and both rows stand
        pending with their three attempts in the design failures (Model at

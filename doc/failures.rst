@@ -522,8 +522,8 @@ Model at every code
 -------------------
 
 The model is to lie within 10 % of the transistors at every code and in both
-ranges (the project's rows model_agree_codes and model_agree_lp, seven steps
-at every corner, and the every-code sweep in doc/codes.rst). It is met at the
+ranges (the project's rows model_agree_codes and model_agree_lp, five rows
+in each range at every corner, and the every-code sweep in doc/codes.rst). It is met at the
 mid-string taps and missed at the drive-point codes and their neighbours.
 Each attempt kept the string as the chain of its 13 drive points and the
 column as its RC, and changed the buffers' loop. The every-code figures are
@@ -545,11 +545,15 @@ figures are from ``signoff sim signoff/humlad.toml model``.
   steps beyond 10 %, median 1.5 to 1.8 % (fast) and 3.0 to 4.0 %
   (low-power); 94 to 100 of the 102 mid-string taps within 10 %; the drive
   points still off, worst +84 % (fast, 0 to 55) and +89 % (low-power, 0 to
-  62). On the model bench's seven steps at tt: 0.1 to 5.1 % at the mid taps
+  62). On an earlier six-row set of the model bench at tt (codes 63, 26, 0,
+  37, 11, 63, 32): 0.1 to 5.1 % at the mid taps
   and the second-stage drive point in the fast range, +14.1 % (26 to 0) and
   +18.6 % (11 to 63) at the first-stage drive points; in the low-power range
   1.6 to 2.9 % at the mid taps, -11.5 % and -24.4 % at the first-stage drive
-  points and +11.8 % at T32.
+  points and +11.8 % at T32. In the CI run of commit e5c9461, on the five
+  rows at the four corners: model_agree_codes 18.8 to 49.8 % (26 to 0 at
+  ss_cold) and model_agree_lp 17.4 to 24.5 % (63 to 32 at ss_hot), with the
+  settle bench's steps within 1.5 % (model_agree).
 - Attempt 3, as attempt 2 with the unity-gain frequency taken from the
   output's recovery rate under the held current steps instead of the loop
   deck (175 and 178 kHz for 164 and 162 kHz in the fast range, 123 and
@@ -570,3 +574,15 @@ output stage has no memory of the swing.
 The model is attempt 2. model_agree_codes and model_agree_lp stay pending
 with their figures until the whole specification is built; a model of the
 class-AB gates' state is the next step.
+
+Planted Miller fault and the closer model
+-----------------------------------------
+
+With the buffers' loops taken from their block decks, the model follows the
+four times larger Miller capacitor of the miller_cap_4x fault: on a patched
+copy the model bench gave 2.7 % at tt and 2.3 % at ss_hot on the settle
+bench's steps (``signoff sim signoff/humlad.toml model``), so model_agree no
+longer caught the fault, and the transistors' settle_fast stayed within its
+20 us (19.19 us at ss_hot). Fix: the project's row model_unity_gain holds the
+model's smallest fast-range unity-gain frequency to the buffer budget's
+100 kHz at ss_hot; the fault gives 31.25 kHz there, and the design 122.4 kHz.

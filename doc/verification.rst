@@ -107,7 +107,11 @@ fault counts as caught when that row fails on the copy and passes without it.
    * - miller_cap_4x
      - both Miller capacitors of humlad_buf_p 110 um square instead of 55 um,
        in its schematic and its layout script
-     - model_agree, 32.4 to 44.1 % at the four corners
+     - model_unity_gain, at ss_hot, where the PMOS-input buffer's unity-gain
+       frequency falls to about a quarter (31 kHz at ss_hot, 42 kHz at tt). The model follows
+       the slower transistors (2.7 % at tt and 2.3 % at ss_hot on the settle
+       bench's steps, in runs of the model bench on a patched copy), so
+       model_agree no longer catches this fault.
    * - crossed_input_pair
      - the gates of the upper row of the input cross-quad of humlad_buf_n
        crossed in the layout
@@ -117,14 +121,26 @@ CI run
 ------
 
 The figures of the README and the datasheet come from ``.ci/run`` on a clean
-clone of commit b72f6af on 2026-12-23, with an empty HOME, on a machine with
-8 cores. Both configurations ended SIGNOFF PASS, and all four planted faults
-were caught. The run took 20 minutes and 65.1 CPU minutes in all, which is
-the total that ``.ci/run`` prints last. Other simulations ran on the same
-machine at the time, which lengthened the wall time but not the CPU time.
-signoff/humlad.toml took 608 s for its rows and 373 s for its three faults,
-and signoff/humlad_drawn.toml 15 s for its rows and 12 s for its extraction,
-LVS, DRC and fault.
+clone of commit e5c9461 on 2026-12-23, with an empty HOME, on a machine with
+8 cores. signoff/humlad.toml ended SIGNOFF OPEN: every row of the
+specification was met, and the two rows that failed, the project's own
+model_agree_codes and model_agree_lp, are listed in signoff/pending.
+signoff/humlad_drawn.toml ended SIGNOFF PASS, and all four planted faults were
+caught (miller_cap_4x by model_unity_gain, 31.25 kHz at ss_hot). The run took
+20 minutes and 78.2 CPU minutes in all, the total that ``.ci/run`` prints
+last. signoff/humlad.toml took 757 s for its rows and 353 s for its three
+faults. The rows of the specification came out identical to those of the run
+of commit b72f6af, before the model changed. The commits after it change only
+the docs, the text of model_unity_gain's corner reason and the header of the
+miller_cap_4x patch.
+
+The model bench took 5.4 to 5.9 CPU minutes at tt, ss_hot and ff_cold and 7.6
+at ss_cold, over the 6 minutes that the plan gives it: each of its two rows
+decks powers up at the slow corners through ngspice's 60 us transient
+fallback. A single deck for both ranges would save one power-up a corner and
+is not yet built. An earlier run of commit 2e181f1 took 107.4 CPU minutes,
+because model_unity_gain stood at every corner and its planted fault ran the
+model bench four times; the row now stands at ss_hot alone.
 
 The table gives the ngspice time of each bench at each corner, summed over its
 runs. Each ngspice run has one thread, so its time is CPU time. The model
@@ -139,37 +155,37 @@ bench's time is that of its command, which runs its decks one after another.
      - ss_cold
      - ff_cold
    * - taps (40 runs a corner)
-     - 170 s
-     - 178 s
-     - 151 s
-     - 154 s
+     - 104 s
+     - 111 s
+     - 105 s
+     - 110 s
    * - settle (2 runs)
-     - 291 s
-     - 310 s
-     - 529 s
-     - 337 s
+     - 228 s
+     - 207 s
+     - 342 s
+     - 240 s
    * - stability (6 runs)
-     - 230 s
-     - 244 s
-     - 310 s
-     - 199 s
+     - 172 s
+     - 187 s
+     - 227 s
+     - 173 s
    * - model (1 command)
-     - 125 s
-     - 127 s
-     - 175 s
-     - 129 s
+     - 339 s
+     - 322 s
+     - 453 s
+     - 355 s
    * - startup (2 runs)
-     - 65 s
-     - 58 s
-     - 58 s
-     - 59 s
+     - 46 s
+     - 47 s
+     - 50 s
+     - 45 s
    * - iq (2 runs, tt only)
-     - 37 s
+     - 26 s
      - 
      - 
      - 
    * - logic (1 command, no corner)
-     - 13 s
+     - 21 s
      - 
      - 
      - 
@@ -180,9 +196,9 @@ bench's time is that of its command, which runs its decks one after another.
      - 
    * - follower (4 runs, humlad_drawn)
      - 21 s
-     - 21 s
-     - 19 s
-     - 26 s
+     - 24 s
+     - 27 s
+     - 27 s
 
 The benches came to 3,996 s in signoff/humlad.toml and 87 s in
 signoff/humlad_drawn.toml. The rest of the 65.1 minutes went to the three

@@ -20,7 +20,7 @@ The macro uses two-stage gamma buffering, after section 4.4 of "Two-Stage Drivin
 
 ## Results
 
-These figures come from the CI run of commit b72f6af on 2026-12-23 (`.ci/run` on a clean clone), in which `signoff run` ended SIGNOFF PASS for both signoff/humlad.toml and signoff/humlad_drawn.toml. In every transistor row humlad_buf_n, humlad_buf_p and humlad_bias are simulated from their extracted layouts (capacitance only, fingers merged) and the string, dividers, mux and level shifters from their schematics, so the Netlist column says "extracted + schematic". The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C, wcs passives), ss_cold (3.0 V, -20 C, wcs) and ff_cold (3.6 V, -20 C, bcs). doc/datasheet.md gives the same run for a user of the macro, and doc/verification.rst gives its times and planted faults.
+These figures come from the CI run of commit e5c9461 on 2026-12-23 (`.ci/run` on a clean clone), in which `signoff run` ended SIGNOFF OPEN for signoff/humlad.toml, with only the project's own rows model_agree_codes and model_agree_lp failing and both listed in signoff/pending, and SIGNOFF PASS for signoff/humlad_drawn.toml. Every row of the specification is met, with the same figures as in the run of commit b72f6af before the model changed. In every transistor row humlad_buf_n, humlad_buf_p and humlad_bias are simulated from their extracted layouts (capacitance only, fingers merged) and the string, dividers, mux and level shifters from their schematics, so the Netlist column says "extracted + schematic". The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C, wcs passives), ss_cold (3.0 V, -20 C, wcs) and ff_cold (3.6 V, -20 C, bcs). doc/datasheet.md gives the same run for a user of the macro, and doc/verification.rst gives its times and planted faults.
 
 | Row of the specification | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist | Status |
 |---|---|---|---|---|---|---|---|
@@ -37,8 +37,11 @@ These figures come from the CI run of commit b72f6af on 2026-12-23 (`.ci/run` on
 | Quiescent current, low-power range (iq_lp) | 0.6 mA | 0.565 |  |  |  | extracted + schematic | met |
 | Bias start-up, 1 us ramp (startup) | 20 us | 1.79 | 2.14 | 1.61 | 1.55 | extracted + schematic | met |
 | Bias start-up, 1 ms ramp (startup) | 20 us | 0 | 0 | 0 | 0 | extracted + schematic | met |
-| Model against transistors, fast-range settling (model_agree) | 10 % | 4.7 | 4.3 | 5.6 | 5.4 | model and extracted + schematic | met |
-| Model's fast-range settling (ts_model_us of model_agree) |  | 10.20 | 13.60 | 10.17 | 7.74 | model |  |
+| Model against transistors, fast-range settling (model_agree) | 10 % | 0.9 | 1.4 | 1.0 | 0.3 | model and extracted + schematic | met |
+| Model's fast-range settling (ts_model_us of model_agree) |  | 10.81 | 14.79 | 10.90 | 8.21 | model |  |
+| Model against transistors, five fast-range rows (model_agree_codes, the project's own) | 10 % | 19.9 | 20.3 | 49.8 | 18.8 | model and extracted + schematic | pending: missed at the first-stage drive points |
+| Model against transistors, five low-power rows (model_agree_lp, the project's own) | 10 % | 19.8 | 24.5 | 17.4 | 19.2 | model and extracted + schematic | pending: missed at the drive points |
+| Smallest buffer unity-gain frequency, fast range, the model's block figure (model_unity_gain, the project's own) | at least 100 kHz |  | 122.4 |  |  | extracted | met |
 | Failures of the logic bench (logic_bench) | 0 | 0 |  |  |  | RTL and model | met |
 | Unknown outputs after reset (logic_reset) | 0 | 0 |  |  |  | RTL | met |
 | Worst setup slack of humlad_ctrl, slow and fast Liberty, 5 % derate (flow_setup) | 0 ns | 8.95 |  |  |  | routed | met |
@@ -47,7 +50,7 @@ These figures come from the CI run of commit b72f6af on 2026-12-23 (`.ci/run` on
 | Buffer on T0 with its bias alone, 132 columns, phase margin, fast / low-power (follower_phase_margin, humlad_drawn) | 45 deg | 68.0 / 74.1 | 71.1 / 76.8 | 70.0 / 75.9 | 65.0 / 71.3 | extracted | met |
 | Buffer on T63 with its bias alone, 132 columns, phase margin, fast / low-power (follower_p_phase_margin, humlad_drawn) | 45 deg | 67.5 / 73.1 | 70.8 / 76.2 | 69.2 / 74.6 | 63.8 / 69.5 | extracted | met |
 
-A start-up time of 0 means that every leg current was already within 5 % of its final value when the supply crossed 2.7 V. Every tap error and phase margin is taken from a settled state (doc/verification.rst). The stretch row for fast-range settling is met at every corner, with 14.2 us at ss_hot. It rests on 62 Ohm string units, channel gates of twice the first width and fast-range legs of 2.75 uA, a trade that doc/string_trade.rst records.
+A start-up time of 0 means that every leg current was already within 5 % of its final value when the supply crossed 2.7 V. Every tap error and phase margin is taken from a settled state (doc/verification.rst). The stretch row for fast-range settling is met at every corner, with 14.2 us at ss_hot, at the specification's two steps; the every-code sweep (doc/codes.rst) finds code 58 at 16.8 us at ss_hot. The model holds the specification's steps within 1.5 % and the mid-string taps, but misses the drive-point codes by up to 50 % (doc/codes.rst, and the design failures). It rests on 62 Ohm string units, channel gates of twice the first width and fast-range legs of 2.75 uA, a trade that doc/string_trade.rst records.
 
 ![Column and tap waveforms of the settle bench at tt in the fast range](doc/settle_tt.png)
 
@@ -73,7 +76,7 @@ The corner crossings run outside CI, with their own configuration, signoff/humla
 
 `make string-sweep` runs the settle bench in the fast range at tt and ss_hot and the iq bench at tt for a set of string units (54 to 80 Ohm), and draws doc/datasheet_string.png. doc/string_trade.rst records it. After a change to a cell, `make taps-nodesets` writes the taps bench's nodesets again from the macro's settled state at ss_cold.
 
-The records that are too long for CI come from the model. `make records` runs the model bench at tt, then settles all 64 codes from 0.3 V and from 2.7 V in both ranges in the model with that run's block parameters, and plots them into doc/model_codes.png. `make flow` runs the OpenROAD flow of humlad_ctrl on its own, `make area` measures the drawn cells and estimates the rest, and `make datasheet-plots` redraws the datasheet's curves from the last sign-off run in build/signoff/humlad/. `python3 tools/compare_values.py BEFORE AFTER` prints the largest change of each row between two sign-off runs' values.csv.
+The every-code record is too long for CI. `make codes` steps the column to every code from 0.3 V and from 2.7 V at worst load, in both ranges, at tt and ss_hot, on transistors (16 runs, `JOBS` at a time, about 5 CPU hours), runs the same rows on the model with its block parameters at each corner, and writes doc/codes_table.rst and doc/datasheet_codes.png; doc/codes.rst records it. `make codes-model` runs the model part again on the sweep already in build/codes. `make flow` runs the OpenROAD flow of humlad_ctrl on its own, `make area` measures the drawn cells and estimates the rest, and `make datasheet-plots` redraws the datasheet's curves from the last sign-off run in build/signoff/humlad/. `python3 tools/compare_values.py BEFORE AFTER` prints the largest change of each row between two sign-off runs' values.csv.
 
 ## Blocks
 
@@ -88,7 +91,7 @@ The records that are too long for CI come from the model. `make records` runs th
 | humlad_core | spice/humlad_core.spice | buffers, dividers, string and bias, each buffer's inverting input a port |
 | humlad | spice/humlad.spice | the macro: core with its loops closed, level shifters and one channel |
 | humlad_ctrl | rtl/humlad_ctrl.sv, flow/humlad_ctrl/ | code and range register in the 1.2 V domain, and its OpenROAD flow at 50 MHz |
-| humlad_model | model/humlad_model.sv | real-number model of the taps and of a row's settling |
+| humlad_model | model/humlad_model.sv | real-number model of the taps and of a row's settling: the string with its 13 drive points' closed loops and the column, solved every 10 ns |
 
 The leaf cells are drawn in xschem, and doc/schematics.rst records how they are drawn and the device-for-device comparison of their netlists with those of the first circuit.
 
@@ -133,7 +136,7 @@ The register humlad_ctrl has clk, rst_n (asynchronous, active low), load, code[5
 | stability | bench/stability.sp | AC loop gain of each of the 13 buffers in place, probe at its inverting input, all from one power-up | pm_deg, each buffer's margin, unity-gain frequency, column load and operating-point match in the log |
 | iq | bench/iq.sp | transient of the idle macro after one load | idd_ma |
 | startup | bench/startup.sp | transient of the bias and its 13 buffer loads in both ranges, supply ramp of ramp_us | time_us |
-| model | bench/model.py with the decks and testbench in bench/model/ | block decks for R_u, R_on, T_d and the drive points' recovery under the row's current, the model's settle sequence in Icarus and the fast-range settle bench on transistors | ts_model_us, ts_spice_us, error_pct, with the block figures, the model's parameters and each block's quiescent current in the log |
+| model | bench/model.py with the decks and testbench in bench/model/ | block decks for the string unit, the channel's on-resistance from 0.3 to 2.7 V, the switching delay, each buffer type's unloaded loop gain and slew and its output's dips under held current steps, in both ranges; then five rows in each range on the model in Icarus and on the transistors (the rows deck, with the register's bridges) | ts_model_us, ts_spice_us, error_pct (the settle bench's steps), codes_error_pct, lp_error_pct, fu_fast_khz, with every row of both and the model's parameters in the log |
 | logic | bench/logic.sh with tb/ | self-checking testbench of humlad_ctrl around the model in Icarus, and the reset test with every input unknown | failures, unknown_outputs |
 | flow | flow/run.sh and bench/flow_post.py | the kit's OpenROAD flow on humlad_ctrl, routed, at the slow and fast Liberty corners with a 5 % derate | setup_slack_ns, hold_slack_ns, violations |
 | follower | bench/follower.sp | AC loop gain of humlad_buf_n on T0 or humlad_buf_p on T63 with humlad_bias, the string's Thevenin equivalent and 132 columns (signoff/humlad_drawn.toml) | pm_deg, with its column load and operating-point match in the log |

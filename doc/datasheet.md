@@ -56,7 +56,7 @@ The design voltages of the taps follow from the references. T4, T14, T32, T49 an
 
 ## Characteristics
 
-Every figure in this table comes from one CI run: `.ci/run` on a clean clone of commit b72f6af on 2026-12-23, which ran `signoff run signoff/humlad.toml` (verdict SIGNOFF PASS) and `signoff run signoff/humlad_drawn.toml` (SIGNOFF PASS) at the four corners below. In the transistor rows humlad_buf_n, humlad_buf_p and humlad_bias are simulated from their extracted layouts (capacitance only) and the rest of the macro from its schematics, which the Source column gives as "extracted + schematic". The worst load is 132 columns on the measured tap.
+Every figure in this table comes from one CI run: `.ci/run` on a clean clone of commit e5c9461 on 2026-12-23, which ran `signoff run signoff/humlad.toml` (verdict SIGNOFF OPEN, with every row of the specification met and only the project's own model rows pending) and `signoff run signoff/humlad_drawn.toml` (SIGNOFF PASS) at the four corners below. In the transistor rows humlad_buf_n, humlad_buf_p and humlad_bias are simulated from their extracted layouts (capacitance only) and the rest of the macro from its schematics, which the Source column gives as "extracted + schematic". The worst load is 132 columns on the measured tap.
 
 | Corner | Process | VDD | Temperature | Passives | VDDL |
 |---|---|---|---|---|---|
@@ -82,8 +82,10 @@ Every figure in this table comes from one CI run: `.ci/run` on a clean clone of 
 | Bias start-up from VDD crossing 2.7 V, 1 ms ramp | 20 us | 0 | 0 | 0 | 0 | extracted + schematic |
 | Buffer on T0 with its bias alone, 132 columns, phase margin, fast / low-power | 45 deg | 68.0 / 74.1 | 71.1 / 76.8 | 70.0 / 75.9 | 65.0 / 71.3 | extracted |
 | Buffer on T63 with its bias alone, 132 columns, phase margin, fast / low-power | 45 deg | 67.5 / 73.1 | 70.8 / 76.2 | 69.2 / 74.6 | 63.8 / 69.5 | extracted |
-| Fast-range settling, model |  | 10.20 | 13.60 | 10.17 | 7.74 | model |
-| Model against transistors, fast-range settling | 10 % | 4.7 | 4.3 | 5.6 | 5.4 | model and extracted + schematic |
+| Fast-range settling, model |  | 10.81 | 14.79 | 10.90 | 8.21 | model |
+| Model against transistors, fast-range settling | 10 % | 0.9 | 1.4 | 1.0 | 0.3 | model and extracted + schematic |
+| Model against transistors, five fast-range rows (the project's own, pending) | 10 % | 19.9 | 20.3 | 49.8 | 18.8 | model and extracted + schematic |
+| Model against transistors, five low-power rows (the project's own, pending) | 10 % | 19.8 | 24.5 | 17.4 | 19.2 | model and extracted + schematic |
 
 A start-up time of 0 means that every bias leg was already within 5 % of its final current when VDD crossed 2.7 V. The settling time runs from the clock edge that loads the code to the last time the far end of the column leaves a band of 0.2 % of the step, for the steps from 0.3 V to T26 (1.625 V) and from 2.7 V to T37 (1.350 V). These two taps lie farthest from a drive point.
 
@@ -104,11 +106,14 @@ The first plot shows the settle bench at tt in both ranges. Each row starts at a
 
 ![Column and taps of the settle bench at tt, both ranges](datasheet_settle.png)
 
-The second plot gives the model's settling time of every code, stepped from 0.3 V and from 2.7 V with 132 columns, in both ranges. It was made by `make records` on commit ee33a24 on 2026-12-23, with the block parameters of that command's own model bench run at tt. The slowest codes are those farthest from a drive point, T26 and T27 (10.2 us in the fast range, 11.1 us in the low-power range). The drive-point codes settle in about 4 us in the model, which is optimistic there (see Known limitations).
+The second plot gives the settling of every code on transistors, stepped from 0.3 V (code 63) and from 2.7 V (code 0) with 132 columns at worst load, in both ranges, at tt and ss_hot, with the model's figure for the same rows beside it (dashed). It was made by `make codes` on 2026-12-23 (transistors on the circuit of commit aa597a2, model of commit 674088d), and doc/codes.rst gives every code in a table.
 
-![Model settling time of every code at tt](model_codes.png)
+![Settling of every code on transistors, with the model](datasheet_codes.png)
 
-The model is held to the transistors in the fast range only. In the low-power range it comes out 24 % short of the transistors at tt (11.1 us against 14.6 us), so the low-power records are a guide and not a bound.
+- The specification's steps (T26 from 0.3 V, T37 from 2.7 V) are not the slowest. In the fast range the taps next to the second-stage drive point T59 are: code 58 from 0.3 V takes 12.8 us at tt and 16.8 us at ss_hot, which is within the 20 us limit but over the stretch goal's 15 us. In the low-power range codes 31 to 33 around T32 are the slowest, 16.9 us at tt and 22.4 us at ss_hot.
+- The drive-point codes settle in 4.4 to 12.2 us in the fast range at tt (5.7 to 15.9 us at ss_hot). The end codes and the first-stage drive points are the fastest; a second-stage drive point beside a long span of string is as slow as a mid-string tap.
+- The column overshoots its final level by up to 92 mV (code 0 from 0.3 V, fast range, tt) and the second-stage drive points swing by 50 to 80 mV while they recover. Leave the row at least the settling time above before the gate line closes.
+- The model follows the mid-string taps (94 to 100 of 102 within 10 %, median error 1.5 to 4 %) but not the drive-point codes and their neighbours, where it is off by up to +89 % (see Model and Known limitations). Take those codes' times from this plot, not from the model.
 
 ## Settling against string current
 
@@ -130,7 +135,7 @@ Each buffer's loop is opened at its inverting input while the other twelve stay 
 
 ## Supply current by block
 
-The block currents come from the model bench's buffer deck in the same CI run, at tt, where the bias and one buffer of each type have supplies of their own. Each block is loaded there by its string resistance at its design voltage and not by the rest of the macro, so the sum of the blocks lies 3 to 4 % above the macro's own quiescent current. The string current follows from the measured unit resistance (62.0 Ohm).
+The block currents come from the model bench's former buffer deck in the CI run of commit b72f6af, at tt (the deck gave way to the model's new block decks, and the circuit has not changed since), where the bias and one buffer of each type have supplies of their own. Each block is loaded there by its string resistance at its design voltage and not by the rest of the macro, so the sum of the blocks lies 3 to 4 % above the macro's own quiescent current. The string current follows from the measured unit resistance (62.0 Ohm).
 
 | Block | Count | Fast range, each | Low-power range, each |
 |---|---|---|---|
@@ -172,28 +177,44 @@ The three cells pass the kit's DRC deck with zero errors and match their schemat
 
 ## Model
 
-For system simulation you can use model/humlad_model.sv, a real-number SystemVerilog model of the macro. It takes sel and fast and gives the column's far end (col) and the selected tap's design voltage (tap). Set its parameters to the corner you need from the table below. Every tap follows from VIN0 to VIN7 by the string's unit counts and the dividers' ideal ratios. A row that starts at a change of sel or fast settles in
+For system simulation you can use model/humlad_model.sv, a real-number SystemVerilog model of the macro. It takes sel and fast and gives the column's far end (col) and the selected tap's design voltage (tap). Every tap follows from VIN0 to VIN7 by the string's unit counts and the dividers' ideal ratios. Set its parameters to the corner you need from the table below, for instance with a defparam module as bench/model.py writes one.
 
-    t_s = T_d + T_SR + tau ln(1 / 0.002)
-    tau = (R_th + (R_on + R_line / 3) / N) N C_col
-    T_SR = I_dp R_out / SR
+The model follows the slew-then-exponential settling of section 4.3 of "Two-Stage Driving Circuit for One-Chip TFT-LCD Driver IC" (equations 3 to 13), completed for this circuit, and solves it every STEP_NS (10 ns):
 
-after the slew-then-exponential settling of section 4.3 of "Two-Stage Driving Circuit for One-Chip TFT-LCD Driver IC" (equations 10 to 13). R_th is the string's resistance from the tap to its two nearest drive points in parallel, and I_dp is the nearer drive point's share of the row's step current. T_SR is the time that the drive point needs to swing back through its dip to the turning point of its recovery, which the model holds at its value at the measured current for larger currents. The column is held for T_d and T_SR and then settles exponentially with tau.
+    column:       N C_col dv_col/dt = (v_tap - v_col) / ((R_on(v) + R_line / 3) / N)
+    string:       the 13 drive points and the selected tap as one chain of R_UNIT units
+    drive point:  v_d = u_d - x(i_d),   x(i) = sgn(i) V1 [((|i| + IQ) / 1 mA)^BETA - (IQ / 1 mA)^BETA]
+    first stage:  dw_d/dt = min(2 pi FU (r_d - v_d), SR),   u_d = w_d through the second pole p2 = 2 pi FU / tan(90 deg - PM)
+    references:   r_d = VINk, or the divider's ratio of the two first-stage drive points around it
 
-The model bench measures the parameters at each corner. These are the values of the CI run above.
+Each drive point is its buffer's closed loop in place: its first stage integrates the error at the loop's unity-gain frequency and slews at SR, and its class-AB output stage drops x(i) at the current it gives into the string and the column. The row's current, each drive point's dip, its recovery and overshoot, and the second-stage drive points that follow their dividers all come out of the same equations. R_on(v) is the channel's on-resistance at the tap's voltage, interpolated between nine block figures from 0.3 V to 2.7 V. The model stops updating once every error is below 1 uV, and is exact at rest at any step.
+
+The model bench measures the parameters at each corner from block decks: the string's unit, the channel's on-resistance against voltage, the switching delay, each buffer type's loop gain unloaded (FU and PM) and its slew on a 1.5 V step (SR), and its output's dip 0.3 us after held steps of 20 currents from 20 uA to 16 mA each way, from which the model's own step response gives x(i) and the fit gives V1, BETA and IQ. These are the values of the CI run above.
 
 | Parameter | Meaning | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| R_UNIT | string unit resistance | 62.0 Ohm | 82.7 Ohm | 59.9 Ohm | 46.1 Ohm |
-| R_ON | channel on-resistance, larger of T26 and T37 | 2.87 kOhm | 5.08 kOhm | 3.75 kOhm | 1.85 kOhm |
+| R_UNIT | string unit | 62.0 Ohm | 82.7 Ohm | 59.9 Ohm | 46.1 Ohm |
+| R_ON_03 | channel through six levels at 0.3 V (nine points from 0.3 to 2.7 V) | 1.85 kOhm | 2.62 kOhm | 1.76 kOhm | 1.39 kOhm |
+| R_ON_15 | channel through six levels at 1.5 V (nine points from 0.3 to 2.7 V) | 2.87 kOhm | 5.03 kOhm | 3.54 kOhm | 1.84 kOhm |
+| R_ON_21 | channel through six levels at 2.1 V (nine points from 0.3 to 2.7 V) | 3.19 kOhm | 4.92 kOhm | 4.16 kOhm | 1.86 kOhm |
+| R_ON_27 | channel through six levels at 2.7 V (nine points from 0.3 to 2.7 V) | 2.65 kOhm | 3.35 kOhm | 2.79 kOhm | 2.19 kOhm |
 | T_DELAY | level shifter and mux delay | 5.1 ns | 7.3 ns | 6.2 ns | 3.5 ns |
-| R_OUT_FAST | drive point's dip over its current, fast range | 200 Ohm | 265 Ohm | 188 Ohm | 153 Ohm |
-| SLEW_FAST | drive point's dip over its recovery time, fast range | 0.099 V/us | 0.073 V/us | 0.092 V/us | 0.132 V/us |
-| R_OUT_LP | the same, low-power range | 220 Ohm | 297 Ohm | 206 Ohm | 168 Ohm |
-| SLEW_LP | the same, low-power range | 0.083 V/us | 0.063 V/us | 0.078 V/us | 0.110 V/us |
-| I_REF_FAST, I_REF_LP | drive-point current at which both were taken | 1.53 mA | 1.16 mA | 1.56 mA | 2.02 mA |
+| FU_N_FAST, FU_P_FAST | unity-gain frequency, NMOS- / PMOS-input, fast range | 164 / 162 kHz | 123 / 122 kHz | 155 / 157 kHz | 215 / 211 kHz |
+| PM_N_FAST, PM_P_FAST | phase margin unloaded | 85.3 / 83.4 deg | 85.8 / 84.2 deg | 85.8 / 84.0 deg | 84.8 / 82.3 deg |
+| SR_N_FAST, SR_P_FAST | slew rate | 0.47 / 0.44 V/us | 0.39 / 0.37 V/us | 0.42 / 0.40 V/us | 0.57 / 0.52 V/us |
+| V1_N_FAST, V1_P_FAST | output stage's drop at 1 mA | 236 / 243 mV | 261 / 273 mV | 214 / 223 mV | 220 / 231 mV |
+| BETA_N_FAST, BETA_P_FAST | its exponent | 0.388 / 0.382 | 0.394 / 0.382 | 0.394 / 0.382 | 0.388 / 0.376 |
+| IQ_N_FAST, IQ_P_FAST | its quiescent current | 31.6 / 25.1 uA | 22.4 / 18.8 uA | 28.2 / 23.7 uA | 44.7 / 37.6 uA |
+| FU_N_LP, FU_P_LP | unity-gain frequency, NMOS- / PMOS-input, low-power range | 103 / 105 kHz | 78 / 79 kHz | 97 / 103 kHz | 134 / 138 kHz |
+| PM_N_LP, PM_P_LP | phase margin unloaded | 85.5 / 83.3 deg | 85.9 / 84.1 deg | 85.9 / 83.8 deg | 85.0 / 82.1 deg |
+| SR_N_LP, SR_P_LP | slew rate | 0.22 / 0.20 V/us | 0.18 / 0.17 V/us | 0.19 / 0.18 V/us | 0.26 / 0.24 V/us |
+| V1_N_LP, V1_P_LP | output stage's drop at 1 mA | 232 / 241 mV | 266 / 271 mV | 211 / 219 mV | 216 / 225 mV |
+| BETA_N_LP, BETA_P_LP | its exponent | 0.388 / 0.376 | 0.382 / 0.376 | 0.394 / 0.382 | 0.382 / 0.370 |
+| IQ_N_LP, IQ_P_LP | its quiescent current | 9.4 / 6.7 uA | 6.3 / 4.0 uA | 8.4 / 6.3 uA | 15.8 / 11.9 uA |
+
+The model is held to the transistors at every corner in CI on five rows in each range (the settle bench's three, 37 to 63 and 63 to 32): within 1.5 % on the settle bench's steps (model_agree), and on the five rows within 7.2 % except the first-stage drive points in the fast range (26 to 0 and 37 to 63: +12 to +50 %, worst at ss_cold), and within 11 % except the drive points in the low-power range (37 to 63: -17 to -20 %, 26 to 0 up to -13 %, 63 to 32 -24.5 % at ss_hot).
 
 ## Known limitations
 
-- The model is held to the transistors only on the two measured steps in the fast range. At the drive-point codes it is optimistic: in the CI run of commit b72f6af, the settle bench's row from T26 to code 0 took 5.69 us at tt and 7.51 us at ss_hot on transistors, while the model's every-code record gives about 4 us for the drive-point codes at tt, because the model has no term for the drive points' loop recovery. The every-code curve above comes from the model.
-- The model's low-power settling is 24 % short of the transistors at tt (T26 from 0.3 V, 11.1 us against 14.6 us).
+- The model misses the transistors at the drive-point codes and the taps next to them, where the 132 columns hang on one buffer through the channel alone: by up to +84 % in the fast range and +89 % in the low-power range over the every-code sweep, and by up to 50 % (fast) and 24.5 % (low-power) on the CI rows. It is slower than the transistors at most of these codes and faster at the end codes in the low-power range (-23 to -28 %). The transistors' class-AB gates are pushed apart by the output's swing and come back over microseconds, which the model's output stage does not remember. The every-code curve above and doc/codes.rst give these codes on transistors.
+- At the mid-string taps the model lies within 10 % at 94 to 100 of 102 codes in each corner and range. Its settling time can still jump by several microseconds where the column's recovery just touches the 0.2 % band, as the transistors' can.
