@@ -2,7 +2,7 @@
 
 import math
 
-# Units of 80 Ohm between tap k and tap k + 1
+# Units of the string (62 Ohm each) between tap k and tap k + 1
 SEGMENT_UNITS = [22] + [4] * 7 + [2] * 47 + [4] * 7 + [20]
 
 # First-stage drive points and their design voltages
