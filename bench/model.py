@@ -306,12 +306,17 @@ def main(folder):
     print(f"fu_fast_khz = {min(parameters['FU_N_FAST'], parameters['FU_P_FAST']) * 1e-3:.2f}")
 
 
-if __name__ == "__main__":
+def run_command(main, label):
+    """Run a command bench's main on the sign-off's run folder, failing on a missing setting or a failed measurement."""
     try:
         for name in ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]:
             if not os.environ.get(name):
                 raise measure.MeasurementError(f"{name} is not set")
         main(os.environ["SIGNOFF_DIR"])
     except (measure.MeasurementError, OSError) as error:
-        print(f"model: {error}", file=sys.stderr)
+        print(f"{label}: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+if __name__ == "__main__":
+    run_command(main, "model")

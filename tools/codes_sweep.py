@@ -65,11 +65,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        for name in ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]:
-            if not os.environ.get(name):
-                raise measure.MeasurementError(f"{name} is not set")
-        main(os.environ["SIGNOFF_DIR"])
-    except (measure.MeasurementError, OSError) as error:
-        print(f"codes_sweep: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run_command(main, "codes_sweep")
