@@ -2,7 +2,7 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := humlad_buf_n humlad_buf_p humlad_bias humlad_ladder humlad_divider humlad_mux2 humlad_lvlshift
+CELLS := humlad_buf_n humlad_buf_p humlad_bias humlad_ladder humlad_divider humlad_mux2 humlad_lvlshift humlad_tgate
 NETLISTS := $(CELLS:%=build/%.spice)
 LOGIC := build/humlad_ctrl.vvp
 JOBS ?= 8

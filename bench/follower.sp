@@ -50,7 +50,8 @@ vselb selb 0 0
 xrow rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest
 + rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest
 + rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest
-+ rest rest rest rest tap col sel selb sel selb sel selb sel selb sel selb sel selb vdd 0 others_mux64
++ rest rest rest rest tap col sel selb sel selb sel selb sel selb sel selb selb sel sel selb vdd 0
++ others_mux64
 .else
 * Buffer on T0, its loop broken at the inverting input
 vr0 r0 0 2.7
@@ -68,10 +69,15 @@ vselb selb 0 {vdd}
 xrow tap rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest
 + rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest
 + rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest
-+ rest rest rest rest col sel selb sel selb sel selb sel selb sel selb sel selb vdd 0 others_mux64
++ rest rest rest rest col sel selb sel selb sel selb sel selb sel selb selb sel sel selb vdd 0
++ others_mux64
 .endif
 vcol col colnear 0
 xline colnear colfar 0 others_line
+
+* Share switches, off
+xshare col csh 0 vdd vdd 0 others_tgate
+ccsh csh 0 2p
 * Hold the unselected taps near the selected one
 vrest rest 0 {pmos_input == 1 ? 0.6 : 2.4}
 

@@ -49,19 +49,24 @@ vselb5 s5b 0 {vdd}
 * Drawn channel and column
 xmux t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25
 + t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49
-+ t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 col s0 s0b s1 s1b s2 s2b s3 s3b s4 s4b s5
-+ s5b vdd 0 humlad_mux64
++ t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 col s0 s0b s1 s1b s2 s2b s3 s3b s4 s4b s5b
++ s5 s5 s5b vdd 0 humlad_mux64
 vcol col colnear 0
 xcol colnear colfar 0 column_line
+
+* Share switches, off
+xshare col csh 0 s5b vdd 0 humlad_tgate
+xcsh csh 0 cparasitic c=2p
 
 * Other columns
 .if (ncol > 1)
 xothers t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24
 + t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48
 + t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 ocol s0 s0b s1 s1b s2 s2b s3 s3b s4
-+ s4b s5 s5b vdd 0 others_mux64
++ s4b s5b s5 s5 s5b vdd 0 others_mux64
 vothercol ocol ocolnear 0
 xothercol ocolnear ocolfar 0 others_line
+xothershare ocol csh 0 s5b vdd 0 others_tgate
 .else
 vothercol ocolnear 0 0
 .endif

@@ -27,15 +27,21 @@ vsel3 sel3d 0 {vddl*(floor(code/8) - 2*floor(code/16))}
 rsel3 sel3d sel3 2k
 vsel4 sel4d 0 {vddl*(floor(code/16) - 2*floor(code/32))}
 rsel4 sel4d sel4 2k
-vsel5 sel5d 0 {vddl*(floor(code/32) - 2*floor(code/64))}
-rsel5 sel5d sel5 2k
+venhigh enhighd 0 {vddl*(floor(code/32) - 2*floor(code/64))}
+renhigh enhighd enhigh 2k
+venlow enlowd 0 {vddl*(1 - floor(code/32) + 2*floor(code/64))}
+renlow enlowd enlow 2k
+
+* Sharing off
+rshare share 0 2k
 
 * Macro and drawn column
-xdut vdd 0 vddl vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 sel0 sel1 sel2 sel3 sel4 sel5 fast col t0 t1
-+ t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27
+xdut vdd 0 vddl vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 sel0 sel1 sel2 sel3 sel4 enlow enhigh fast
++ share col csh t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27
 + t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51
 + t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 humlad
 xcol col colfar 0 column_line
+xcsh csh 0 cparasitic c=2p
 
 * Settled state as nodesets
 .include $ROOT/bench/taps_nodesets.spice

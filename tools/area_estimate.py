@@ -8,7 +8,7 @@ import klayout.db as db
 
 # Instances of each leaf cell in the macro, and divider lengths in 64 um units
 COUNTS = {"humlad_buf_n": 6, "humlad_buf_p": 7, "humlad_bias": 1, "humlad_ladder": 1,
-          "humlad_mux2": 63, "humlad_lvlshift": 7}
+          "humlad_mux2": 62, "humlad_tgate": 3, "humlad_lvlshift": 9}
 DIVIDER_UNITS = [3 + 4, 6 + 6, 12 + 11, 6 + 6, 4 + 3]
 DRAWN = ["humlad_buf_n", "humlad_buf_p", "humlad_bias"]
 

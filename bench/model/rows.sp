@@ -32,28 +32,35 @@ vfastin fastin 0 pwl(0 {0.5*vddl} 1u {0.5*vddl} 1.002u {fast*vddl})
 .model tovddl dac_bridge(out_low=0 out_high={vddl} out_undef=0 t_rise=2n t_fall=2n)
 .model tovdd dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=2n t_fall=2n)
 .model tovddinv dac_bridge(out_low={vdd} out_high=0 out_undef={vdd} t_rise=2n t_fall=2n)
+.model tovddlinv dac_bridge(out_low={vddl} out_high=0 out_undef=0 t_rise=2n t_fall=2n)
 abits [bit5 bit4 bit3 bit2 bit1 bit0 fastin] [ds5 ds4 ds3 ds2 ds1 ds0 dfast] tologic
-asel [ds5 ds4 ds3 ds2 ds1 ds0 dfast] [sel5d sel4d sel3d sel2d sel1d sel0d fastd] tovddl
+asel [ds5 ds4 ds3 ds2 ds1 ds0 dfast] [enhighd sel4d sel3d sel2d sel1d sel0d fastd] tovddl
+aenlow [ds5] [enlowd] tovddlinv
 rsel0 sel0d sel0 2k
 rsel1 sel1d sel1 2k
 rsel2 sel2d sel2 2k
 rsel3 sel3d sel3 2k
 rsel4 sel4d sel4 2k
-rsel5 sel5d sel5 2k
+renlow enlowd enlow 2k
+renhigh enhighd enhigh 2k
 rfast fastd fast 2k
 
+* Sharing off
+rshare share 0 2k
+
 * Macro
-xdut vdd 0 vddl vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 sel0 sel1 sel2 sel3 sel4 sel5 fast col
-+ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25
+xdut vdd 0 vddl vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 sel0 sel1 sel2 sel3 sel4 enlow enhigh fast
++ share col csh t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25
 + t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49
 + t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 humlad
 
 * Drawn column
 xcol col colfar 0 column_line
+xcsh csh 0 cparasitic c=2p
 
 * The other 131 columns, with their own select drivers
-aosel [ds5 ds4 ds3 ds2 ds1 ds0] [os5d os4d os3d os2d os1d os0d] tovdd
-aoselb [ds5 ds4 ds3 ds2 ds1 ds0] [os5bd os4bd os3bd os2bd os1bd os0bd] tovddinv
+aosel [ds5 ds4 ds3 ds2 ds1 ds0] [oehd os4d os3d os2d os1d os0d] tovdd
+aoselb [ds5 ds4 ds3 ds2 ds1 ds0] [oehbd os4bd os3bd os2bd os1bd os0bd] tovddinv
 ros0 os0d os0 100
 ros0b os0bd os0b 100
 ros1 os1d os1 100
@@ -64,13 +71,14 @@ ros3 os3d os3 100
 ros3b os3bd os3b 100
 ros4 os4d os4 100
 ros4b os4bd os4b 100
-ros5 os5d os5 100
-ros5b os5bd os5b 100
+roeh oehd oeh 100
+roehb oehbd oehb 100
 xothers t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24
 + t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48
 + t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 ocol os0 os0b os1 os1b os2 os2b os3
-+ os3b os4 os4b os5 os5b vdd 0 others_mux64
++ os3b os4 os4b oehb oeh oeh oehb vdd 0 others_mux64
 xothercol ocol ocolfar 0 others_line
+xothershare ocol csh 0 vdd vdd 0 others_tgate
 
 .options reltol=1e-4 method=gear klu rshunt=1e12
 .tran 20n {tend} 0 200n
