@@ -85,6 +85,8 @@ module humlad_model #(
 ) (
     input  logic [5:0] sel,
     input  logic       fast,
+    input  logic       share,
+    input  logic       connected,
     output real        col,
     output real        tap
 );

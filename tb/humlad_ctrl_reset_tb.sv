@@ -20,8 +20,13 @@ module humlad_ctrl_reset_tb;
       .load(load),
       .code(code),
       .fast_in(fast_in),
+      .share_in(1'bx),
+      .n_share_in(6'bx),
       .sel(sel),
-      .fast(fast)
+      .fast(fast),
+      .share(),
+      .enable_low(),
+      .enable_high()
   );
 
   // Count the unknown output bits

@@ -20,6 +20,7 @@ module humlad_ctrl_tb;
   logic       fast_in = 1'b0;
   logic [5:0] sel;
   logic       fast;
+  logic       share, enable_low, enable_high;
   real        col, tap;
 
   // Reference register
@@ -42,8 +43,13 @@ module humlad_ctrl_tb;
       .load(load),
       .code(code),
       .fast_in(fast_in),
+      .share_in(1'b0),
+      .n_share_in(6'd0),
       .sel(sel),
-      .fast(fast)
+      .fast(fast),
+      .share(share),
+      .enable_low(enable_low),
+      .enable_high(enable_high)
   );
 
   // The bench judges only where each row ends, so the model updates every 500 ns: its
@@ -51,6 +57,8 @@ module humlad_ctrl_tb;
   humlad_model #(.STEP_NS(5 * CLOCK_NS)) column (
       .sel(sel),
       .fast(fast),
+      .share(share),
+      .connected(enable_low | enable_high),
       .col(col),
       .tap(tap)
   );
