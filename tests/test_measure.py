@@ -557,3 +557,137 @@ class FollowerPost(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main(verbosity=2)
+
+
+class Integral(unittest.TestCase):
+    def test_ramp_known_answer(self):
+        time = [k * 1e-6 for k in range(11)]
+        values = [2.0 * t for t in time]
+        # Half a microsecond in from each end: the ramp's integral from 0.5 to 9.5 us
+        self.assertAlmostEqual(measure.integral(time, values, 0.5e-6, 9.5e-6), (9.5e-6 ** 2 - 0.5e-6 ** 2), delta=1e-15)
+        self.assertAlmostEqual(measure.mean(time, values, 2e-6, 4e-6), 6e-6, delta=1e-12)
+
+    def test_reversed_window_fails(self):
+        with self.assertRaises(measure.MeasurementError):
+            measure.integral([0.0, 1.0], [1.0, 1.0], 0.8, 0.2)
+
+    def test_window_outside_waveform_fails(self):
+        with self.assertRaises(measure.MeasurementError):
+            measure.integral([0.0, 1.0], [1.0, 1.0], 0.5, 2.0)
+
+
+SHARE_ROW = 22e-6
+SHARE_T0 = 2e-6
+SHARE_CLOCK = 100e-9
+SHARE_CLOCKS = 8
+SHARE_CODES = [63, 63, 0, 63, 0, 37, 63, 26]
+SHARE_ON = [False, True, False, False, True, True, True, True]
+SHARE_TAU = 0.1e-6
+QUIESCENT = 1e-3
+
+
+def write_share(path, taus, charges, dead=False, rows=len(SHARE_CODES)):
+    """A share table whose columns share to their mean and then settle as first-order steps.
+
+    taus gives each row's settling time constant after the channel connects, charges
+    each row's supply charge above the quiescent current, drawn with a 1 us time constant.
+    """
+    design = measure.design_voltages()
+    starts = [SHARE_T0 + k * SHARE_ROW for k in range(rows)]
+    step = 20e-9
+    level_a, level_b = design[63], design[0]
+    lines = [" time v(clk) v(load) v(share) v(colfar) v(col) v(bcolfar) v(csh) i(vdd)"]
+    row = -1
+    total = int((starts[-1] + SHARE_ROW) / step)
+    for k in range(total + 1):
+        t = k * step
+        while row + 1 < rows and t >= starts[row + 1]:
+            row += 1
+            begin_a, begin_b = level_a, level_b
+        clock = load = share = 0.0
+        for index, start in enumerate(starts):
+            pulses = SHARE_CLOCKS + 3 if SHARE_ON[index] else 1
+            if any(start + j * SHARE_CLOCK <= t < start + j * SHARE_CLOCK + 50e-9 for j in range(pulses)):
+                clock = 1.2
+            if start - 40e-9 <= t < start + 40e-9:
+                load = 1.2
+            if SHARE_ON[index] and start + SHARE_CLOCK <= t < start + (SHARE_CLOCKS + 1) * SHARE_CLOCK:
+                share = 1.2
+        current = QUIESCENT
+        if row >= 0:
+            start = starts[row]
+            code = SHARE_CODES[row]
+            connect = start + ((SHARE_CLOCKS + 2) * SHARE_CLOCK if SHARE_ON[row] else 0.0) + 0.2e-6
+            mean = 0.5 * (begin_a + begin_b)
+            if SHARE_ON[row]:
+                shared = min(max(t - start - SHARE_CLOCK, 0.0), SHARE_CLOCKS * SHARE_CLOCK)
+                from_a = mean + (begin_a - mean) * math.exp(-shared / SHARE_TAU)
+                from_b = mean + (begin_b - mean) * math.exp(-shared / SHARE_TAU)
+            else:
+                from_a, from_b = begin_a, begin_b
+            if t >= connect:
+                decay = math.exp(-(t - connect) / taus[row])
+                level_a = design[code] + (from_a - design[code]) * decay
+                level_b = design[63 - code] + (from_b - design[63 - code]) * decay
+                if dead:
+                    level_a = from_a
+            else:
+                level_a, level_b = from_a, from_b
+            if t >= start:
+                current += charges[row] / 1e-6 * math.exp(-(t - start) / 1e-6)
+        lines.append(f" {t:.9e} {clock:.3e} {load:.3e} {share:.3e} {level_a:.9e} {level_a:.9e} {level_b:.9e} "
+                     f"{0.5 * (level_a + level_b):.9e} {-current:.9e}")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def share_settling(taus, row):
+    """Expected settling of a step row of write_share: share phase, delay, then the exponential."""
+    design = measure.design_voltages()
+    before, code = SHARE_CODES[row - 1], SHARE_CODES[row]
+    mean = 0.5 * (design[before] + design[63 - before])
+    start_level = mean + (design[before] - mean) * math.exp(-SHARE_CLOCKS * SHARE_CLOCK / SHARE_TAU)
+    band = measure.SETTLE_BAND * abs(design[code] - design[before])
+    return (SHARE_CLOCKS + 2) * SHARE_CLOCK + 0.2e-6 + taus[row] * math.log(abs(start_level - design[code]) / band)
+
+
+class SharePost(unittest.TestCase):
+    CHARGES = [0.0, 1.6e-9, 3.0e-9, 3.0e-9, 1.5e-9, 1.0e-9, 1.0e-9, 1.0e-9]
+
+    def test_known_figures_with_steps_in_both_orders(self):
+        for slow, fast in [(5, 7), (7, 5)]:
+            taus = [0.5e-6] * len(SHARE_CODES)
+            taus[slow], taus[fast] = 1.5e-6, 1.0e-6
+            code, figures = run_post("share_post.py", {"share.txt": lambda path: write_share(path, taus, self.CHARGES)})
+            self.assertEqual(code, 0)
+            self.assertAlmostEqual(figures["ts_us"], share_settling(taus, slow) * 1e6, delta=0.05)
+            self.assertAlmostEqual(figures["saving_pct"], 50.0, delta=1.0)
+            self.assertAlmostEqual(figures["cost_nc"], 1.6, delta=0.03)
+            self.assertLess(figures["level_error_mv"], 0.1)
+
+    def test_saving_sign(self):
+        # Sharing that draws more than the row without it saves a negative share
+        charges = list(self.CHARGES)
+        charges[4] = 4.5e-9
+        code, figures = run_post("share_post.py", {"share.txt": lambda path: write_share(path, [0.5e-6] * 8, charges)})
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["saving_pct"], -50.0, delta=1.0)
+
+    def test_dead_column_fails(self):
+        code, figures = run_post("share_post.py", {"share.txt": lambda path: write_share(path, [0.5e-6] * 8, self.CHARGES, dead=True)})
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("ts_us", figures)
+
+    def test_missing_row_fails(self):
+        code, figures = run_post("share_post.py", {"share.txt": lambda path: write_share(path, [0.5e-6] * 8, self.CHARGES, rows=7)})
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("saving_pct", figures)
+
+    def test_garbled_table_fails(self):
+        code, figures = run_post("share_post.py", {"share.txt": os.path.join(CASES, "settle_garbled.txt")})
+        self.assertNotEqual(code, 0)
+
+    def test_missing_table_fails(self):
+        code, figures = run_post("share_post.py", {})
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("ts_us", figures)

@@ -108,6 +108,21 @@ def value_at(time, values, when):
     return values[-1]
 
 
+def integral(time, values, start, end):
+    """Trapezoidal integral of a sampled waveform over [start, end]."""
+    if end <= start:
+        raise MeasurementError("integral ends before it starts")
+    points = [(start, value_at(time, values, start))]
+    points += [(t, v) for t, v in zip(time, values) if start < t < end]
+    points.append((end, value_at(time, values, end)))
+    return sum(0.5 * (v0 + v1) * (t1 - t0) for (t0, v0), (t1, v1) in zip(points, points[1:]))
+
+
+def mean(time, values, start, end):
+    """Mean of a sampled waveform over [start, end]."""
+    return integral(time, values, start, end) / (end - start)
+
+
 def rising_edges(time, values, threshold):
     """Times at which a waveform rises through the threshold."""
     edges = []

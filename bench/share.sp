@@ -1,0 +1,150 @@
+* Humlad share bench: two column groups of opposite sense, rows with and without sharing
+
+.param fast=1 nshare=8 ncol=132
+.param row={fast > 0.5 ? 22u : 30u} clock=100n
+.param t0=2u t1={t0+row} t2={t1+row} t3={t2+row} t4={t3+row} t5={t4+row} t6={t5+row} t7={t6+row}
+.param tend={t7+row}
+
+.include $ROOT/spice/humlad_mux.spice
+.include $ROOT/spice/humlad_core.spice
+.include $ROOT/spice/humlad.spice
+.include $ROOT/bench/loads.spice
+
+* Supplies
+vdd vdd 0 {vdd}
+vddl vddl 0 {vddl}
+
+* References
+.include $ROOT/bench/references.spice
+
+* Rows of group A, each loaded 200 ns ahead of its clock edge
+* row  0   1   2   3   4   5   6   7
+* code 63  63  0   63  0   37  63  26
+* SHARE 0  1   0   0   1   1   1   1
+* Codes 26 and 37 split into bits 4, 3, 1 (bitx: 1 for 26) and bits 5, 2, 0 (bity: 1 for 37).
+vrst rst 0 pwl(0 {vddl} 100n {vddl} 102n 0 300n 0 302n {vddl})
+vbitx bitx 0 pwl(0 {vddl} {t2-200n} {vddl} {t2-198n} 0 {t3-200n} 0 {t3-198n} {vddl} {t4-200n} {vddl}
++ {t4-198n} 0 {t6-200n} 0 {t6-198n} {vddl})
+vbity bity 0 pwl(0 {vddl} {t2-200n} {vddl} {t2-198n} 0 {t3-200n} 0 {t3-198n} {vddl} {t4-200n} {vddl}
++ {t4-198n} 0 {t5-200n} 0 {t5-198n} {vddl} {t7-200n} {vddl} {t7-198n} 0)
+vsharein sharein 0 pwl(0 0 {t1-200n} 0 {t1-198n} {vddl} {t2-200n} {vddl} {t2-198n} 0 {t4-200n} 0
++ {t4-198n} {vddl})
+vfastin fastin 0 {fast*vddl}
+
+* Share length in clocks
+vn5 n5 0 {vddl*(floor(nshare/32) - 2*floor(nshare/64))}
+vn4 n4 0 {vddl*(floor(nshare/16) - 2*floor(nshare/32))}
+vn3 n3 0 {vddl*(floor(nshare/8) - 2*floor(nshare/16))}
+vn2 n2 0 {vddl*(floor(nshare/4) - 2*floor(nshare/8))}
+vn1 n1 0 {vddl*(floor(nshare/2) - 2*floor(nshare/4))}
+vn0 n0 0 {vddl*(floor(nshare/1) - 2*floor(nshare/2))}
+
+* Load pulses, and a burst of clocks from each load through its share sequence
+* The clock stops once the channel has connected, because the register does
+* nothing more in a row and each edge costs the run its breakpoints.
+vload load 0 pwl(0 0 {t0-40n} 0 {t0-38n} {vddl} {t0+40n} {vddl} {t0+42n} 0
++ {t1-40n} 0 {t1-38n} {vddl} {t1+40n} {vddl} {t1+42n} 0
++ {t2-40n} 0 {t2-38n} {vddl} {t2+40n} {vddl} {t2+42n} 0
++ {t3-40n} 0 {t3-38n} {vddl} {t3+40n} {vddl} {t3+42n} 0
++ {t4-40n} 0 {t4-38n} {vddl} {t4+40n} {vddl} {t4+42n} 0
++ {t5-40n} 0 {t5-38n} {vddl} {t5+40n} {vddl} {t5+42n} 0
++ {t6-40n} 0 {t6-38n} {vddl} {t6+40n} {vddl} {t6+42n} 0
++ {t7-40n} 0 {t7-38n} {vddl} {t7+40n} {vddl} {t7+42n} 0)
+vclk0 clk c1 pulse(0 {vddl} {t0} 2n 2n {clock/2-2n} {clock} 1)
+vclk1 c1 c2 pulse(0 {vddl} {t1} 2n 2n {clock/2-2n} {clock} {nshare+3})
+vclk2 c2 c3 pulse(0 {vddl} {t2} 2n 2n {clock/2-2n} {clock} 1)
+vclk3 c3 c4 pulse(0 {vddl} {t3} 2n 2n {clock/2-2n} {clock} 1)
+vclk4 c4 c5 pulse(0 {vddl} {t4} 2n 2n {clock/2-2n} {clock} {nshare+3})
+vclk5 c5 c6 pulse(0 {vddl} {t5} 2n 2n {clock/2-2n} {clock} {nshare+3})
+vclk6 c6 c7 pulse(0 {vddl} {t6} 2n 2n {clock/2-2n} {clock} {nshare+3})
+vclk7 c7 0 pulse(0 {vddl} {t7} 2n 2n {clock/2-2n} {clock} {nshare+3})
+
+* Control register in Icarus
+.model tologic adc_bridge(in_low={0.3*vddl} in_high={0.7*vddl})
+.model toclock adc_bridge(in_low={0.5*vddl} in_high={0.5*vddl})
+.model tovddl dac_bridge(out_low=0 out_high={vddl} out_undef=0 t_rise=2n t_fall=2n)
+.model tovdd dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=2n t_fall=2n)
+.model tovddinv dac_bridge(out_low={vdd} out_high=0 out_undef={vdd} t_rise=2n t_fall=2n)
+.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/humlad_ctrl.vvp"]
+* Take the clock through one threshold, because Icarus counts a posedge at
+* 0 to X and another at X to 1, and the share count would run twice as fast.
+aclock [clk] [dclk] toclock
+adata [rst load bity bitx bitx bity bitx bity fastin sharein n5 n4 n3 n2 n1 n0] [drst dload dc5 dc4 dc3
++ dc2 dc1 dc0 dfastin dsharein dn5 dn4 dn3 dn2 dn1 dn0] tologic
+actrl [dclk drst dload dc5 dc4 dc3 dc2 dc1 dc0 dfastin dsharein dn5 dn4 dn3 dn2 dn1 dn0] [ds5 ds4 ds3 ds2
++ ds1 ds0 dfast dshare denlow denhigh] ctrl
+asel [ds4 ds3 ds2 ds1 ds0 dfast dshare denlow denhigh] [sel4d sel3d sel2d sel1d sel0d fastd shared
++ enlowd enhighd] tovddl
+rsel0 sel0d sel0 2k
+rsel1 sel1d sel1 2k
+rsel2 sel2d sel2 2k
+rsel3 sel3d sel3 2k
+rsel4 sel4d sel4 2k
+renlow enlowd enlow 2k
+renhigh enhighd enhigh 2k
+rfast fastd fast 2k
+rshare shared share 2k
+
+* Macro
+xdut vdd 0 vddl vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 sel0 sel1 sel2 sel3 sel4 enlow enhigh fast
++ share col csh t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22
++ t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46
++ t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 humlad
+
+* Drawn column
+xcol col colfar 0 column_line
+
+* Share line, an estimated 2 pF of wire across the channels
+xcsh csh 0 cparasitic c=2p
+
+* Select drivers of the other channels
+aosel [denlow denhigh dshare ds4 ds3 ds2 ds1 ds0] [oeld oehd oshd os4d os3d os2d os1d os0d] tovdd
+aoselb [denlow denhigh dshare ds4 ds3 ds2 ds1 ds0] [oelbd oehbd oshbd os4bd os3bd os2bd os1bd os0bd]
++ tovddinv
+ros0 os0d os0 100
+ros0b os0bd os0b 100
+ros1 os1d os1 100
+ros1b os1bd os1b 100
+ros2 os2d os2 100
+ros2b os2bd os2b 100
+ros3 os3d os3 100
+ros3b os3bd os3b 100
+ros4 os4d os4 100
+ros4b os4bd os4b 100
+roel oeld oel 100
+roelb oelbd oelb 100
+roeh oehd oeh 100
+roehb oehbd oehb 100
+rosh oshd osh 100
+roshb oshbd oshb 100
+
+* Group A: 65 columns beside the drawn one, on its code
+xgroupa t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24
++ t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48
++ t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 acol os0 os0b os1 os1b os2 os2b os3
++ os3b os4 os4b oel oelb oeh oehb vdd 0 others_mux64 count=65
+xacol acol acolfar 0 others_line count=65
+xashare acol csh osh oshb vdd 0 others_tgate count=65
+
+* Group B: 66 columns on the mirror code 63 - code, so every select and half swaps
+xgroupb t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24
++ t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48
++ t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 bcol os0b os0 os1b os1 os2b os2 os3b
++ os3 os4b os4 oeh oehb oel oelb vdd 0 others_mux64 count=66
+xbcol bcol bcolfar 0 others_line count=66
+xbshare bcol csh osh oshb vdd 0 others_tgate count=66
+
+.options reltol=1e-4 method=gear klu rshunt=1e12
+.tran 20n {tend} 0 200n
+.control
+save v(clk) v(load) v(share) v(colfar) v(col) v(bcolfar) v(csh) i(vdd)
+
+* Power up as the settle bench does
+optran 1 1 1 50n 60u 0
+run
+set wr_singlescale
+set wr_vecnames
+wrdata share.txt v(clk) v(load) v(share) v(colfar) v(col) v(bcolfar) v(csh) i(vdd)
+.endc
+
+.end
