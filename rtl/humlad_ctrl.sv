@@ -36,8 +36,8 @@ module humlad_ctrl (
   // Run each shared row break-before-make
   // A load with share_in parts the channel from its column, shares for n_share_in
   // clocks a clock later, and connects the new code a clock after the share ends.
-  // Without share_in the code reaches the tree on the load edge. A load during a
-  // sequence starts it again, and the channel stays parted meanwhile.
+  // Without share_in the code reaches the tree on the load edge while share is low.
+  // A load during a sequence starts it again, and the channel stays parted meanwhile.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       phase <= CONNECTED;
@@ -55,6 +55,10 @@ module humlad_ctrl (
       if (share_in) begin
         phase <= PARTED;
         {enable_high, enable_low} <= 2'b00;
+      end else if (share) begin
+        // A load without share_in that cuts a share pulse short still connects a clock
+        // later, because share falling and an enable rising on one edge would overlap.
+        phase <= RELEASED;
       end else begin
         phase <= CONNECTED;
         sel <= code;
