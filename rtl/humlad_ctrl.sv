@@ -30,7 +30,7 @@ module humlad_ctrl (
 
   // Connect the tree's half that holds a code
   function automatic logic [1:0] halves(input logic [5:0] value);
-    return value[5] ? 2'b10 : 2'b01;
+    halves = value[5] ? 2'b10 : 2'b01;
   endfunction
 
   // Run each shared row break-before-make
