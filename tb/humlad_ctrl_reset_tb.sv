@@ -9,8 +9,11 @@ module humlad_ctrl_reset_tb;
   logic       load = 1'bx;
   logic [5:0] code = 6'bx;
   logic       fast_in = 1'bx;
+  logic       share_in = 1'bx;
+  logic [5:0] n_share_in = 6'bx;
   logic [5:0] sel;
   logic       fast;
+  logic       share, enable_low, enable_high;
 
   int unknown = 0;
 
@@ -20,13 +23,13 @@ module humlad_ctrl_reset_tb;
       .load(load),
       .code(code),
       .fast_in(fast_in),
-      .share_in(1'bx),
-      .n_share_in(6'bx),
+      .share_in(share_in),
+      .n_share_in(n_share_in),
       .sel(sel),
       .fast(fast),
-      .share(),
-      .enable_low(),
-      .enable_high()
+      .share(share),
+      .enable_low(enable_low),
+      .enable_high(enable_high)
   );
 
   // Count the unknown output bits
@@ -35,13 +38,17 @@ module humlad_ctrl_reset_tb;
     found = 0;
     foreach (sel[bit_index]) if ($isunknown(sel[bit_index])) found++;
     if ($isunknown(fast)) found++;
+    if ($isunknown(share)) found++;
+    if ($isunknown(enable_low)) found++;
+    if ($isunknown(enable_high)) found++;
     unknown += found;
-    $display("%s, sel %b fast %b, %0d unknown bits", when, sel, fast, found);
+    $display("%s, sel %b fast %b share %b enable_low %b enable_high %b, %0d unknown bits", when,
+             sel, fast, share, enable_low, enable_high, found);
   endtask
 
   // Assert reset after time zero, so that the register sees the edge
   initial begin
-    $display("clk, load, code and fast_in unknown throughout, no clock edge");
+    $display("clk, load, code, fast_in, share_in and n_share_in unknown throughout, no clock edge");
     #5 rst_n = 1'b0;
     #20 count_unknown("reset asserted");
     rst_n = 1'b1;
