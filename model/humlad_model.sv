@@ -14,6 +14,9 @@
 // The string, the drive points and the column are solved together every STEP_NS,
 // so a drive point's dip, its recovery and overshoot, and the second-stage drive
 // points that follow their dividers come out of the same equations at every code.
+// A shared row parts the columns from their taps, equalises them on the share line
+// and then settles them from the shared level. NCOL_OTHER of the NCOL columns can
+// sit on a second code (sel_other) and take part in the row and its share.
 
 `timescale 1ns / 1ps
 
@@ -43,10 +46,14 @@ module humlad_model #(
     parameter real R_ON_24 = 3227.8,
     parameter real R_ON_27 = 2645.2,
 
-    // Column line and load
-    parameter real    R_LINE = 15.0e3,
-    parameter real    C_COL  = 20.0e-12,
-    parameter integer NCOL   = 132,
+    // Column line and load, NCOL_OTHER of the NCOL columns on sel_other
+    parameter real    R_LINE     = 15.0e3,
+    parameter real    C_COL      = 20.0e-12,
+    parameter integer NCOL       = 132,
+    parameter integer NCOL_OTHER = 0,
+
+    // Share switch's on-resistance at 1.5 V, Ohm
+    parameter real R_SHARE = 1500.0,
 
     // Switching delay of level shifter and mux, s
     parameter real T_DELAY = 5.11e-9,
@@ -87,6 +94,7 @@ module humlad_model #(
     input  logic       fast,
     input  logic       share,
     input  logic       connected,
+    input  logic [5:0] sel_other,
     output real        col,
     output real        tap
 );
@@ -104,20 +112,23 @@ module humlad_model #(
   // column's distance from its tap are below this
   localparam real IDLE_V = 1.0e-6;
   localparam real DT = STEP_NS * 1.0e-9;
+  localparam int NCOL_OWN = NCOL - NCOL_OTHER;
 
   real level[0:NTAP-1];
   real position[0:NTAP-1];
 
   // State of each drive point: its first stage's integral, the output at zero current
   // that the second pole makes of it, the drive point's voltage and its current
-  // (positive out of the buffer); and the column
+  // (positive out of the buffer); and the columns of each code
   real integral[0:NDRIVE-1];
   real command[0:NDRIVE-1];
   real drive_v[0:NDRIVE-1];
   real drive_i[0:NDRIVE-1];
-  real column;
-  int  selected;
+  real column, other;
+  int  selected, other_selected;
   bit  range_fast;
+  bit  linked, sharing;
+  real share_decay;
   real row_start;
   bit  idle;
 
@@ -125,11 +136,11 @@ module humlad_model #(
   real omega[0:NDRIVE-1], pole_step[0:NDRIVE-1], slew[0:NDRIVE-1];
   real stage_v1[0:NDRIVE-1], stage_beta[0:NDRIVE-1], stage_iq[0:NDRIVE-1], rest_drop[0:NDRIVE-1];
 
-  // The string as the present row sees it: its nodes, their links and the column's branch
-  int  count, tap_node;
-  int  node_tap[0:NDRIVE], node_drive[0:NDRIVE];
-  real g_link[0:NDRIVE];
-  real g_column;
+  // The string as the present row sees it: its nodes, their links and the columns' branches
+  int  count, tap_node, other_node;
+  int  node_tap[0:NDRIVE+1], node_drive[0:NDRIVE+1];
+  real g_link[0:NDRIVE+1];
+  real g_column, g_other;
 
   // Drive-point taps, top to bottom
   function automatic int drive_tap(input int d);
@@ -230,15 +241,15 @@ module humlad_model #(
     return points[k] + (points[k+1] - points[k]) * (x - k);
   endfunction
 
-  // Column as seen from the tap, equations 3 and 4: the channel and the line in series
+  // Columns as seen from the tap, equations 3 and 4: the channel and the line in series
   // with N columns. The far end of a line of resistance R_LINE settles with the line's
   // first pole, whose time constant holds R_LINE / 3.
-  function automatic real column_ohm(input int code);
-    return (channel_ohm(level[code]) + R_LINE / 3.0) / NCOL;
+  function automatic real column_ohm(input int code, input int columns);
+    return (channel_ohm(level[code]) + R_LINE / 3.0) / columns;
   endfunction
 
-  function automatic real column_farad();
-    return NCOL * C_COL;
+  function automatic real column_farad(input int columns);
+    return columns * C_COL;
   endfunction
 
   // Load each buffer's figures for a range: NMOS-input buffers on T0 to T20, PMOS-input
@@ -264,28 +275,35 @@ module humlad_model #(
     end
   endfunction
 
-  // Order the string's nodes for a row: the drive points, with the selected tap between
-  // two of them, the string's resistance between neighbours, and the column's branch,
-  // its resistance in series with its capacitance as a conductance over DT (backward Euler)
-  function automatic void set_row(input int code);
+  // Order the string's nodes for a row: the drive points, with the selected taps among
+  // them, the string's resistance between neighbours, and each code's column branch,
+  // its resistance in series with its capacitance as a conductance over DT (backward
+  // Euler), open while the channels are parted
+  function automatic void set_row(input int code, input int code_other);
+    bit on_drive, two_codes;
+    int d;
     selected = code;
+    other_selected = code_other;
+    two_codes = NCOL_OTHER > 0;
     count = 0;
     tap_node = -1;
-    for (int d = 0; d < NDRIVE; d++) begin
-      if (tap_node < 0 && code < drive_tap(d)) begin
-        node_tap[count] = code;
-        node_drive[count] = -1;
-        tap_node = count;
+    other_node = -1;
+    d = 0;
+    for (int k = 0; k < NTAP; k++) begin
+      on_drive = d < NDRIVE && drive_tap(d) == k;
+      if (on_drive || k == code || (two_codes && k == code_other)) begin
+        node_tap[count] = k;
+        node_drive[count] = on_drive ? d : -1;
+        if (k == code) tap_node = count;
+        if (two_codes && k == code_other) other_node = count;
+        if (on_drive) d++;
         count++;
       end
-      node_tap[count] = drive_tap(d);
-      node_drive[count] = d;
-      if (drive_tap(d) == code) tap_node = count;
-      count++;
     end
     for (int n = 0; n < count - 1; n++)
       g_link[n] = 1.0 / ((position[node_tap[n+1]] - position[node_tap[n]]) * R_UNIT);
-    g_column = 1.0 / (column_ohm(code) + DT / column_farad());
+    g_column = linked ? 1.0 / (column_ohm(code, NCOL_OWN) + DT / column_farad(NCOL_OWN)) : 0.0;
+    g_other = linked && two_codes ? 1.0 / (column_ohm(code_other, NCOL_OTHER) + DT / column_farad(NCOL_OTHER)) : 0.0;
   endfunction
 
   // Output stage's drop at output current i:
@@ -311,7 +329,7 @@ module humlad_model #(
   // current as a conductance 1/x'(i) and a source (Newton). The chain is tridiagonal, so
   // each pass is one sweep down and one up.
   task automatic step_network();
-    real diag[0:NDRIVE], rhs[0:NDRIVE], upper_c[0:NDRIVE], volts[0:NDRIVE];
+    real diag[0:NDRIVE+1], rhs[0:NDRIVE+1], upper_c[0:NDRIVE+1], volts[0:NDRIVE+1];
     real g, e, x, power, change, m, flow, magnitude;
     int  d;
 
@@ -324,6 +342,10 @@ module humlad_model #(
         if (n == tap_node) begin
           diag[n] += g_column;
           rhs[n] += g_column * column;
+        end
+        if (n == other_node) begin
+          diag[n] += g_other;
+          rhs[n] += g_other * other;
         end
         d = node_drive[n];
         if (d >= 0) begin
@@ -358,6 +380,7 @@ module humlad_model #(
         if (n > 0) flow += (volts[n] - volts[n-1]) * g_link[n-1];
         if (n < count - 1) flow += (volts[n] - volts[n+1]) * g_link[n];
         if (n == tap_node) flow += (volts[n] - column) * g_column;
+        if (n == other_node) flow += (volts[n] - other) * g_other;
         m = flow - drive_i[d];
         if (m < 0.0) m = -m;
         if (m > change) change = m;
@@ -367,16 +390,40 @@ module humlad_model #(
       if (change < NEWTON_TOL) break;
     end
 
-    // The column charges through its resistance, equation 5
-    column = column + (volts[tap_node] - column) * g_column * DT / column_farad();
+    // The columns charge through their resistance, equation 5
+    column = column + (volts[tap_node] - column) * g_column * DT / column_farad(NCOL_OWN);
+    if (other_node >= 0)
+      other = other + (volts[other_node] - other) * g_other * DT / column_farad(NCOL_OTHER);
   endtask
+
+  // Equalise the columns on the share line for one step
+  // Every column meets the share line through its own switch. The line's own 2 pF is
+  // small against the columns, so the line sits at the mean of their near ends, which is
+  // their charge-weighted mean level and does not move while they share:
+  //   v_mean = (N_own v_own + N_other v_other) / NCOL
+  //   C_COL dv/dt = (v_mean - v) / (R_SHARE + R_LINE / 3)
+  // Each column therefore decays to v_mean with tau = (R_SHARE + R_LINE / 3) C_COL,
+  // whatever the two groups' sizes, and the step is taken exactly.
+  task automatic share_step();
+    real mean;
+    mean = (NCOL_OWN * column + NCOL_OTHER * other) / NCOL;
+    column = mean + (column - mean) * share_decay;
+    other = mean + (other - mean) * share_decay;
+  endtask
+
+  function automatic real distance(input real a, input real b);
+    return a > b ? a - b : b - a;
+  endfunction
 
   // Each buffer's first stage integrates its error at the unity-gain frequency, and slews
   // at SR while the error asks for more (equations 6 and 7); the second pole passes the
   // integral on to the output stage
   task automatic integrate();
     real rate, largest, error;
-    largest = column - level[selected] < 0.0 ? level[selected] - column : column - level[selected];
+    largest = linked ? distance(column, level[selected]) : 0.0;
+    if (linked && other_node >= 0 && distance(other, level[other_selected]) > largest)
+      largest = distance(other, level[other_selected]);
+    if (sharing && NCOL_OTHER > 0 && distance(column, other) > largest) largest = distance(column, other);
     for (int d = 0; d < NDRIVE; d++) begin
       error = buffer_input(d) - drive_v[d];
       rate  = omega[d] * error;
@@ -405,11 +452,15 @@ module humlad_model #(
       integral[d] = command[d];
     end
     column = level[code];
-    set_row(code);
+    other = level[code];
+    linked = 1'b1;
+    sharing = 1'b0;
+    set_row(code, code);
     idle = 1'b1;
   endtask
 
   initial begin
+    share_decay = $exp(-DT / ((R_SHARE + R_LINE / 3.0) * C_COL));
     build_taps();
     set_range(1'b1);
     rest(63);
@@ -418,19 +469,25 @@ module humlad_model #(
     tap = level[63];
   end
 
-  // Start a row at every change of code or range; the mux connects the new tap after T_d
-  always @(sel or fast) begin
+  // Start a row at every change of code, range or switch; the switches act after T_d
+  always @(sel or fast or share or connected or sel_other) begin
     row_start = $realtime * 1.0e-9;
     tap = level[sel];
     idle = 1'b0;
   end
 
   // Update the macro every STEP_NS while a row is settling
+  // An unknown or undriven connected counts as connected, and only a high share shares.
   always #(STEP_NS) begin
     if (!idle && $realtime * 1.0e-9 >= row_start + T_DELAY) begin
-      if (selected != sel) set_row(sel);
+      if (selected != sel || linked != (connected !== 1'b0) || (NCOL_OTHER > 0 && other_selected != sel_other)) begin
+        linked = connected !== 1'b0;
+        set_row(sel, sel_other);
+      end
       if (range_fast != fast) set_range(fast);
+      sharing = share === 1'b1;
       step_network();
+      if (sharing) share_step();
       integrate();
       col = column;
     end

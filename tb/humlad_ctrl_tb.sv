@@ -59,6 +59,7 @@ module humlad_ctrl_tb;
       .fast(fast),
       .share(share),
       .connected(enable_low | enable_high),
+      .sel_other(6'd0),
       .col(col),
       .tap(tap)
   );

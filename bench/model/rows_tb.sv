@@ -20,7 +20,8 @@ module humlad_model_rows #(
   real        col, tap;
   real        trace[0:MAX_SAMPLES-1];
 
-  humlad_model model (.sel(sel), .fast(fast), .share(1'b0), .connected(1'b1), .col(col), .tap(tap));
+  humlad_model model (.sel(sel), .fast(fast), .share(1'b0), .connected(1'b1), .sel_other(6'd0),
+                      .col(col), .tap(tap));
 
   // With +trace, the column and the 13 drive points every sample go to trace.txt
   int trace_file = 0;
