@@ -2,7 +2,7 @@
 
 .include $ROOT/spice/humlad_mux.spice
 
-* Supplies and selects, code 26 (011010) from ideal levels
+* Supplies and selects, code 26 (011010) from ideal levels, the low half connected
 vdd vdd 0 {vdd}
 vhigh high 0 {vdd}
 vlow low 0 0
@@ -12,7 +12,7 @@ vtap tap 0 1.5
 xmux tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap
 + tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap
 + tap tap tap tap tap tap tap tap tap tap tap tap tap tap out
-+ low high high low low high high low high low low high vdd 0 humlad_mux64
++ low high high low low high high low high low high low low high vdd 0 humlad_mux64
 
 * Column end held 10 mV below the tap
 ecol colref 0 tap 0 1

@@ -22,7 +22,7 @@ xmux tap26 tap27 tap26 tap27 tap26 tap27 tap26 tap27 tap26 tap27 tap26 tap27 tap
 + tap26 tap27 tap26 tap27 tap26 tap27 tap26 tap27 tap26 tap27 tap26 tap27 tap26 tap27 tap26 tap27
 + tap26 tap27 tap26 tap27 tap26 tap27 tap26 tap27 tap26 tap27 tap26 tap27 tap26 tap27 tap26 tap27
 + tap26 tap27 tap26 tap27 tap26 tap27 tap26 tap27 tap26 tap27 tap26 tap27 tap26 tap27 tap26 tap27 out
-+ s0 s0b high low low high high low high low low high vdd 0 humlad_mux64
++ s0 s0b high low low high high low high low high low low high vdd 0 humlad_mux64
 xwcol out 0 cparasitic c=100f
 
 .options reltol=1e-4 method=gear
