@@ -19,6 +19,8 @@ import humlad_measure as measure  # noqa: E402
 
 MODEL_FILES = ["model/humlad_model.sv", "bench/model/rows_tb.sv"]
 MODEL_TOP = "humlad_model_rows"
+SHARE_FILES = ["model/humlad_model.sv", "rtl/humlad_ctrl.sv", "bench/model/share_rows_tb.sv"]
+SHARE_TOP = "humlad_model_share_rows"
 DESIGN = measure.design_voltages()
 
 # Rows of both runs: the settle bench's three (63 to 26 and 0 to 37 at the mid-string
@@ -35,6 +37,12 @@ SETTLE_ROWS = (1, 3)
 FIRST_ROW = 15e-6
 ROW = {1: 20e-6, 0: 27e-6}
 RANGES = {1: "fast", 0: "low_power"}
+
+# Rows of the share bench: group A (the drawn channel and 65 columns) steps 63 to 26 and
+# 0 to 37 while group B (66 columns) takes the mirror code 63 - code, every row shared
+SHARE_CODES = [63, 26, 0, 37]
+SHARE_STEPS = (1, 3)
+SHARE_OTHER = 66
 
 # Dips of the output-stage deck: the step's currents, and the two times after it
 CURRENTS = [-16e-3, -8e-3, -4e-3, -2e-3, -1e-3, -0.5e-3, -0.25e-3, -0.1e-3, -0.05e-3, -0.02e-3,
@@ -210,8 +218,11 @@ def block_parameters(folder):
     for point in CHANNEL_POINTS:
         parameters[f"R_ON_{point}"] = figure(channel, f"r_on_{point}")
     parameters["T_DELAY"] = figure(run_deck(os.path.join(folder, "delay"), "delay", "bench/model/delay.sp", {}), "t_delay")
+    switch = run_deck(os.path.join(folder, "share_switch"), "share_switch", "bench/model/share_switch.sp", {})
+    parameters["R_SHARE"] = figure(switch, "r_share")
     print(f"model: R_u {parameters['R_UNIT']:.2f} Ohm, T_d {parameters['T_DELAY'] * 1e9:.2f} ns, R_on "
-          + ", ".join(f"{parameters['R_ON_' + p]:.0f}" for p in CHANNEL_POINTS) + " Ohm at 0.3 V to 2.7 V")
+          + ", ".join(f"{parameters['R_ON_' + p]:.0f}" for p in CHANNEL_POINTS) + " Ohm at 0.3 V to 2.7 V, "
+          + f"R_share {parameters['R_SHARE']:.0f} Ohm")
     for fast in (1, 0):
         parameters.update(buffer_figures(folder, fast))
     with open(os.path.join(folder, "model_parameters.txt"), "w") as handle:
@@ -230,6 +241,28 @@ def transistor_rows(folder, name, fast, codes, first, row):
     return code_rows.row_steps(table["time"], table["v(clk)"], table["v(colfar)"], codes, DESIGN)
 
 
+def run_model(sub, top, files, parameters):
+    """Compile a model top with the block parameters as a defparam module, run it in sub and return its output."""
+    corner = os.path.join(sub, "model_corner.sv")
+    with open(corner, "w") as handle:
+        handle.write("// Block parameters of the model at this corner, written by bench/model.py\n"
+                     "module humlad_model_corner;\n")
+        handle.writelines(f"  defparam {top}.model.{key} = {value!r};\n" for key, value in parameters.items())
+        handle.write("endmodule\n")
+    binary = os.path.join(sub, "rows.vvp")
+    command = ["iverilog", "-g2012", "-o", binary, "-s", top, "-s", "humlad_model_corner", corner]
+    command += [os.path.join(ROOT, path) for path in files]
+    compiled = subprocess.run(command, capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise measure.MeasurementError(f"iverilog failed: {compiled.stderr.strip()}")
+    result = subprocess.run(["vvp", "-n", binary], cwd=sub, capture_output=True, text=True)
+    with open(os.path.join(sub, "rows.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout:
+        raise measure.MeasurementError(f"vvp failed on {os.path.basename(sub)}, see its rows.log")
+    return result.stdout
+
+
 def model_rows(folder, name, parameters, fast, codes, first, row):
     """The same rows on the model in Icarus, with the block parameters as a defparam module."""
     if len(codes) < 2:
@@ -238,25 +271,9 @@ def model_rows(folder, name, parameters, fast, codes, first, row):
     os.makedirs(sub, exist_ok=True)
     with open(os.path.join(sub, "rows_codes.txt"), "w") as handle:
         handle.write(f"{fast} {first * 1e9:.0f} {row * 1e9:.0f}\n" + " ".join(str(code) for code in codes) + "\n")
-    corner = os.path.join(sub, "model_corner.sv")
-    with open(corner, "w") as handle:
-        handle.write("// Block parameters of the model at this corner, written by bench/model.py\n"
-                     "module humlad_model_corner;\n")
-        handle.writelines(f"  defparam {MODEL_TOP}.model.{key} = {value!r};\n" for key, value in parameters.items())
-        handle.write("endmodule\n")
-    binary = os.path.join(sub, "rows.vvp")
-    command = ["iverilog", "-g2012", "-o", binary, "-s", MODEL_TOP, "-s", "humlad_model_corner", corner]
-    command += [os.path.join(ROOT, path) for path in MODEL_FILES]
-    compiled = subprocess.run(command, capture_output=True, text=True)
-    if compiled.returncode != 0:
-        raise measure.MeasurementError(f"iverilog failed: {compiled.stderr.strip()}")
-    result = subprocess.run(["vvp", "-n", binary], cwd=sub, capture_output=True, text=True)
-    with open(os.path.join(sub, "rows.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or "FATAL" in result.stdout:
-        raise measure.MeasurementError(f"vvp failed on {name}, see its rows.log")
+    output = run_model(sub, MODEL_TOP, MODEL_FILES, parameters)
     rows = []
-    for line in result.stdout.splitlines():
+    for line in output.splitlines():
         fields = line.split()
         if fields[:1] == ["row"] and len(fields) == 6 and fields[1] != "from":
             rows.append({"from": int(fields[2]), "code": int(fields[3]), "seconds": float(fields[4]) * 1e-6,
@@ -264,6 +281,75 @@ def model_rows(folder, name, parameters, fast, codes, first, row):
     if len(rows) != len(codes) - 1:
         raise measure.MeasurementError(f"{len(rows)} model rows in {name}, not {len(codes) - 1}")
     return rows
+
+
+def share_rows(output, count):
+    """Rows that the shared-rows top printed, each with both groups' levels as the new code connects."""
+    rows = []
+    for line in output.splitlines():
+        fields = line.split()
+        if fields[:1] != ["row"] or fields[1:2] == ["from"]:
+            continue
+        try:
+            if len(fields) != 8:
+                raise ValueError
+            rows.append({"from": int(fields[2]), "code": int(fields[3]), "seconds": float(fields[4]) * 1e-6,
+                         "overshoot": float(fields[5]) / 100, "level": float(fields[6]), "other": float(fields[7])})
+        except ValueError:
+            raise measure.MeasurementError(f"unreadable model row: {line}") from None
+        if not all(math.isfinite(rows[-1][key]) for key in ("seconds", "level", "other")):
+            raise measure.MeasurementError(f"model row with no value: {line}")
+    if len(rows) != count:
+        raise measure.MeasurementError(f"{len(rows)} shared model rows, not {count}")
+    return rows
+
+
+def model_share_rows(folder, name, parameters, fast, rows, first, row):
+    """Shared rows on the model in Icarus, each row (code, other code, share, N_SHARE, clock period in s).
+
+    The control register sequences every row from its load edge, and each settling
+    time is measured from that edge, so a share phase counts in it. The first row is
+    the state the macro rests in for the time first.
+    """
+    if len(rows) < 2:
+        raise measure.MeasurementError("a sequence needs a row to start from and a row")
+    lines = []
+    for code, other, share, n_share, clock in rows:
+        if not (0 <= code <= 63 and 0 <= other <= 63 and share in (0, 1) and 0 <= n_share <= 63 and clock > 0):
+            raise measure.MeasurementError(f"shared row {code}, {other}, {share}, {n_share}, {clock:g} out of range")
+        for length in (first, row):
+            if abs(length / clock - round(length / clock)) > 1e-6:
+                raise measure.MeasurementError(f"a row of {length:g} s is not a whole number of {clock:g} s clocks")
+        lines.append(f"{code} {other} {share} {n_share} {clock * 1e9:.3f}")
+    sub = os.path.join(folder, name)
+    os.makedirs(sub, exist_ok=True)
+    with open(os.path.join(sub, "share_rows.txt"), "w") as handle:
+        handle.write(f"{fast} {first * 1e9:.0f} {row * 1e9:.0f}\n" + "\n".join(lines) + "\n")
+    return share_rows(run_model(sub, SHARE_TOP, SHARE_FILES, parameters), len(rows) - 1)
+
+
+def share_model(folder, parameters, n_share=8, clock=100e-9):
+    """The share bench's two steps on the model at a corner in the fast range.
+
+    Returns each step as from, code, its settling time in us from the load edge and
+    the drawn column's level at the end of the share phase (V).
+    """
+    rows = [(code, 63 - code, int(n > 0), n_share, clock) for n, code in enumerate(SHARE_CODES)]
+    found = model_share_rows(folder, "share_model", dict(parameters, NCOL_OTHER=SHARE_OTHER), 1, rows,
+                             FIRST_ROW, ROW[1])
+    steps = []
+    for index in SHARE_STEPS:
+        step = found[index - 1]
+        steps.append({"from": step["from"], "code": step["code"], "us": step["seconds"] * 1e6, "shared": step["level"]})
+        print(f"model: shared {step['from']} to {step['code']} with {n_share} clocks of {clock * 1e9:.0f} ns: "
+              f"{step['seconds'] * 1e6:.3f} us, shared level {step['level']:.4f} V "
+              f"(other group {step['other']:.4f} V)")
+    return steps
+
+
+def transistor_share(folder, n_share=8, clock=100e-9):
+    """The share bench's two steps on the corner's netlist, in the form share_model returns."""
+    raise NotImplementedError("the share bench's rows on transistors")
 
 
 def compare(label, model, spice):

@@ -53,7 +53,7 @@ module humlad_model #(
     parameter integer NCOL_OTHER = 0,
 
     // Share switch's on-resistance at 1.5 V, Ohm
-    parameter real R_SHARE = 1500.0,
+    parameter real R_SHARE = 478.9,
 
     // Switching delay of level shifter and mux, s
     parameter real T_DELAY = 5.11e-9,

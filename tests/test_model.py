@@ -87,6 +87,112 @@ class ModelSettling(unittest.TestCase):
             model_row({}, 1, [63])
 
 
+def shared_rows(parameters, rows, first=15e-6, row=20e-6):
+    """Shared rows of the model in Icarus, through the model bench's own runner."""
+    folder = tempfile.mkdtemp()
+    try:
+        return bench.model_share_rows(folder, "share", parameters, 1, rows, first, row)
+    finally:
+        shutil.rmtree(folder)
+
+
+class ModelSharing(unittest.TestCase):
+    R_ON = {f"R_ON_{point}": 3000.0 for point in bench.CHANNEL_POINTS}
+    CLOCK = 100e-9
+
+    def share_from_the_ends(self, others, clocks, **parameters):
+        # Group A rests on T63 (0.3 V) and the other group on T0 (2.7 V), then both share
+        rows = [(63, 0, 0, 0, self.CLOCK), (26, 37, 1, clocks, self.CLOCK)]
+        return shared_rows(dict(parameters, NCOL_OTHER=others), rows)[0]
+
+    def test_equal_groups_share_to_the_middle(self):
+        row = self.share_from_the_ends(66, 20)
+        print(f"model: shared {row['level']:.5f} V and {row['other']:.5f} V from 0.3 V and 2.7 V")
+        self.assertAlmostEqual(row["level"], 1.5, delta=1e-3)
+        self.assertAlmostEqual(row["other"], 1.5, delta=1e-3)
+
+    def test_unequal_groups_share_to_their_charge_weighted_mean(self):
+        # 99 columns at 0.3 V and 33 at 2.7 V meet at 0.9 V, and the other way round at 2.1 V
+        for others, mean in ((33, 0.9), (99, 2.1)):
+            row = self.share_from_the_ends(others, 20)
+            self.assertAlmostEqual(row["level"], mean, delta=1e-3)
+            self.assertAlmostEqual(row["other"], mean, delta=1e-3)
+
+    def test_equalisation_time_constant(self):
+        # tau = (R_SHARE + R_LINE / 3) C_COL = 120 ns, whatever the groups' sizes; two clocks
+        # of sharing leave exp(-200 / 120) of the start's distance from the mean
+        tau = (1000.0 + 15e3 / 3) * 20e-12
+        for others, mean in ((66, 1.5), (33, 0.9)):
+            row = self.share_from_the_ends(others, 2, R_SHARE=1000.0)
+            measured = -2 * self.CLOCK / math.log((row["level"] - mean) / (0.3 - mean))
+            print(f"model: {132 - others} and {others} columns equalise with {measured * 1e9:.1f} ns "
+                  f"against {tau * 1e9:.1f} ns")
+            self.assertAlmostEqual(measured / tau, 1.0, delta=0.1)
+
+    def test_shared_row_is_timed_from_the_load_edge(self):
+        # With stiff drive points T20 and T32 hold the groups apart, so group A's 66 columns
+        # on T26 settle from the shared level with their own RC once the code connects, a
+        # clock after the share's ten clocks end and twelve after the load edge
+        parameters = dict(STIFF, **self.R_ON, R_UNIT=60.0, T_DELAY=0.0)
+        row = self.share_from_the_ends(66, 10, **parameters)
+        tau = (6 * 60.0 + (3000.0 + 15e3 / 3) / 66) * 66 * 20e-12
+        band = 0.002 * (DESIGN[26] - DESIGN[63])
+        expected = 12 * self.CLOCK + tau * math.log((DESIGN[26] - row["level"]) / band)
+        print(f"model: shared 63 to 26 in {row['seconds'] * 1e6:.3f} us against {expected * 1e6:.3f} us")
+        self.assertAlmostEqual(row["seconds"], expected, delta=RC_DELTA)
+
+    def test_without_other_group_rows_are_unchanged(self):
+        # The fast-range rows at tt as the model gave them before it could share
+        rows = model_row({"NCOL_OTHER": 0, "R_SHARE": 2000.0}, 1, bench.CODES, bench.FIRST_ROW, bench.ROW[1])
+        for row, seconds in zip(rows, [10.81e-6, 6.51e-6, 10.64e-6, 6.65e-6, 11.35e-6]):
+            self.assertAlmostEqual(row["seconds"], seconds, delta=1e-12)
+
+    def test_unshared_rows_on_the_share_top_match_the_rows_top(self):
+        # Both tops sample on the model's own steps, and which of the two runs first at a
+        # shared instant differs between them, so a row may end one sample apart
+        codes = [63, 26, 0, 37]
+        plain = model_row({}, 1, codes, 15e-6, 20e-6)
+        shared = shared_rows({}, [(code, 0, 0, 8, self.CLOCK) for code in codes])
+        for a, b in zip(plain, shared):
+            self.assertEqual((a["from"], a["code"]), (b["from"], b["code"]))
+            self.assertAlmostEqual(a["seconds"], b["seconds"], delta=10.001e-9)
+
+    def test_share_rows_read(self):
+        rows = bench.share_rows("row from code settled_us overshoot_pct level_v other_v\n"
+                                "row 1 63 26 3.3500 0.015 1.499191 1.500811\nrows = 1\n", 1)
+        self.assertEqual(rows[0]["code"], 26)
+        self.assertAlmostEqual(rows[0]["seconds"], 3.35e-6, places=12)
+        self.assertEqual((rows[0]["level"], rows[0]["other"]), (1.499191, 1.500811))
+
+    def test_garbled_share_row_fails(self):
+        for line in ("row 1 63 26 3.3500 0.015 1.499191", "row 1 63 26 3.3500 0.015 nan 1.5",
+                     "row 1 63 26 x 0.015 1.5 1.5"):
+            with self.assertRaises(measure.MeasurementError):
+                bench.share_rows(line + "\n", 1)
+
+    def test_missing_share_row_fails(self):
+        with self.assertRaises(measure.MeasurementError):
+            bench.share_rows("row 1 63 26 3.3500 0.015 1.5 1.5\n", 2)
+
+    def test_share_row_out_of_range_fails(self):
+        for rows in ([(63, 0, 0, 0, self.CLOCK), (26, 37, 1, 64, self.CLOCK)],
+                     [(63, 0, 0, 0, self.CLOCK), (26, 64, 1, 8, self.CLOCK)],
+                     [(63, 0, 0, 0, self.CLOCK), (26, 37, 1, 8, 3e-6)],
+                     [(63, 0, 0, 0, self.CLOCK)]):
+            with self.assertRaises(measure.MeasurementError):
+                shared_rows({}, rows)
+
+    def test_garbled_rows_file_fails_in_the_testbench(self):
+        folder = tempfile.mkdtemp()
+        try:
+            with open(os.path.join(folder, "share_rows.txt"), "w") as handle:
+                handle.write("1 15000 20000\n63 0 0 0 100\n26 37 1\n")
+            with self.assertRaises(measure.MeasurementError):
+                bench.run_model(folder, bench.SHARE_TOP, bench.SHARE_FILES, {})
+        finally:
+            shutil.rmtree(folder)
+
+
 class OutputStage(unittest.TestCase):
     OMEGA = 2 * math.pi * 160e3
 
