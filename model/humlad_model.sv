@@ -396,14 +396,31 @@ module humlad_model #(
       other = other + (volts[other_node] - other) * g_other * DT / column_farad(NCOL_OTHER);
   endtask
 
-  // Equalise the columns on the share line for one step
+  // Time constant of a column's far end on the share line
   // Every column meets the share line through its own switch. The line's own 2 pF is
-  // small against the columns, so the line sits at the mean of their near ends, which is
-  // their charge-weighted mean level and does not move while they share:
+  // small against the columns, so it sits at the mean of their near ends, and sharing
+  // does not move it:
   //   v_mean = (N_own v_own + N_other v_other) / NCOL
-  //   C_COL dv/dt = (v_mean - v) / (R_SHARE + R_LINE / 3)
-  // Each column therefore decays to v_mean with tau = (R_SHARE + R_LINE / 3) C_COL,
-  // whatever the two groups' sizes, and the step is taken exactly.
+  // Each column is then an RC line open at its far end and held at v_mean through
+  // R_SHARE. Its slowest mode is cos(theta (1 - x / L)) with
+  //   cot(theta) = (R_SHARE / R_LINE) theta,   tau = R_LINE C_COL / theta^2
+  // whatever the two groups' sizes. The column's branch to its tap uses the mode's
+  // limit for a large source, (R_s + R_LINE / 3) C_COL, but R_SHARE is only a few
+  // percent of R_LINE, and that limit would make the share about 15 % too fast.
+  function automatic real share_tau();
+    real low, high, theta, ratio;
+    ratio = R_SHARE / R_LINE;
+    low = 0.0;
+    high = PI / 2.0;
+    for (int pass = 0; pass < 60; pass++) begin
+      theta = 0.5 * (low + high);
+      if ($cos(theta) > ratio * theta * $sin(theta)) low = theta;
+      else high = theta;
+    end
+    return R_LINE * C_COL / (theta * theta);
+  endfunction
+
+  // Equalise the columns on the share line for one step, taken exactly
   task automatic share_step();
     real mean;
     mean = (NCOL_OWN * column + NCOL_OTHER * other) / NCOL;
@@ -460,7 +477,7 @@ module humlad_model #(
   endtask
 
   initial begin
-    share_decay = $exp(-DT / ((R_SHARE + R_LINE / 3.0) * C_COL));
+    share_decay = $exp(-DT / share_tau());
     build_taps();
     set_range(1'b1);
     rest(63);

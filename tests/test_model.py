@@ -87,6 +87,18 @@ class ModelSettling(unittest.TestCase):
             model_row({}, 1, [63])
 
 
+def share_tau(r_share, r_line=15e3, c_col=20e-12):
+    """Far end's time constant on the share line: cot(theta) = (R_share / R_line) theta, tau = R_line C / theta^2."""
+    low, high = 0.0, math.pi / 2
+    for _ in range(60):
+        theta = 0.5 * (low + high)
+        if math.cos(theta) > r_share / r_line * theta * math.sin(theta):
+            low = theta
+        else:
+            high = theta
+    return r_line * c_col / theta ** 2
+
+
 def shared_rows(parameters, rows, first=15e-6, row=20e-6):
     """Shared rows of the model in Icarus, through the model bench's own runner."""
     folder = tempfile.mkdtemp()
@@ -119,9 +131,10 @@ class ModelSharing(unittest.TestCase):
             self.assertAlmostEqual(row["other"], mean, delta=1e-3)
 
     def test_equalisation_time_constant(self):
-        # tau = (R_SHARE + R_LINE / 3) C_COL = 120 ns, whatever the groups' sizes; two clocks
-        # of sharing leave exp(-200 / 120) of the start's distance from the mean
-        tau = (1000.0 + 15e3 / 3) * 20e-12
+        # The line's slowest mode with 1 kOhm at its near end, 138 ns whatever the groups'
+        # sizes; two clocks of sharing leave exp(-200 ns / tau) of the start's distance
+        tau = share_tau(1000.0)
+        self.assertAlmostEqual(tau, 138.3e-9, delta=0.5e-9)
         for others, mean in ((66, 1.5), (33, 0.9)):
             row = self.share_from_the_ends(others, 2, R_SHARE=1000.0)
             measured = -2 * self.CLOCK / math.log((row["level"] - mean) / (0.3 - mean))

@@ -189,7 +189,13 @@ The model follows the slew-then-exponential settling of section 4.3 of "Two-Stag
 
 Each drive point is its buffer's closed loop in place: its first stage integrates the error at the loop's unity-gain frequency and slews at SR, and its class-AB output stage drops x(i) at the current it gives into the string and the column. The row's current, each drive point's dip, its recovery and overshoot, and the second-stage drive points that follow their dividers all come out of the same equations. R_on(v) is the channel's on-resistance at the tap's voltage, interpolated between nine block figures from 0.3 V to 2.7 V. The model stops updating once every error is below 1 uV, and is exact at rest at any step.
 
-The model bench measures the parameters at each corner from block decks: the string's unit, the channel's on-resistance against voltage, the switching delay, each buffer type's loop gain unloaded (FU and PM) and its slew on a 1.5 V step (SR), and its output's dip 0.3 us after held steps of 20 currents from 20 uA to 16 mA each way, from which the model's own step response gives x(i) and the fit gives V1, BETA and IQ. These are the values of the CI run above.
+For shared rows you connect the model's share input to humlad_ctrl's share and its connected input to enable_low | enable_high. While connected is low the columns' branch to the tap is open, and while share is high every column moves toward the charge-weighted mean of all columns on the share line. The share line's own capacitance is neglected. Each column is then a line held at that mean through the share switch, and its far end follows the line's slowest mode:
+
+    share:        v_mean = (N_own v_own + N_other v_other) / N,   cot(theta) = (R_SHARE / R_line) theta,   tau = R_line C_col / theta^2
+
+When connected rises, the row settles from the shared level as an unshared row does. To load the string with a second group of columns on another code, as the share bench does, you set NCOL_OTHER to that group's size and drive sel_other with its code. The group follows the same parting, share and connection as the drawn column. With NCOL_OTHER = 0 (the default) sel_other is ignored. R_SHARE is the share switch's on-resistance at 1.5 V, where two groups on mirror codes meet (479 Ohm at tt).
+
+The model bench measures the parameters at each corner from block decks: the string's unit, the channel's on-resistance against voltage, the share switch's on-resistance, the switching delay, each buffer type's loop gain unloaded (FU and PM) and its slew on a 1.5 V step (SR), and its output's dip 0.3 us after held steps of 20 currents from 20 uA to 16 mA each way, from which the model's own step response gives x(i) and the fit gives V1, BETA and IQ. These are the values of the CI run above.
 
 | Parameter | Meaning | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
