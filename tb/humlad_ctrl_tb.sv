@@ -76,6 +76,7 @@ module humlad_ctrl_tb;
       .fast(fast),
       .share(share),
       .connected(connected),
+      .sel_other(6'd0),
       .col(col),
       .tap(tap)
   );
