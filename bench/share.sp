@@ -1,9 +1,9 @@
 * Humlad share bench: two column groups of opposite sense, rows with and without sharing
 
-.param fast=1 nshare=8 ncol=132
+.param fast=1 nshare=8 ncol=132 rows=8
 .param row={fast > 0.5 ? 22u : 30u} clock=100n
-.param t0=2u t1={t0+row} t2={t1+row} t3={t2+row} t4={t3+row} t5={t4+row} t6={t5+row} t7={t6+row}
-.param tend={t7+row}
+.param t1={row} t2={t1+row} t3={t2+row} t4={t3+row} t5={t4+row} t6={t5+row} t7={t6+row} t8={t7+row}
+.param tend={t1+rows*row}
 
 .include $ROOT/spice/humlad_mux.spice
 .include $ROOT/spice/humlad_core.spice
@@ -18,20 +18,25 @@ vddl vddl 0 {vddl}
 .include $ROOT/bench/references.spice
 
 * Rows of group A, each loaded 200 ns ahead of its clock edge
-* row  0   1   2   3   4   5   6   7
-* code 63  63  0   63  0   37  63  26
-* SHARE 0  1   0   0   1   1   1   1
+* Row 0 is code 63 from reset. Rows 2 and 4 are the specification's two steps,
+* so that a run of rows=4 holds both.
+* row   0   1   2   3   4   5   6   7   8
+* code  63  63  26  0   37  63  0   63  0
+* SHARE -   1   1   1   1   0   0   0   1
 * Codes 26 and 37 split into bits 4, 3, 1 (bitx: 1 for 26) and bits 5, 2, 0 (bity: 1 for 37).
 vrst rst 0 pwl(0 {vddl} 100n {vddl} 102n 0 300n 0 302n {vddl})
-vbitx bitx 0 pwl(0 {vddl} {t2-200n} {vddl} {t2-198n} 0 {t3-200n} 0 {t3-198n} {vddl} {t4-200n} {vddl}
-+ {t4-198n} 0 {t6-200n} 0 {t6-198n} {vddl})
-vbity bity 0 pwl(0 {vddl} {t2-200n} {vddl} {t2-198n} 0 {t3-200n} 0 {t3-198n} {vddl} {t4-200n} {vddl}
-+ {t4-198n} 0 {t5-200n} 0 {t5-198n} {vddl} {t7-200n} {vddl} {t7-198n} 0)
-vsharein sharein 0 pwl(0 0 {t1-200n} 0 {t1-198n} {vddl} {t2-200n} {vddl} {t2-198n} 0 {t4-200n} 0
-+ {t4-198n} {vddl})
+vbitx bitx 0 pwl(0 {vddl} {t3-200n} {vddl} {t3-198n} 0 {t5-200n} 0 {t5-198n} {vddl} {t6-200n} {vddl}
++ {t6-198n} 0 {t7-200n} 0 {t7-198n} {vddl} {t8-200n} {vddl} {t8-198n} 0)
+vbity bity 0 pwl(0 {vddl} {t2-200n} {vddl} {t2-198n} 0 {t4-200n} 0 {t4-198n} {vddl} {t6-200n} {vddl}
++ {t6-198n} 0 {t7-200n} 0 {t7-198n} {vddl} {t8-200n} {vddl} {t8-198n} 0)
+vsharein sharein 0 pwl(0 0 {t1-200n} 0 {t1-198n} {vddl} {t5-200n} {vddl} {t5-198n} 0 {t8-200n} 0
++ {t8-198n} {vddl})
 vfastin fastin 0 {fast*vddl}
 
 * Share length in clocks
+* Eight clocks of 100 ns are about six time constants of a column's slowest mode
+* through its share switch (130 ns at tt, 150 ns at ss_hot), so the far ends meet
+* within a few mV. The part and the gaps cost the row 1.0 us of its 20.
 vn5 n5 0 {vddl*(floor(nshare/32) - 2*floor(nshare/64))}
 vn4 n4 0 {vddl*(floor(nshare/16) - 2*floor(nshare/32))}
 vn3 n3 0 {vddl*(floor(nshare/8) - 2*floor(nshare/16))}
@@ -42,22 +47,22 @@ vn0 n0 0 {vddl*(floor(nshare/1) - 2*floor(nshare/2))}
 * Load pulses, and a burst of clocks from each load through its share sequence
 * The clock stops once the channel has connected, because the register does
 * nothing more in a row and each edge costs the run its breakpoints.
-vload load 0 pwl(0 0 {t0-40n} 0 {t0-38n} {vddl} {t0+40n} {vddl} {t0+42n} 0
-+ {t1-40n} 0 {t1-38n} {vddl} {t1+40n} {vddl} {t1+42n} 0
+vload load 0 pwl(0 0 {t1-40n} 0 {t1-38n} {vddl} {t1+40n} {vddl} {t1+42n} 0
 + {t2-40n} 0 {t2-38n} {vddl} {t2+40n} {vddl} {t2+42n} 0
 + {t3-40n} 0 {t3-38n} {vddl} {t3+40n} {vddl} {t3+42n} 0
 + {t4-40n} 0 {t4-38n} {vddl} {t4+40n} {vddl} {t4+42n} 0
 + {t5-40n} 0 {t5-38n} {vddl} {t5+40n} {vddl} {t5+42n} 0
 + {t6-40n} 0 {t6-38n} {vddl} {t6+40n} {vddl} {t6+42n} 0
-+ {t7-40n} 0 {t7-38n} {vddl} {t7+40n} {vddl} {t7+42n} 0)
-vclk0 clk c1 pulse(0 {vddl} {t0} 2n 2n {clock/2-2n} {clock} 1)
-vclk1 c1 c2 pulse(0 {vddl} {t1} 2n 2n {clock/2-2n} {clock} {nshare+3})
-vclk2 c2 c3 pulse(0 {vddl} {t2} 2n 2n {clock/2-2n} {clock} 1)
-vclk3 c3 c4 pulse(0 {vddl} {t3} 2n 2n {clock/2-2n} {clock} 1)
++ {t7-40n} 0 {t7-38n} {vddl} {t7+40n} {vddl} {t7+42n} 0
++ {t8-40n} 0 {t8-38n} {vddl} {t8+40n} {vddl} {t8+42n} 0)
+vclk1 clk c2 pulse(0 {vddl} {t1} 2n 2n {clock/2-2n} {clock} {nshare+3})
+vclk2 c2 c3 pulse(0 {vddl} {t2} 2n 2n {clock/2-2n} {clock} {nshare+3})
+vclk3 c3 c4 pulse(0 {vddl} {t3} 2n 2n {clock/2-2n} {clock} {nshare+3})
 vclk4 c4 c5 pulse(0 {vddl} {t4} 2n 2n {clock/2-2n} {clock} {nshare+3})
-vclk5 c5 c6 pulse(0 {vddl} {t5} 2n 2n {clock/2-2n} {clock} {nshare+3})
-vclk6 c6 c7 pulse(0 {vddl} {t6} 2n 2n {clock/2-2n} {clock} {nshare+3})
-vclk7 c7 0 pulse(0 {vddl} {t7} 2n 2n {clock/2-2n} {clock} {nshare+3})
+vclk5 c5 c6 pulse(0 {vddl} {t5} 2n 2n {clock/2-2n} {clock} 1)
+vclk6 c6 c7 pulse(0 {vddl} {t6} 2n 2n {clock/2-2n} {clock} 1)
+vclk7 c7 c8 pulse(0 {vddl} {t7} 2n 2n {clock/2-2n} {clock} 1)
+vclk8 c8 0 pulse(0 {vddl} {t8} 2n 2n {clock/2-2n} {clock} {nshare+3})
 
 * Control register in Icarus
 .model tologic adc_bridge(in_low={0.3*vddl} in_high={0.7*vddl})
@@ -65,7 +70,10 @@ vclk7 c7 0 pulse(0 {vddl} {t7} 2n 2n {clock/2-2n} {clock} {nshare+3})
 .model tovddl dac_bridge(out_low=0 out_high={vddl} out_undef=0 t_rise=2n t_fall=2n)
 .model tovdd dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=2n t_fall=2n)
 .model tovddinv dac_bridge(out_low={vdd} out_high=0 out_undef={vdd} t_rise=2n t_fall=2n)
-.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/humlad_ctrl.vvp"]
+* Let the register's outputs follow its clock by 5 ns, as a flip-flop's would.
+* At the default 1 ns ngspice cuts its step at every output change down to
+* picoseconds, and a run took ten times as long.
+.model ctrl d_cosim delay=5n simulation="ivlng" sim_args=["$ROOT/build/humlad_ctrl.vvp"]
 * Take the clock through one threshold, because Icarus counts a posedge at
 * 0 to X and another at X to 1, and the share count would run twice as fast.
 aclock [clk] [dclk] toclock

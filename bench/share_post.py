@@ -7,13 +7,14 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
 import humlad_measure as measure
 
-# Group A's code and the share bit of each row, as the deck loads them
-CODES = [63, 63, 0, 63, 0, 37, 63, 26]
-SHARED = [False, True, False, False, True, True, True, True]
+# Group A's code and the share bit of each row, as the deck loads them; row 0 is
+# the state from reset
+CODES = [63, 63, 26, 0, 37, 63, 0, 63, 0]
+SHARED = [False, True, True, True, True, False, False, False, True]
 # Rows of the specification's two steps, the flipping row with and without sharing,
 # and the row on which no polarity flips
-STEPS = (7, 5)
-SAVING_ON, SAVING_OFF = 4, 2
+STEPS = (2, 4)
+SAVING_ON, SAVING_OFF = 8, 6
 STATIC = 1
 # Supply current before a row, taken over the last part of the row before it
 QUIESCENT_WINDOW = 2e-6
@@ -29,12 +30,12 @@ def mirror(code):
 
 
 def row_starts(time, clock, load, vddl):
-    """Each row's first clock edge: the edge at which load is high."""
+    """Each row's start: the run's first sample, then each clock edge at which load is high."""
     starts = [edge for edge in measure.rising_edges(time, clock, THRESHOLD * vddl)
               if measure.value_at(time, load, edge) > THRESHOLD * vddl]
-    if len(starts) != len(CODES):
-        raise measure.MeasurementError(f"{len(starts)} loading clock edges, not {len(CODES)}")
-    return starts
+    if len(starts) != len(CODES) - 1:
+        raise measure.MeasurementError(f"{len(starts)} loading clock edges, not {len(CODES) - 1}")
+    return [time[0]] + starts
 
 
 def main(folder):
@@ -50,7 +51,7 @@ def main(folder):
     share_ends = measure.rising_edges(time, [-value for value in table["v(share)"]], -THRESHOLD * vddl)
 
     # Hold the state before the first measured row, as the settle bench does
-    limit = DRIFT_SHARE * measure.SETTLE_BAND * abs(design[CODES[STEPS[1]]] - design[CODES[STEPS[1] - 1]])
+    limit = DRIFT_SHARE * measure.SETTLE_BAND * min(abs(design[CODES[row]] - design[CODES[row - 1]]) for row in STEPS)
     before = {name: [value for t, value in zip(time, table[name]) if t <= starts[1]] for name in ["time"] + SETTLED}
     _, drift, moving = measure.settled_state(before, SETTLED, limit=limit)
     print(f"drift over the 10 us before row 1: {drift * 1e6:.3f} uV on {moving} (at most {limit * 1e6:.0f} uV)")

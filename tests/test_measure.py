@@ -577,11 +577,10 @@ class Integral(unittest.TestCase):
 
 
 SHARE_ROW = 22e-6
-SHARE_T0 = 2e-6
 SHARE_CLOCK = 100e-9
 SHARE_CLOCKS = 8
-SHARE_CODES = [63, 63, 0, 63, 0, 37, 63, 26]
-SHARE_ON = [False, True, False, False, True, True, True, True]
+SHARE_CODES = [63, 63, 26, 0, 37, 63, 0, 63, 0]
+SHARE_ON = [False, True, True, True, True, False, False, False, True]
 SHARE_TAU = 0.1e-6
 QUIESCENT = 1e-3
 
@@ -593,7 +592,7 @@ def write_share(path, taus, charges, dead=False, rows=len(SHARE_CODES)):
     each row's supply charge above the quiescent current, drawn with a 1 us time constant.
     """
     design = measure.design_voltages()
-    starts = [SHARE_T0 + k * SHARE_ROW for k in range(rows)]
+    starts = [k * SHARE_ROW for k in range(rows)]
     step = 20e-9
     level_a, level_b = design[63], design[0]
     lines = [" time v(clk) v(load) v(share) v(colfar) v(col) v(bcolfar) v(csh) i(vdd)"]
@@ -606,6 +605,8 @@ def write_share(path, taus, charges, dead=False, rows=len(SHARE_CODES)):
             begin_a, begin_b = level_a, level_b
         clock = load = share = 0.0
         for index, start in enumerate(starts):
+            if index == 0:
+                continue
             pulses = SHARE_CLOCKS + 3 if SHARE_ON[index] else 1
             if any(start + j * SHARE_CLOCK <= t < start + j * SHARE_CLOCK + 50e-9 for j in range(pulses)):
                 clock = 1.2
@@ -652,10 +653,10 @@ def share_settling(taus, row):
 
 
 class SharePost(unittest.TestCase):
-    CHARGES = [0.0, 1.6e-9, 3.0e-9, 3.0e-9, 1.5e-9, 1.0e-9, 1.0e-9, 1.0e-9]
+    CHARGES = [0.0, 1.6e-9, 1.0e-9, 1.0e-9, 1.0e-9, 1.0e-9, 3.0e-9, 3.0e-9, 1.5e-9]
 
     def test_known_figures_with_steps_in_both_orders(self):
-        for slow, fast in [(5, 7), (7, 5)]:
+        for slow, fast in [(2, 4), (4, 2)]:
             taus = [0.5e-6] * len(SHARE_CODES)
             taus[slow], taus[fast] = 1.5e-6, 1.0e-6
             code, figures = run_post("share_post.py", {"share.txt": lambda path: write_share(path, taus, self.CHARGES)})
@@ -668,18 +669,18 @@ class SharePost(unittest.TestCase):
     def test_saving_sign(self):
         # Sharing that draws more than the row without it saves a negative share
         charges = list(self.CHARGES)
-        charges[4] = 4.5e-9
-        code, figures = run_post("share_post.py", {"share.txt": lambda path: write_share(path, [0.5e-6] * 8, charges)})
+        charges[8] = 4.5e-9
+        code, figures = run_post("share_post.py", {"share.txt": lambda path: write_share(path, [0.5e-6] * 9, charges)})
         self.assertEqual(code, 0)
         self.assertAlmostEqual(figures["saving_pct"], -50.0, delta=1.0)
 
     def test_dead_column_fails(self):
-        code, figures = run_post("share_post.py", {"share.txt": lambda path: write_share(path, [0.5e-6] * 8, self.CHARGES, dead=True)})
+        code, figures = run_post("share_post.py", {"share.txt": lambda path: write_share(path, [0.5e-6] * 9, self.CHARGES, dead=True)})
         self.assertNotEqual(code, 0)
         self.assertNotIn("ts_us", figures)
 
     def test_missing_row_fails(self):
-        code, figures = run_post("share_post.py", {"share.txt": lambda path: write_share(path, [0.5e-6] * 8, self.CHARGES, rows=7)})
+        code, figures = run_post("share_post.py", {"share.txt": lambda path: write_share(path, [0.5e-6] * 9, self.CHARGES, rows=8)})
         self.assertNotEqual(code, 0)
         self.assertNotIn("saving_pct", figures)
 
