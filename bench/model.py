@@ -40,8 +40,8 @@ RANGES = {1: "fast", 0: "low_power"}
 
 # Rows of the share bench: group A (the drawn channel and 65 columns) steps 63 to 26 and
 # 0 to 37 while group B (66 columns) takes the mirror code 63 - code, every row shared
-SHARE_CODES = [63, 26, 0, 37]
-SHARE_STEPS = (1, 3)
+SHARE_CODES = [63, 63, 26, 0, 37]
+SHARE_STEPS = (2, 4)
 SHARE_OTHER = 66
 
 # Dips of the output-stage deck: the step's currents, and the two times after it
@@ -340,7 +340,8 @@ def share_model(folder, parameters, n_share=8, clock=100e-9):
     steps = []
     for index in SHARE_STEPS:
         step = found[index - 1]
-        steps.append({"from": step["from"], "code": step["code"], "us": step["seconds"] * 1e6, "shared": step["level"]})
+        steps.append({"from": step["from"], "code": step["code"], "us": step["seconds"] * 1e6, "shared": step["level"],
+                      "overshoot": step["overshoot"]})
         print(f"model: shared {step['from']} to {step['code']} with {n_share} clocks of {clock * 1e9:.0f} ns: "
               f"{step['seconds'] * 1e6:.3f} us, shared level {step['level']:.4f} V "
               f"(other group {step['other']:.4f} V)")
@@ -349,7 +350,26 @@ def share_model(folder, parameters, n_share=8, clock=100e-9):
 
 def transistor_share(folder, n_share=8, clock=100e-9):
     """The share bench's two steps on the corner's netlist, in the form share_model returns."""
-    raise NotImplementedError("the share bench's rows on transistors")
+    run_deck(folder, "share_fast", "bench/share.sp", {"fast": 1, "nshare": n_share, "clock": clock,
+                                                      "rows": len(SHARE_CODES) - 1})
+    table = measure.read_table(os.path.join(folder, "share.txt"), ["time", "v(clk)", "v(load)", "v(colfar)"])
+    time, column = table["time"], table["v(colfar)"]
+    threshold = 0.5 * max(table["v(load)"])
+    starts = [edge for edge in measure.rising_edges(time, table["v(clk)"], threshold)
+              if measure.value_at(time, table["v(load)"], edge) > threshold]
+    if len(starts) != len(SHARE_CODES) - 1:
+        raise measure.MeasurementError(f"share deck: {len(starts)} loading clock edges, not {len(SHARE_CODES) - 1}")
+    starts = [time[0]] + starts
+    ends = starts[1:] + [time[-1]]
+    steps = []
+    for index in SHARE_STEPS:
+        before, code = SHARE_CODES[index - 1], SHARE_CODES[index]
+        seconds, valid = measure.settling(time, column, starts[index], ends[index], DESIGN[before], DESIGN[code])
+        final, step = measure.value_at(time, column, ends[index]), DESIGN[code] - DESIGN[before]
+        beyond = max((v - final) / step for t, v in zip(time, column) if starts[index] <= t <= ends[index])
+        steps.append({"from": before, "code": code, "seconds": seconds, "valid": valid, "overshoot": max(beyond, 0.0)})
+        print(f"model: transistors shared {before} to {code}: {seconds * 1e6:.3f} us", flush=True)
+    return steps
 
 
 def compare(label, model, spice):
@@ -390,6 +410,11 @@ def main(folder):
     print(f"codes_error_pct = {max(abs(e) for e in errors):.3f}")
     print(f"lp_error_pct = {max(abs(e) for e in results[0][2]):.3f}")
     print(f"fu_fast_khz = {min(parameters['FU_N_FAST'], parameters['FU_P_FAST']) * 1e-3:.2f}")
+
+    # The share bench's two steps, fast range
+    shared = [dict(step, seconds=step["us"] * 1e-6) for step in share_model(folder, parameters)]
+    share_errors = compare("shared", shared, transistor_share(folder))
+    print(f"share_error_pct = {max(abs(e) for e in share_errors):.3f}")
 
 
 def run_command(main, label):

@@ -46,7 +46,9 @@ vn0 n0 0 {vddl*(floor(nshare/1) - 2*floor(nshare/2))}
 
 * Load pulses, and a burst of clocks from each load through its share sequence
 * The clock stops once the channel has connected, because the register does
-* nothing more in a row and each edge costs the run its breakpoints.
+* nothing more in a row and each edge costs the run its breakpoints. Its edges
+* take 4 ns, because with 2 ns edges every run stopped with "timestep too
+* small" 7.4 ns after the first shared load.
 vload load 0 pwl(0 0 {t1-40n} 0 {t1-38n} {vddl} {t1+40n} {vddl} {t1+42n} 0
 + {t2-40n} 0 {t2-38n} {vddl} {t2+40n} {vddl} {t2+42n} 0
 + {t3-40n} 0 {t3-38n} {vddl} {t3+40n} {vddl} {t3+42n} 0
@@ -55,14 +57,14 @@ vload load 0 pwl(0 0 {t1-40n} 0 {t1-38n} {vddl} {t1+40n} {vddl} {t1+42n} 0
 + {t6-40n} 0 {t6-38n} {vddl} {t6+40n} {vddl} {t6+42n} 0
 + {t7-40n} 0 {t7-38n} {vddl} {t7+40n} {vddl} {t7+42n} 0
 + {t8-40n} 0 {t8-38n} {vddl} {t8+40n} {vddl} {t8+42n} 0)
-vclk1 clk c2 pulse(0 {vddl} {t1} 2n 2n {clock/2-2n} {clock} {nshare+3})
-vclk2 c2 c3 pulse(0 {vddl} {t2} 2n 2n {clock/2-2n} {clock} {nshare+3})
-vclk3 c3 c4 pulse(0 {vddl} {t3} 2n 2n {clock/2-2n} {clock} {nshare+3})
-vclk4 c4 c5 pulse(0 {vddl} {t4} 2n 2n {clock/2-2n} {clock} {nshare+3})
-vclk5 c5 c6 pulse(0 {vddl} {t5} 2n 2n {clock/2-2n} {clock} 1)
-vclk6 c6 c7 pulse(0 {vddl} {t6} 2n 2n {clock/2-2n} {clock} 1)
-vclk7 c7 c8 pulse(0 {vddl} {t7} 2n 2n {clock/2-2n} {clock} 1)
-vclk8 c8 0 pulse(0 {vddl} {t8} 2n 2n {clock/2-2n} {clock} {nshare+3})
+vclk1 clk c2 pulse(0 {vddl} {t1} 4n 4n {clock/2-4n} {clock} {nshare+3})
+vclk2 c2 c3 pulse(0 {vddl} {t2} 4n 4n {clock/2-4n} {clock} {nshare+3})
+vclk3 c3 c4 pulse(0 {vddl} {t3} 4n 4n {clock/2-4n} {clock} {nshare+3})
+vclk4 c4 c5 pulse(0 {vddl} {t4} 4n 4n {clock/2-4n} {clock} {nshare+3})
+vclk5 c5 c6 pulse(0 {vddl} {t5} 4n 4n {clock/2-4n} {clock} 1)
+vclk6 c6 c7 pulse(0 {vddl} {t6} 4n 4n {clock/2-4n} {clock} 1)
+vclk7 c7 c8 pulse(0 {vddl} {t7} 4n 4n {clock/2-4n} {clock} 1)
+vclk8 c8 0 pulse(0 {vddl} {t8} 4n 4n {clock/2-4n} {clock} {nshare+3})
 
 * Control register in Icarus
 .model tologic adc_bridge(in_low={0.3*vddl} in_high={0.7*vddl})

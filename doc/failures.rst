@@ -586,3 +586,36 @@ longer caught the fault, and the transistors' settle_fast stayed within its
 20 us (19.19 us at ss_hot). Fix: the project's row model_unity_gain holds the
 model's smallest fast-range unity-gain frequency to the buffer budget's
 100 kHz at ss_hot; the fault gives 31.25 kHz there, and the design 122.4 kHz.
+
+Share bench on the co-simulated register
+----------------------------------------
+
+The share bench runs humlad_ctrl in Icarus through ngspice's d_cosim, with a
+burst of clocks through each share sequence, where the settle bench needs only
+the clock that loads each row. Three things went wrong before it ran.
+
+1. The share phase came out at four or five clocks instead of N_SHARE = 8.
+   The register reached ngspice's digital side through an adc_bridge with the
+   logic's thresholds at 30 and 70 % of VDDL, and the clock passed through the
+   unknown state between them. Icarus counts 0 to X and X to 1 as two rising
+   edges, so the share count ran twice as fast (a bench of the register alone
+   gave 0.4 us and the channel connecting on the same edge as the share
+   ended). Fix: the clock goes through a bridge of its own with one threshold
+   at half of VDDL. The settle and iq benches load once a row, and a second
+   edge with load high loads the same fields again, so they are unchanged.
+2. A run at tt in the fast range took 710 s of CPU. At each change of the
+   register's outputs d_cosim cut ngspice's step so that the output came out
+   after its default delay of 1 ns, and ngspice then took over a thousand
+   steps of a few picoseconds in the microsecond after each load. Fix: the
+   register's outputs follow its clock by 5 ns, as a flip-flop's would, and the
+   load's microsecond took about 40 steps.
+3. With 2 ns clock edges every run stopped with "timestep too small"
+   7.4 ns after the first shared load, on a node of the other channels'
+   select drivers. It stopped at the same place with rshunt at 1e9, with 5 ns
+   edges on the other channels' selects, with a 10 ns register delay (there
+   12.4 ns after the load), with a 100 ns largest step, with Gear of order 2,
+   with the sparse solver in place of KLU, with abstol at 1e-11, with a plain
+   load ahead of the shared one, with the row moved by 1.3 and 2 us, and with
+   the register before its last two changes (runs at tt of the deck up to
+   0.6 us after the first shared load). Fix: the clock's edges take 4 ns, and
+   the same deck then ran on.

@@ -14,8 +14,9 @@ Each reference drives the string through a buffer of its own (two-stage Miller a
  [5 second-stage buffers] -+-- T4, T14, T32, T49, T59                 |
       ^                                                    [6-bit tree mux]
  [bias, fast or low-power] <-- level shifter <-- FAST          ^       |
-                                            SEL0..5 -- level shifters COL --> column
- [humlad_ctrl, 1.2 V logic] --> SEL0..5, FAST
+                              SEL0..4, ENLOW, ENHIGH -- level shifters COL --> column
+ [humlad_ctrl, 1.2 V logic] --> SEL0..4, ENLOW, ENHIGH,            |
+                                SHARE, FAST    SHARE -- share switch +-- CSH
 ```
 
 ## Ports
@@ -25,21 +26,28 @@ Each reference drives the string through a buffer of its own (two-stage Miller a
 | VDD, VSS | supply | 3.0 to 3.6 V | analog supply and ground |
 | VDDL | supply | 1.08 to 1.32 V | logic supply of the level shifter inputs |
 | VIN0 to VIN7 | input | 0.3 to 2.7 V | gamma references, each to a buffer input |
-| SEL0 to SEL5 | input | VDDL logic | tap code of the channel, 0 selects T0 (the highest level) |
+| SEL0 to SEL4 | input | VDDL logic | tap code of the channel within the selected half of the tree |
+| ENLOW, ENHIGH | input | VDDL logic | connect the tree's low half (codes 0 to 31, T0 to T31) or high half (codes 32 to 63) to COL; both low part the channel from its column |
 | FAST | input | VDDL logic | 1 selects the fast range, 0 the low-power range |
+| SHARE | input | VDDL logic | 1 closes the share switch from COL to CSH |
 | COL | output | 0.3 to 2.7 V | channel output to a panel column |
+| CSH | inout | 0.3 to 2.7 V | share line, common to the CSH pins of every channel |
 | T0 to T63 | output | 0.3 to 2.7 V | string taps, to the multiplexers of the other channels |
 
-Drive SEL0 to SEL5 and FAST from the control register humlad_ctrl in the 1.2 V domain. All six select bits then change on one clock edge, and the range changes only at the start of a row.
+Drive SEL0 to SEL4, ENLOW, ENHIGH, SHARE and FAST from the control register humlad_ctrl in the 1.2 V domain. The select bits and the enable of the code's half then change on one clock edge, and the range changes only at the start of a row.
 
 | humlad_ctrl port | Direction | Function |
 |---|---|---|
 | clk | input | row clock, 50 MHz at most |
-| rst_n | input | asynchronous reset, active low: sel = 63 (the lowest level) and fast = 1 |
-| load | input | a rising clk edge with load high copies code and fast_in |
+| rst_n | input | asynchronous reset, active low: sel = 63 (the lowest level) with enable_high set, fast = 1, share = 0 |
+| load | input | a rising clk edge with load high takes code, fast_in, share_in and n_share_in |
 | code[5:0] | input | tap code of the next row |
 | fast_in | input | range of the next row |
-| sel[5:0] | output | to SEL0 to SEL5 |
+| share_in | input | 1 shares the column's charge on CSH before the next row |
+| n_share_in[5:0] | input | share time in clocks (N_SHARE) |
+| sel[4:0] | output | to SEL0 to SEL4 (sel[5] is the code's top bit, carried by the enables) |
+| enable_low, enable_high | output | to ENLOW and ENHIGH |
+| share | output | to SHARE |
 | fast | output | to FAST |
 
 ## Operating conditions
