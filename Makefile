@@ -1,6 +1,8 @@
 # Humlad build
 
 PDK_ROOT ?= /opt/pdk
+# The kit's xschemrc and magicrc read PDK; a shell set up for another kit must not leak in.
+export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := humlad_buf_n humlad_buf_p humlad_bias humlad_ladder humlad_divider humlad_mux2 humlad_lvlshift humlad_tgate
 NETLISTS := $(CELLS:%=build/%.spice)

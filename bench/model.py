@@ -3,12 +3,18 @@
 
 Takes the model's parameters from block simulations at the corner, then runs the same
 rows on the model in Icarus and on the transistors in ngspice, in both ranges, and
-prints how far the model's settling lies from the transistors'.
+prints how far the model's settling lies from the transistors'. It also runs the share
+bench's deck, prints its figures, and holds the model's share phase to its two steps.
+
+With the argument loop it runs only the buffers' fast-range loop deck and prints the
+smallest unity-gain frequency, the model's block figure that the loop bench holds to
+the buffer budget.
 """
 
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -16,6 +22,9 @@ ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import code_rows  # noqa: E402
 import humlad_measure as measure  # noqa: E402
+
+sys.path.insert(0, os.path.join(ROOT, "bench"))
+import share_post  # noqa: E402
 
 MODEL_FILES = ["model/humlad_model.sv", "bench/model/rows_tb.sv"]
 MODEL_TOP = "humlad_model_rows"
@@ -38,10 +47,12 @@ FIRST_ROW = 15e-6
 ROW = {1: 20e-6, 0: 27e-6}
 RANGES = {1: "fast", 0: "low_power"}
 
-# Rows of the share bench: group A (the drawn channel and 65 columns) steps 63 to 26 and
-# 0 to 37 while group B (66 columns) takes the mirror code 63 - code, every row shared
-SHARE_CODES = [63, 63, 26, 0, 37]
-SHARE_STEPS = (2, 4)
+# Rows of the share deck's fast range: group A (the drawn channel and 65 columns) takes
+# these codes, group B (66 columns) the mirror code 63 - code, with a share where SHARE_ON
+# says; rows 3 and 7 are the specification's two steps
+SHARE_CODES = [63, 63, 0, 37, 63, 0, 63, 26]
+SHARE_ON = [0, 1, 0, 1, 0, 1, 0, 1]
+SHARE_STEPS = (7, 3)
 SHARE_OTHER = 66
 
 # Dips of the output-stage deck: the step's currents, and the two times after it
@@ -334,7 +345,7 @@ def share_model(folder, parameters, n_share=8, clock=100e-9):
     Returns each step as from, code, its settling time in us from the load edge and
     the drawn column's level at the end of the share phase (V).
     """
-    rows = [(code, 63 - code, int(n > 0), n_share, clock) for n, code in enumerate(SHARE_CODES)]
+    rows = [(code, 63 - code, share, n_share, clock) for code, share in zip(SHARE_CODES, SHARE_ON)]
     found = model_share_rows(folder, "share_model", dict(parameters, NCOL_OTHER=SHARE_OTHER), 1, rows,
                              FIRST_ROW, ROW[1])
     steps = []
@@ -349,26 +360,30 @@ def share_model(folder, parameters, n_share=8, clock=100e-9):
 
 
 def transistor_share(folder, n_share=8, clock=100e-9):
-    """The share bench's two steps on the corner's netlist, in the form share_model returns."""
-    run_deck(folder, "share_fast", "bench/share.sp", {"fast": 1, "nshare": n_share, "clock": clock,
-                                                      "rows": len(SHARE_CODES) - 1})
-    table = measure.read_table(os.path.join(folder, "share.txt"), ["time", "v(clk)", "v(load)", "v(colfar)"])
+    """The share bench on the corner's netlist: its figures, and its two fast-range steps in the form share_model returns.
+
+    The share deck runs here, once a corner, so that its one power-up serves both the
+    share rows and the model's comparison.
+    """
+    sub = os.path.join(folder, "share")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    run_deck(sub, "share", "bench/share.sp", {"nshare": n_share, "clock": clock})
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"model: the share deck took {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.0f} s "
+          f"of CPU", flush=True)
+    figures = share_post.measure_share(sub)
+    share_post.report(figures, prefix="share_")
+    table = measure.read_table(os.path.join(sub, "share.txt"), ["time", "v(clk)", "v(load)", "v(colfar)"])
     time, column = table["time"], table["v(colfar)"]
-    threshold = 0.5 * max(table["v(load)"])
-    starts = [edge for edge in measure.rising_edges(time, table["v(clk)"], threshold)
-              if measure.value_at(time, table["v(load)"], edge) > threshold]
-    if len(starts) != len(SHARE_CODES) - 1:
-        raise measure.MeasurementError(f"share deck: {len(starts)} loading clock edges, not {len(SHARE_CODES) - 1}")
-    starts = [time[0]] + starts
+    starts = share_post.row_starts(time, table["v(clk)"], table["v(load)"], max(table["v(load)"]))
     ends = starts[1:] + [time[-1]]
     steps = []
-    for index in SHARE_STEPS:
-        before, code = SHARE_CODES[index - 1], SHARE_CODES[index]
-        seconds, valid = measure.settling(time, column, starts[index], ends[index], DESIGN[before], DESIGN[code])
+    for (before, code, seconds), index in zip(figures["steps_fast"], SHARE_STEPS):
+        if (SHARE_CODES[index - 1], SHARE_CODES[index]) != (before, code):
+            raise measure.MeasurementError(f"share deck row {index} runs {before} to {code}, not the model's")
         final, step = measure.value_at(time, column, ends[index]), DESIGN[code] - DESIGN[before]
         beyond = max((v - final) / step for t, v in zip(time, column) if starts[index] <= t <= ends[index])
-        steps.append({"from": before, "code": code, "seconds": seconds, "valid": valid, "overshoot": max(beyond, 0.0)})
-        print(f"model: transistors shared {before} to {code}: {seconds * 1e6:.3f} us", flush=True)
+        steps.append({"from": before, "code": code, "seconds": seconds, "valid": True, "overshoot": max(beyond, 0.0)})
     return steps
 
 
@@ -429,5 +444,20 @@ def run_command(main, label):
         sys.exit(1)
 
 
+def loop_main(folder):
+    """The buffers' fast-range unity-gain frequency alone."""
+    log = run_deck(os.path.join(folder, "loop_fast"), "loop", "bench/model/loop.sp", {"fast": 1})
+    unity = {kind: figure(log, f"fu_{kind}") for kind in ("n", "p")}
+    print(f"model: fast range unity gain at {unity['n'] * 1e-3:.1f} kHz (N-input) and {unity['p'] * 1e-3:.1f} kHz "
+          f"(P-input), unloaded")
+    print(f"fu_fast_khz = {min(unity.values()) * 1e-3:.2f}")
+
+
 if __name__ == "__main__":
-    run_command(main, "model")
+    if sys.argv[1:] == ["loop"]:
+        run_command(loop_main, "loop")
+    elif sys.argv[1:]:
+        print(f"model: unknown arguments {' '.join(sys.argv[1:])}", file=sys.stderr)
+        sys.exit(2)
+    else:
+        run_command(main, "model")

@@ -1,9 +1,12 @@
-* Humlad share bench: two column groups of opposite sense, rows with and without sharing
+* Humlad share bench: two column groups of opposite sense, rows with and without sharing,
+* in the fast range and then in the low-power range, from one power-up
 
-.param fast=1 nshare=8 ncol=132 rows=8
-.param row={fast > 0.5 ? 22u : 30u} clock=100n
-.param t1={row} t2={t1+row} t3={t2+row} t4={t3+row} t5={t4+row} t6={t5+row} t7={t6+row} t8={t7+row}
-.param tend={t1+rows*row}
+.param nshare=8 ncol=132 rows=14
+.param rowf=22u rowl=30u clock=100n
+.param t1={rowf} t2={t1+rowf} t3={t2+rowf} t4={t3+rowf} t5={t4+rowf} t6={t5+rowf} t7={t6+rowf}
++ t8={t7+rowf} t9={t8+rowl} t10={t9+rowl} t11={t10+rowl} t12={t11+rowl} t13={t12+rowl}
++ t14={t13+rowl}
+.param tend={rows < 8 ? t1 + rows*rowf : t8 + (rows - 7)*rowl}
 
 .include $ROOT/spice/humlad_mux.spice
 .include $ROOT/spice/humlad_core.spice
@@ -17,21 +20,32 @@ vddl vddl 0 {vddl}
 * References
 .include $ROOT/bench/references.spice
 
-* Rows of group A, each loaded 200 ns ahead of its clock edge
-* Row 0 is code 63 from reset. Rows 2 and 4 are the specification's two steps,
-* so that a run of rows=4 holds both.
-* row   0   1   2   3   4   5   6   7   8
-* code  63  63  26  0   37  63  0   63  0
-* SHARE -   1   1   1   1   0   0   0   1
+* Rows of group A, each loaded 200 ns ahead of its clock edge; group B takes 63 - code
+* Row 0 is code 63 from reset. Rows 1 to 7 run in the fast range, 8 to 14 in the
+* low-power range, whose first row takes the range with a step of no share.
+* row    0  1  2  3  4  5  6  7 |  8  9 10 11 12 13 14
+* code  63 63  0 37 63  0 63 26 | 63  0 37 63  0 63 26
+* SHARE  -  1  0  1  0  1  0  1 |  0  0  1  0  1  0  1
+* FAST   1  1  1  1  1  1  1  1 |  0  0  0  0  0  0  0
+* Rows 3 and 7 (10 and 14) are the specification's two steps with a share. Row 1
+* keeps the code with a share (the cost of sharing where no polarity flips), and rows
+* 2 and 5 (9 and 12) flip at full swing from 63 to 0 without and with a share (the
+* saving). The model bench compares its model with rows 0 to 7.
 * Codes 26 and 37 split into bits 4, 3, 1 (bitx: 1 for 26) and bits 5, 2, 0 (bity: 1 for 37).
 vrst rst 0 pwl(0 {vddl} 100n {vddl} 102n 0 300n 0 302n {vddl})
-vbitx bitx 0 pwl(0 {vddl} {t3-200n} {vddl} {t3-198n} 0 {t5-200n} 0 {t5-198n} {vddl} {t6-200n} {vddl}
-+ {t6-198n} 0 {t7-200n} 0 {t7-198n} {vddl} {t8-200n} {vddl} {t8-198n} 0)
-vbity bity 0 pwl(0 {vddl} {t2-200n} {vddl} {t2-198n} 0 {t4-200n} 0 {t4-198n} {vddl} {t6-200n} {vddl}
-+ {t6-198n} 0 {t7-200n} 0 {t7-198n} {vddl} {t8-200n} {vddl} {t8-198n} 0)
-vsharein sharein 0 pwl(0 0 {t1-200n} 0 {t1-198n} {vddl} {t5-200n} {vddl} {t5-198n} 0 {t8-200n} 0
-+ {t8-198n} {vddl})
-vfastin fastin 0 {fast*vddl}
+vbitx bitx 0 pwl(0 {vddl} {t2-200n} {vddl} {t2-198n} 0 {t4-200n} 0 {t4-198n} {vddl}
++ {t5-200n} {vddl} {t5-198n} 0 {t6-200n} 0 {t6-198n} {vddl} {t9-200n} {vddl} {t9-198n} 0
++ {t11-200n} 0 {t11-198n} {vddl} {t12-200n} {vddl} {t12-198n} 0 {t13-200n} 0 {t13-198n} {vddl})
+vbity bity 0 pwl(0 {vddl} {t2-200n} {vddl} {t2-198n} 0 {t3-200n} 0 {t3-198n} {vddl}
++ {t5-200n} {vddl} {t5-198n} 0 {t6-200n} 0 {t6-198n} {vddl} {t7-200n} {vddl} {t7-198n} 0
++ {t8-200n} 0 {t8-198n} {vddl} {t9-200n} {vddl} {t9-198n} 0 {t10-200n} 0 {t10-198n} {vddl}
++ {t12-200n} {vddl} {t12-198n} 0 {t13-200n} 0 {t13-198n} {vddl} {t14-200n} {vddl} {t14-198n} 0)
+vsharein sharein 0 pwl(0 0 {t1-200n} 0 {t1-198n} {vddl} {t2-200n} {vddl} {t2-198n} 0
++ {t3-200n} 0 {t3-198n} {vddl} {t4-200n} {vddl} {t4-198n} 0 {t5-200n} 0 {t5-198n} {vddl}
++ {t6-200n} {vddl} {t6-198n} 0 {t7-200n} 0 {t7-198n} {vddl} {t8-200n} {vddl} {t8-198n} 0
++ {t10-200n} 0 {t10-198n} {vddl} {t11-200n} {vddl} {t11-198n} 0 {t12-200n} 0 {t12-198n} {vddl}
++ {t13-200n} {vddl} {t13-198n} 0 {t14-200n} 0 {t14-198n} {vddl})
+vfastin fastin 0 pwl(0 {vddl} {t8-200n} {vddl} {t8-198n} 0)
 
 * Share length in clocks
 * Eight clocks of 100 ns are about six time constants of a column's slowest mode
@@ -56,22 +70,38 @@ vload load 0 pwl(0 0 {t1-40n} 0 {t1-38n} {vddl} {t1+40n} {vddl} {t1+42n} 0
 + {t5-40n} 0 {t5-38n} {vddl} {t5+40n} {vddl} {t5+42n} 0
 + {t6-40n} 0 {t6-38n} {vddl} {t6+40n} {vddl} {t6+42n} 0
 + {t7-40n} 0 {t7-38n} {vddl} {t7+40n} {vddl} {t7+42n} 0
-+ {t8-40n} 0 {t8-38n} {vddl} {t8+40n} {vddl} {t8+42n} 0)
++ {t8-40n} 0 {t8-38n} {vddl} {t8+40n} {vddl} {t8+42n} 0
++ {t9-40n} 0 {t9-38n} {vddl} {t9+40n} {vddl} {t9+42n} 0
++ {t10-40n} 0 {t10-38n} {vddl} {t10+40n} {vddl} {t10+42n} 0
++ {t11-40n} 0 {t11-38n} {vddl} {t11+40n} {vddl} {t11+42n} 0
++ {t12-40n} 0 {t12-38n} {vddl} {t12+40n} {vddl} {t12+42n} 0
++ {t13-40n} 0 {t13-38n} {vddl} {t13+40n} {vddl} {t13+42n} 0
++ {t14-40n} 0 {t14-38n} {vddl} {t14+40n} {vddl} {t14+42n} 0)
 vclk1 clk c2 pulse(0 {vddl} {t1} 4n 4n {clock/2-4n} {clock} {nshare+3})
-vclk2 c2 c3 pulse(0 {vddl} {t2} 4n 4n {clock/2-4n} {clock} {nshare+3})
+vclk2 c2 c3 pulse(0 {vddl} {t2} 4n 4n {clock/2-4n} {clock} 1)
 vclk3 c3 c4 pulse(0 {vddl} {t3} 4n 4n {clock/2-4n} {clock} {nshare+3})
-vclk4 c4 c5 pulse(0 {vddl} {t4} 4n 4n {clock/2-4n} {clock} {nshare+3})
-vclk5 c5 c6 pulse(0 {vddl} {t5} 4n 4n {clock/2-4n} {clock} 1)
+vclk4 c4 c5 pulse(0 {vddl} {t4} 4n 4n {clock/2-4n} {clock} 1)
+vclk5 c5 c6 pulse(0 {vddl} {t5} 4n 4n {clock/2-4n} {clock} {nshare+3})
 vclk6 c6 c7 pulse(0 {vddl} {t6} 4n 4n {clock/2-4n} {clock} 1)
-vclk7 c7 c8 pulse(0 {vddl} {t7} 4n 4n {clock/2-4n} {clock} 1)
-vclk8 c8 0 pulse(0 {vddl} {t8} 4n 4n {clock/2-4n} {clock} {nshare+3})
+vclk7 c7 c8 pulse(0 {vddl} {t7} 4n 4n {clock/2-4n} {clock} {nshare+3})
+vclk8 c8 c9 pulse(0 {vddl} {t8} 4n 4n {clock/2-4n} {clock} 1)
+vclk9 c9 c10 pulse(0 {vddl} {t9} 4n 4n {clock/2-4n} {clock} 1)
+vclk10 c10 c11 pulse(0 {vddl} {t10} 4n 4n {clock/2-4n} {clock} {nshare+3})
+vclk11 c11 c12 pulse(0 {vddl} {t11} 4n 4n {clock/2-4n} {clock} 1)
+vclk12 c12 c13 pulse(0 {vddl} {t12} 4n 4n {clock/2-4n} {clock} {nshare+3})
+vclk13 c13 c14 pulse(0 {vddl} {t13} 4n 4n {clock/2-4n} {clock} 1)
+vclk14 c14 0 pulse(0 {vddl} {t14} 4n 4n {clock/2-4n} {clock} {nshare+3})
 
 * Control register in Icarus
 .model tologic adc_bridge(in_low={0.3*vddl} in_high={0.7*vddl})
 .model toclock adc_bridge(in_low={0.5*vddl} in_high={0.5*vddl})
 .model tovddl dac_bridge(out_low=0 out_high={vddl} out_undef=0 t_rise=2n t_fall=2n)
 .model tovdd dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=2n t_fall=2n)
-.model tovddinv dac_bridge(out_low={vdd} out_high=0 out_undef={vdd} t_rise=2n t_fall=2n)
+.model tovddb dac_bridge(out_low=0 out_high={vdd} out_undef={vdd} t_rise=2n t_fall=2n)
+* The other channels' complements come through digital gates, each true bit through a
+* buffer of the same delay, so that every bridge ramps from one level to the other
+.model same d_buffer(rise_delay=1p fall_delay=1p)
+.model invert d_inverter(rise_delay=1p fall_delay=1p)
 * Let the register's outputs follow its clock by 5 ns, as a flip-flop's would.
 * At the default 1 ns ngspice cuts its step at every output change down to
 * picoseconds, and a run took ten times as long.
@@ -108,9 +138,24 @@ xcol col colfar 0 column_line
 xcsh csh 0 cparasitic c=2p
 
 * Select drivers of the other channels
-aosel [denlow denhigh dshare ds4 ds3 ds2 ds1 ds0] [oeld oehd oshd os4d os3d os2d os1d os0d] tovdd
-aoselb [denlow denhigh dshare ds4 ds3 ds2 ds1 ds0] [oelbd oehbd oshbd os4bd os3bd os2bd os1bd os0bd]
-+ tovddinv
+atrueel denlow trueel same
+anotel denlow notel invert
+atrueeh denhigh trueeh same
+anoteh denhigh noteh invert
+atruesh dshare truesh same
+anotsh dshare notsh invert
+atrues4 ds4 trues4 same
+anots4 ds4 nots4 invert
+atrues3 ds3 trues3 same
+anots3 ds3 nots3 invert
+atrues2 ds2 trues2 same
+anots2 ds2 nots2 invert
+atrues1 ds1 trues1 same
+anots1 ds1 nots1 invert
+atrues0 ds0 trues0 same
+anots0 ds0 nots0 invert
+aosel [trueel trueeh truesh trues4 trues3 trues2 trues1 trues0] [oeld oehd oshd os4d os3d os2d os1d os0d] tovdd
+aoselb [notel noteh notsh nots4 nots3 nots2 nots1 nots0] [oelbd oehbd oshbd os4bd os3bd os2bd os1bd os0bd] tovddb
 ros0 os0d os0 100
 ros0b os0bd os0b 100
 ros1 os1d os1 100
@@ -144,8 +189,15 @@ xgroupb t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t2
 xbcol bcol bcolfar 0 others_line count=66
 xbshare bcol csh osh oshb vdd 0 others_tgate count=66
 
-.options reltol=1e-4 method=gear klu rshunt=1e12
-.tran 20n {tend} 0 200n
+* reltol 1e-3, ngspice's default, where the settle bench takes 1e-4, the trapezoidal
+* rule, and a largest step of 500 ns where the settle bench takes 200 ns: every row here
+* switches 132 columns through the register's sequence, and at the settle bench's settings
+* the deck took 12 minutes at tt for 22,158 steps, against 5.6 minutes for 8,967 steps
+* here. At tt against that run, ts_fast_us 3.5239 against
+* 3.5185, ts_lp_us 6.9815 against 6.9789, saving_pct 57.95 against 57.96, cost_nc 1.8067
+* against 1.8018, level_error_mv 0.4064 in both.
+.options reltol=1e-3 method=trap klu rshunt=1e12
+.tran 20n {tend} 0 500n
 .control
 save v(clk) v(load) v(share) v(colfar) v(col) v(bcolfar) v(csh) i(vdd)
 

@@ -8,19 +8,28 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import humlad_measure as measure
 
 # Group A's code and the share bit of each row, as the deck loads them; row 0 is
-# the state from reset
-CODES = [63, 63, 26, 0, 37, 63, 0, 63, 0]
-SHARED = [False, True, True, True, True, False, False, False, True]
-# Rows of the specification's two steps, the flipping row with and without sharing,
-# and the row on which no polarity flips
-STEPS = (2, 4)
-SAVING_ON, SAVING_OFF = 8, 6
+# the state from reset. Rows 0 to 7 run in the fast range, rows 8 to 14 in the
+# low-power range.
+CODES = [63, 63, 0, 37, 63, 0, 63, 26, 63, 0, 37, 63, 0, 63, 26]
+SHARED = [False, True, False, True, False, True, False, True,
+          False, False, True, False, True, False, True]
+RANGES = {
+    # the specification's two steps, the flipping row with and without sharing, the
+    # first measured row
+    "fast": {"steps": (7, 3), "saving": (5, 2), "first": 1},
+    "lp": {"steps": (14, 10), "saving": (12, 9), "first": 9},
+}
+# The row on which no polarity flips, shared, in the fast range. The same row
+# without a share moves no column and draws nothing above the quiescent current.
 STATIC = 1
 # Supply current before a row, taken over the last part of the row before it
 QUIESCENT_WINDOW = 2e-6
 THRESHOLD = 0.5
 SETTLED = ["v(colfar)", "v(bcolfar)"]
 DRIFT_SHARE = 0.1
+# The shared levels are read this long before the share output falls, ahead of the
+# switches' own turn-off charge on the 2 pF share line
+BEFORE_SHARE_END = 20e-9
 COLUMNS = ["time", "v(clk)", "v(load)", "v(share)", "v(colfar)", "v(col)", "v(bcolfar)", "v(csh)", "i(vdd)"]
 
 
@@ -38,7 +47,8 @@ def row_starts(time, clock, load, vddl):
     return [time[0]] + starts
 
 
-def main(folder):
+def measure_share(folder):
+    """The share run's figures, with each range's steps as (from, code, seconds)."""
     table = measure.read_table(os.path.join(folder, "share.txt"), COLUMNS)
     time = table["time"]
     column, others = table["v(colfar)"], table["v(bcolfar)"]
@@ -50,11 +60,16 @@ def main(folder):
     ends = starts[1:] + [time[-1]]
     share_ends = measure.rising_edges(time, [-value for value in table["v(share)"]], -THRESHOLD * vddl)
 
-    # Hold the state before the first measured row, as the settle bench does
-    limit = DRIFT_SHARE * measure.SETTLE_BAND * min(abs(design[CODES[row]] - design[CODES[row - 1]]) for row in STEPS)
-    before = {name: [value for t, value in zip(time, table[name]) if t <= starts[1]] for name in ["time"] + SETTLED}
-    _, drift, moving = measure.settled_state(before, SETTLED, limit=limit)
-    print(f"drift over the 10 us before row 1: {drift * 1e6:.3f} uV on {moving} (at most {limit * 1e6:.0f} uV)")
+    # Hold the state before each range's first measured row, as the settle bench does
+    for name, plan in RANGES.items():
+        first = plan["first"]
+        limit = DRIFT_SHARE * measure.SETTLE_BAND * min(abs(design[CODES[row]] - design[CODES[row - 1]])
+                                                        for row in plan["steps"])
+        before = {key: [value for t, value in zip(time, table[key]) if t <= starts[first]]
+                  for key in ["time"] + SETTLED}
+        _, drift, moving = measure.settled_state(before, SETTLED, limit=limit)
+        print(f"{name}: drift over the 10 us before row {first}: {drift * 1e6:.3f} uV on {moving} "
+              f"(at most {limit * 1e6:.0f} uV)")
 
     # Judge both groups' far ends against their design voltages at each row end
     errors = []
@@ -67,41 +82,64 @@ def main(folder):
               f"({error_a * 1e3:+.2f} mV), group B {level_b:.5f} V ({error_b * 1e3:+.2f} mV)")
 
         # Print the shared level next to the groups' mean
+        ended = [edge for edge in share_ends if starts[row] < edge < ends[row]]
+        if len(ended) != int(SHARED[row]):
+            raise measure.MeasurementError(f"row {row}: {len(ended)} ends of the share phase, not {int(SHARED[row])}")
         if SHARED[row]:
-            ended = [edge for edge in share_ends if starts[row] < edge < ends[row]]
-            if len(ended) != 1:
-                raise measure.MeasurementError(f"row {row}: {len(ended)} ends of the share phase, not one")
+            read = ended[0] - BEFORE_SHARE_END
             mean = 0.5 * (measure.value_at(time, column, starts[row]) + measure.value_at(time, others, starts[row]))
-            print(f"row {row}: share ends {(ended[0] - starts[row]) * 1e6:.2f} us into the row, column "
-                  f"{measure.value_at(time, column, ended[0]):.4f} V, group B {measure.value_at(time, others, ended[0]):.4f} V, "
-                  f"share line {measure.value_at(time, table['v(csh)'], ended[0]):.4f} V, groups' mean {mean:.4f} V")
+            print(f"row {row}: share ends {(ended[0] - starts[row]) * 1e6:.2f} us into the row; 20 ns before, column "
+                  f"{measure.value_at(time, column, read):.4f} V, group B {measure.value_at(time, others, read):.4f} V, "
+                  f"share line {measure.value_at(time, table['v(csh)'], read):.4f} V, groups' mean {mean:.4f} V")
     level_error = max(abs(error) for error in errors)
-
-    # Time the two steps from the clock edge that starts the row
-    times = []
-    for row in STEPS:
-        seconds, valid = measure.settling(time, column, starts[row], ends[row], design[CODES[row - 1]], design[CODES[row]])
-        if not valid:
-            raise measure.MeasurementError(f"row {row}: column not settled to code {CODES[row]} within the row")
-        times.append(seconds)
-        print(f"row {row} code {CODES[row - 1]} to {CODES[row]}: settling {seconds * 1e6:.3f} us")
 
     # Take each row's supply charge above the current that ended the row before it
     def charge(row):
         quiescent = measure.mean(time, supply, starts[row] - QUIESCENT_WINDOW, starts[row])
         return measure.integral(time, supply, starts[row], ends[row]) - quiescent * (ends[row] - starts[row])
 
-    shared, unshared, static = charge(SAVING_ON), charge(SAVING_OFF), charge(STATIC)
-    if unshared <= 0:
-        raise measure.MeasurementError(f"the flipping row without sharing drew {unshared * 1e9:.3f} nC above quiescent")
-    saving = 1 - shared / unshared
-    print(f"flipping row: {unshared * 1e9:.3f} nC without sharing, {shared * 1e9:.3f} nC with it")
-    print(f"row with no flip, shared: {static * 1e9:.3f} nC above quiescent")
+    figures = {"level_error_mv": level_error * 1e3}
+    for name, plan in RANGES.items():
+        # Time the two steps from the clock edge that starts the row
+        times = []
+        steps = []
+        for row in plan["steps"]:
+            seconds, valid = measure.settling(time, column, starts[row], ends[row], design[CODES[row - 1]],
+                                              design[CODES[row]])
+            if not valid:
+                raise measure.MeasurementError(f"row {row}: column not settled to code {CODES[row]} within the row")
+            times.append(seconds)
+            steps.append((CODES[row - 1], CODES[row], seconds))
+            print(f"{name}: row {row} code {CODES[row - 1]} to {CODES[row]}: settling {seconds * 1e6:.3f} us")
+        figures[f"ts_{name}_us"] = max(times) * 1e6
+        figures[f"steps_{name}"] = steps
 
-    print(f"ts_us = {max(times) * 1e6:.4f}")
-    print(f"level_error_mv = {level_error * 1e3:.4f}")
-    print(f"saving_pct = {saving * 100:.2f}")
-    print(f"cost_nc = {static * 1e9:.4f}")
+        shared_row, unshared_row = plan["saving"]
+        shared, unshared = charge(shared_row), charge(unshared_row)
+        if unshared <= 0:
+            raise measure.MeasurementError(f"row {unshared_row}: the flipping row without sharing drew "
+                                           f"{unshared * 1e9:.3f} nC above quiescent")
+        saving = 1 - shared / unshared
+        print(f"{name}: flipping row {unshared * 1e9:.3f} nC without sharing (row {unshared_row}), "
+              f"{shared * 1e9:.3f} nC with it (row {shared_row})")
+        figures[f"saving_{name}_pct"] = saving * 100
+
+    static = charge(STATIC)
+    print(f"fast: row {STATIC} with no flip, shared: {static * 1e9:.3f} nC above quiescent")
+    figures["cost_nc"] = static * 1e9
+    figures["saving_pct"] = min(figures["saving_fast_pct"], figures["saving_lp_pct"])
+    return figures
+
+
+def report(figures, prefix=""):
+    """Print the figures as the sign-off reads them."""
+    for name, form in [("ts_fast_us", ".4f"), ("ts_lp_us", ".4f"), ("saving_fast_pct", ".2f"), ("saving_lp_pct", ".2f"),
+                       ("saving_pct", ".2f"), ("level_error_mv", ".4f"), ("cost_nc", ".4f")]:
+        print(f"{prefix}{name} = {figures[name]:{form}}")
+
+
+def main(folder):
+    report(measure_share(folder))
 
 
 if __name__ == "__main__":

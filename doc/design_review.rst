@@ -296,3 +296,37 @@ the plan beyond the specification also set a CPU budget for each later step
      - Stated in the datasheet. The row-start boost (step 6 of the plan) is
        to be sized against the slowest code as well as the two steps.
      - doc/codes.rst.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The plan for the steps beyond the specification (charge sharing, boost and
+standby) was reviewed before they were built. This table keeps the finding
+that bears on charge sharing; the others come with the steps they concern.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - Sharing on every row in column inversion: each column keeps its
+       polarity for a frame, so on a static image with the groups on T0 and
+       T63 each column moves 1.2 V to the mean and back every row, and VDD
+       supplies 66 x 20 pF x 1.2 V = 1.58 nC a row (79 uA at 20 us rows) that
+       it would not supply without sharing. A pattern that swaps the groups'
+       sense every row is dot inversion, not column inversion.
+     - major
+     - Sharing pays only where a column's polarity flips and neighbouring
+       columns have opposite sense (dot inversion, or the first row of a
+       frame in column inversion). SHARE is a field of humlad_ctrl loaded
+       with every row, so that the timing controller sets it only there, and
+       the datasheet states both the saving and the cost.
+     - Rows share_saving (a full-swing flip of both groups with and without
+       a share, both ranges) and the figure share_cost (a row on which no
+       polarity flips, with a share), both from the share deck at every
+       corner in the model bench; the datasheet's Charge sharing section.

@@ -619,3 +619,65 @@ the clock that loads each row. Three things went wrong before it ran.
    the register before its last two changes (runs at tt of the deck up to
    0.6 us after the first shared load). Fix: the clock's edges take 4 ns, and
    the same deck then ran on.
+4. The share bench overran its 10 CPU minutes by far. A run of one range at
+   one corner, as the settle bench runs its deck (reltol 1e-4, Gear, a
+   largest step of 200 ns), took 7.6 CPU minutes at tt in the fast range, so
+   the eight runs of four corners and two ranges would have taken about an
+   hour. Each load switches the select lines of 132 columns in three trees
+   (the drawn channel and the two lumped groups), and ngspice took 300 to
+   600 steps of a few picoseconds after each such edge, at about 30 ms a
+   step on the bench's 10,521 equations; without the two lumped trees a step
+   took 3.7 ms of device evaluation against 6.5 ms. Three attempts:
+
+   a. The operating point from nodesets, of the taps bench or of the share
+      deck's own settled state, or with the register's bridges giving their
+      reset values before the reset: Newton failed every time and gmin
+      stepping took as long as the 60 us power-up (about 45 s at tt).
+      The register's outputs are zero, not unknown, during ngspice's
+      operating point. Kept out.
+   b. One deck for both ranges (eight rows in the fast range, then eight in
+      the low-power range, one power-up), the specification's two steps
+      first, and the other channels' complements through digital inverters
+      so that every bridge ramps: 12 minutes at tt at the settle bench's
+      settings (wall time, with other runs beside it), 6.7 CPU minutes at
+      reltol 1e-3 with Gear.
+   c. The trapezoidal rule and a largest step of 500 ns at reltol 1e-3:
+      5.6 minutes at tt (8,967 steps against 22,158 at the settle bench's
+      settings), with the figures within 0.4 % of those settings' run
+      (ts_fast_us 3.5239 against 3.5185, ts_lp_us 6.9815 against 6.9789,
+      saving_pct 57.95 against 57.96, cost_nc 1.8067 against 1.8018). Kept,
+      and the deck runs once a corner inside the model bench, whose share
+      comparison it also serves, so that the model bench does not power up a
+      share deck of its own. The planted Miller fault's row, model_unity_gain,
+      moved to a loop bench of one deck, so that the fault no longer runs the
+      whole model bench. The share deck still costs about 22 CPU minutes over
+      the four corners against the 10 planned (doc/verification.rst gives the
+      run's figure).
+
+Model bench's rows deck with the channel's enables
+---------------------------------------------------
+
+After the tree's last level became two gates with enables, the model bench's
+rows deck stopped at tt with "timestep too small" on ENLOW at the first row's
+edge (17 us). ENLOW came from a bridge with its levels swapped (out_low at
+VDDL, out_high at 0), which steps at once instead of ramping over its 2 ns,
+into the level shifter's input. Fix: each complement comes from a digital
+inverter through an ordinary bridge, and each true bit through a buffer of
+the same delay; the deck ran at tt with model_agree at 0.856 % against 0.9 %
+before the change.
+
+Model of the share phase against the share bench
+------------------------------------------------
+
+Attempt 1 (``signoff sim signoff/humlad.toml model --corner tt`` on the
+share deck's first four rows): the model gives 3.36 us on the shared step
+from 63 to T26 against 3.49 us on transistors (-3.7 %), but 5.27 us on the
+shared step from 0 to T37 against 3.35 us (+57.5 %). Both groups meet within
+5 mV of their mean in both, as on transistors, and the channel connects at
+the same clock. After it connects, the model's column falls 2.8 mV below
+T37 and comes back over microseconds, which touches the band of 0.2 % of the
+design step (2.7 mV) until 5.27 us; the transistors' column stays inside it
+from 3.35 us. The small step that remains after a share (0.15 V) leaves the
+figure to the drive points' small-signal recovery, which the model misses
+at the drive-point codes for the same reason (Model at every code).
+model_share_agree stays pending with its figures.

@@ -17,7 +17,8 @@ signoff/pending.
      - every row of the specification at the four corners, on the whole
        macro with humlad_buf_n, humlad_buf_p and humlad_bias from their
        extracted layouts and the other cells from their schematics, the
-       logic bench, the flow of humlad_ctrl and three planted faults
+       project's own rows of the model and of charge sharing, the logic
+       bench, the flow of humlad_ctrl and four planted faults
    * - signoff/humlad_drawn.toml
      - analog
      - DRC, LVS and extraction of the three drawn cells, one follower row
@@ -66,6 +67,12 @@ note always means one of the checked power-ups below.
        measured row's 0.2 % band (265 uV) over the 10 us before that row.
        iq has no check of its own: it runs at tt only, where gmin stepping
        converges and the power-up has not been needed
+   * - share deck (in the model bench)
+     - as the settle bench: Newton, gmin and source stepping, else a
+       power-up of 60 us
+     - both groups' far ends move by at most a tenth of the first measured
+       row's 0.2 % band (265 uV) over the 10 us before the first row of each
+       range
    * - follower
      - one power-up of 60 us ramped over 10 us and 20 us of transient. The
        deck is then loaded again with every node's settled voltage as a
@@ -104,10 +111,15 @@ fault counts as caught when that row fails on the copy and passes without it.
    * - ctrl_range_without_load
      - humlad_ctrl copies fast_in at every clock edge, load or not
      - logic_bench, 97,234 failures
+   * - share_overlap
+     - humlad_ctrl leaves the enables alone on a load with share_in, so a
+       connected channel stays on its old code through the share pulse (no
+       break-before-make)
+     - logic_bench, 5,844 failures
    * - miller_cap_4x
      - both Miller capacitors of humlad_buf_p 110 um square instead of 55 um,
        in its schematic and its layout script
-     - model_unity_gain, at ss_hot, where the PMOS-input buffer's unity-gain
+     - model_unity_gain of the loop bench, at ss_hot, where the PMOS-input buffer's unity-gain
        frequency falls to about a quarter (31 kHz at ss_hot, 42 kHz at tt). The model follows
        the slower transistors (2.7 % at tt and 2.3 % at ss_hot on the settle
        bench's steps, in runs of the model bench on a patched copy), so

@@ -576,11 +576,12 @@ class Integral(unittest.TestCase):
             measure.integral([0.0, 1.0], [1.0, 1.0], 0.5, 2.0)
 
 
-SHARE_ROW = 22e-6
+SHARE_ROWS = [22e-6] * 8 + [30e-6] * 7
 SHARE_CLOCK = 100e-9
 SHARE_CLOCKS = 8
-SHARE_CODES = [63, 63, 26, 0, 37, 63, 0, 63, 0]
-SHARE_ON = [False, True, True, True, True, False, False, False, True]
+SHARE_CODES = [63, 63, 0, 37, 63, 0, 63, 26, 63, 0, 37, 63, 0, 63, 26]
+SHARE_ON = [False, True, False, True, False, True, False, True,
+            False, False, True, False, True, False, True]
 SHARE_TAU = 0.1e-6
 QUIESCENT = 1e-3
 
@@ -592,12 +593,12 @@ def write_share(path, taus, charges, dead=False, rows=len(SHARE_CODES)):
     each row's supply charge above the quiescent current, drawn with a 1 us time constant.
     """
     design = measure.design_voltages()
-    starts = [k * SHARE_ROW for k in range(rows)]
+    starts = [sum(SHARE_ROWS[:k]) for k in range(rows)]
     step = 20e-9
     level_a, level_b = design[63], design[0]
     lines = [" time v(clk) v(load) v(share) v(colfar) v(col) v(bcolfar) v(csh) i(vdd)"]
     row = -1
-    total = int((starts[-1] + SHARE_ROW) / step)
+    total = int((starts[-1] + SHARE_ROWS[rows - 1]) / step)
     for k in range(total + 1):
         t = k * step
         while row + 1 < rows and t >= starts[row + 1]:
@@ -653,34 +654,55 @@ def share_settling(taus, row):
 
 
 class SharePost(unittest.TestCase):
-    CHARGES = [0.0, 1.6e-9, 1.0e-9, 1.0e-9, 1.0e-9, 1.0e-9, 3.0e-9, 3.0e-9, 1.5e-9]
+    # Row charges: row 1 shares with no flip (cost), rows 2 and 5 flip without and with a
+    # share in the fast range, rows 9 and 12 in the low-power range
+    CHARGES = [0.0, 1.6e-9, 3.0e-9, 1.0e-9, 1.0e-9, 1.5e-9, 1.0e-9, 1.0e-9,
+               1.0e-9, 3.0e-9, 1.0e-9, 1.0e-9, 2.1e-9, 1.0e-9, 1.0e-9]
+    STEPS = {"fast": (7, 3), "lp": (14, 10)}
 
     def test_known_figures_with_steps_in_both_orders(self):
-        for slow, fast in [(2, 4), (4, 2)]:
+        for order in (0, 1):
             taus = [0.5e-6] * len(SHARE_CODES)
-            taus[slow], taus[fast] = 1.5e-6, 1.0e-6
+            for (name, steps), (slow_tau, fast_tau) in zip(self.STEPS.items(), [(1.5e-6, 1.0e-6), (2.5e-6, 2.0e-6)]):
+                slow, fast = steps if order == 0 else steps[::-1]
+                taus[slow], taus[fast] = slow_tau, fast_tau
             code, figures = run_post("share_post.py", {"share.txt": lambda path: write_share(path, taus, self.CHARGES)})
             self.assertEqual(code, 0)
-            self.assertAlmostEqual(figures["ts_us"], share_settling(taus, slow) * 1e6, delta=0.05)
-            self.assertAlmostEqual(figures["saving_pct"], 50.0, delta=1.0)
+            slow_fast = max(self.STEPS["fast"], key=lambda row: taus[row])
+            slow_lp = max(self.STEPS["lp"], key=lambda row: taus[row])
+            self.assertAlmostEqual(figures["ts_fast_us"], share_settling(taus, slow_fast) * 1e6, delta=0.05)
+            self.assertAlmostEqual(figures["ts_lp_us"], share_settling(taus, slow_lp) * 1e6, delta=0.1)
+            self.assertAlmostEqual(figures["saving_fast_pct"], 50.0, delta=1.0)
+            self.assertAlmostEqual(figures["saving_lp_pct"], 30.0, delta=1.0)
+            self.assertAlmostEqual(figures["saving_pct"], 30.0, delta=1.0)
             self.assertAlmostEqual(figures["cost_nc"], 1.6, delta=0.03)
             self.assertLess(figures["level_error_mv"], 0.1)
+
+    def test_worse_saving_in_either_range(self):
+        charges = list(self.CHARGES)
+        charges[5], charges[12] = 2.1e-9, 1.5e-9
+        code, figures = run_post("share_post.py", {"share.txt": lambda path: write_share(path, [0.5e-6] * 15, charges)})
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["saving_fast_pct"], 30.0, delta=1.0)
+        self.assertAlmostEqual(figures["saving_lp_pct"], 50.0, delta=1.0)
+        self.assertAlmostEqual(figures["saving_pct"], 30.0, delta=1.0)
 
     def test_saving_sign(self):
         # Sharing that draws more than the row without it saves a negative share
         charges = list(self.CHARGES)
-        charges[8] = 4.5e-9
-        code, figures = run_post("share_post.py", {"share.txt": lambda path: write_share(path, [0.5e-6] * 9, charges)})
+        charges[5] = 4.5e-9
+        code, figures = run_post("share_post.py", {"share.txt": lambda path: write_share(path, [0.5e-6] * 15, charges)})
         self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["saving_fast_pct"], -50.0, delta=1.0)
         self.assertAlmostEqual(figures["saving_pct"], -50.0, delta=1.0)
 
     def test_dead_column_fails(self):
-        code, figures = run_post("share_post.py", {"share.txt": lambda path: write_share(path, [0.5e-6] * 9, self.CHARGES, dead=True)})
+        code, figures = run_post("share_post.py", {"share.txt": lambda path: write_share(path, [0.5e-6] * 15, self.CHARGES, dead=True)})
         self.assertNotEqual(code, 0)
-        self.assertNotIn("ts_us", figures)
+        self.assertNotIn("ts_fast_us", figures)
 
     def test_missing_row_fails(self):
-        code, figures = run_post("share_post.py", {"share.txt": lambda path: write_share(path, [0.5e-6] * 9, self.CHARGES, rows=8)})
+        code, figures = run_post("share_post.py", {"share.txt": lambda path: write_share(path, [0.5e-6] * 15, self.CHARGES, rows=14)})
         self.assertNotEqual(code, 0)
         self.assertNotIn("saving_pct", figures)
 
@@ -691,4 +713,4 @@ class SharePost(unittest.TestCase):
     def test_missing_table_fails(self):
         code, figures = run_post("share_post.py", {})
         self.assertNotEqual(code, 0)
-        self.assertNotIn("ts_us", figures)
+        self.assertNotIn("ts_fast_us", figures)

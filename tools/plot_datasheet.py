@@ -84,6 +84,38 @@ def settle(spec, png):
     print(f"plot_datasheet: wrote {png}")
 
 
+def share(spec, png):
+    """Both column groups and the share line through the share bench's rows at tt, a panel for each range."""
+    table = measure.read_table(os.path.join(spec, "model", "tt", "share", "share.txt"),
+                               ["time", "v(clk)", "v(load)", "v(share)", "v(colfar)", "v(bcolfar)", "v(csh)"])
+    threshold = 0.5 * max(table["v(load)"])
+    starts = [edge for edge in measure.rising_edges(table["time"], table["v(clk)"], threshold)
+              if measure.value_at(table["time"], table["v(load)"], edge) > threshold]
+    if len(starts) != 14:
+        raise measure.MeasurementError(f"share run: {len(starts)} loading clock edges, not 14")
+    # Rows 1 to 7 run in the fast range, rows 8 to 14 in the low-power range
+    spans = [(0.0, starts[7], "fast range, rows 0 to 7"), (starts[7], table["time"][-1], "low-power range, rows 8 to 14")]
+    figure, axes = plt.subplots(2, 1, figsize=(9, 5.6), dpi=100, sharey=True)
+    for axis, (begin, end, title) in zip(axes, spans):
+        inside = [k for k, t in enumerate(table["time"]) if begin <= t <= end]
+        time = [table["time"][k] * 1e6 for k in inside]
+        axis.plot(time, [table["v(colfar)"][k] for k in inside], linewidth=1.2, label="group A, drawn column's far end")
+        axis.plot(time, [table["v(bcolfar)"][k] for k in inside], linewidth=1.0, label="group B, far end")
+        axis.plot(time, [table["v(csh)"][k] for k in inside], linewidth=0.6, label="CSH")
+        for edge in starts:
+            if begin <= edge <= end:
+                shared = measure.value_at(table["time"], table["v(share)"], edge + 0.5e-6) > threshold
+                axis.axvline(edge * 1e6, color="grey", linewidth=0.6, linestyle="-" if shared else ":")
+        axis.set_title(title)
+        axis.set_ylabel("voltage (V)")
+        axis.grid(True, linewidth=0.3)
+    axes[1].set_xlabel("time (us); solid lines start rows with a share, dotted lines rows without")
+    axes[0].legend(fontsize=8, loc="upper right")
+    figure.tight_layout()
+    figure.savefig(png)
+    print(f"plot_datasheet: wrote {png}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec", help="spec folder of a signoff run of signoff/humlad.toml")
@@ -93,6 +125,7 @@ def main():
     rows = read_values(os.path.join(args.spec, "values.csv"))
     print(f"plot_datasheet: {len(rows)} values from {args.spec}")
     settle(args.spec, os.path.join(args.folder, "datasheet_settle.png"))
+    share(args.spec, os.path.join(args.folder, "datasheet_share.png"))
     corner_curves(rows, "tap_error", "sample", 20, 15, "mismatch sample", "largest tap error (mV)", (0, 16),
                   os.path.join(args.folder, "datasheet_tap_error.png"))
     corner_curves(rows, "phase_margin", "ncol", 3, 45, "columns on the tap", "smallest phase margin (deg)", (40, 90),

@@ -31,11 +31,28 @@ vfastin fastin 0 pwl(0 {0.5*vddl} 1u {0.5*vddl} 1.002u {fast*vddl})
 .model tologic adc_bridge(in_low={0.3*vddl} in_high={0.7*vddl})
 .model tovddl dac_bridge(out_low=0 out_high={vddl} out_undef=0 t_rise=2n t_fall=2n)
 .model tovdd dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=2n t_fall=2n)
-.model tovddinv dac_bridge(out_low={vdd} out_high=0 out_undef={vdd} t_rise=2n t_fall=2n)
-.model tovddlinv dac_bridge(out_low={vddl} out_high=0 out_undef=0 t_rise=2n t_fall=2n)
+.model tovddb dac_bridge(out_low=0 out_high={vdd} out_undef={vdd} t_rise=2n t_fall=2n)
+* Complements come through digital gates, each true bit through a buffer of the same
+* delay, so that every bridge ramps from one level to the other. A bridge with its
+* levels swapped steps at once, and the run stopped with "timestep too small" on
+* ENLOW at the first row's edge.
+.model same d_buffer(rise_delay=1p fall_delay=1p)
+.model invert d_inverter(rise_delay=1p fall_delay=1p)
 abits [bit5 bit4 bit3 bit2 bit1 bit0 fastin] [ds5 ds4 ds3 ds2 ds1 ds0 dfast] tologic
-asel [ds5 ds4 ds3 ds2 ds1 ds0 dfast] [enhighd sel4d sel3d sel2d sel1d sel0d fastd] tovddl
-aenlow [ds5] [enlowd] tovddlinv
+atrue5 ds5 true5 same
+atrue4 ds4 true4 same
+atrue3 ds3 true3 same
+atrue2 ds2 true2 same
+atrue1 ds1 true1 same
+atrue0 ds0 true0 same
+atruef dfast truef same
+anot5 ds5 not5 invert
+anot4 ds4 not4 invert
+anot3 ds3 not3 invert
+anot2 ds2 not2 invert
+anot1 ds1 not1 invert
+anot0 ds0 not0 invert
+asel [true5 true4 true3 true2 true1 true0 truef not5] [enhighd sel4d sel3d sel2d sel1d sel0d fastd enlowd] tovddl
 rsel0 sel0d sel0 2k
 rsel1 sel1d sel1 2k
 rsel2 sel2d sel2 2k
@@ -59,8 +76,8 @@ xcol col colfar 0 column_line
 xcsh csh 0 cparasitic c=2p
 
 * The other 131 columns, with their own select drivers
-aosel [ds5 ds4 ds3 ds2 ds1 ds0] [oehd os4d os3d os2d os1d os0d] tovdd
-aoselb [ds5 ds4 ds3 ds2 ds1 ds0] [oehbd os4bd os3bd os2bd os1bd os0bd] tovddinv
+aosel [true5 true4 true3 true2 true1 true0] [oehd os4d os3d os2d os1d os0d] tovdd
+aoselb [not5 not4 not3 not2 not1 not0] [oehbd os4bd os3bd os2bd os1bd os0bd] tovddb
 ros0 os0d os0 100
 ros0b os0bd os0b 100
 ros1 os1d os1 100

@@ -14,9 +14,12 @@ The macro uses two-stage gamma buffering, after section 4.4 of "Two-Stage Drivin
  [5 second-stage buffers] -+-- T4, T14, T32, T49, T59                 |
       ^                                                    [6-bit tree mux]
  [bias, fast or low-power] <-- level shifter <-- FAST          ^       |
-                                            SEL0..5 -- level shifters COL --> column
- [humlad_ctrl, 1.2 V logic] --> SEL0..5, FAST
+                              SEL0..4, ENLOW, ENHIGH -- level shifters COL --> column
+ [humlad_ctrl, 1.2 V logic] --> SEL0..4, ENLOW, ENHIGH,            |
+                                SHARE, FAST    SHARE -- share switch +-- CSH
 ```
+
+Beyond the specification, the macro shares the columns' charge between rows: each channel has a share switch from its column to a share line CSH common to all channels, and on a row loaded with SHARE the register parts the channel from the string, shares for N_SHARE clocks and then connects the new code. It saves supply charge on the rows where the columns' polarity flips (doc/datasheet.md, Charge sharing).
 
 ## Results
 
@@ -87,10 +90,11 @@ The every-code record is too long for CI. `make codes` steps the column to every
 | humlad_ladder | xschem/ | 192 rsil units of 62 Ohm (202 uA), taps T0 to T63; 372 Ohm behind the worst tap, so 1.14 us of time constant with 132 columns at tt |
 | humlad_divider | xschem/ | rhigh pair with ratio parameters ntop and nbot |
 | humlad_mux2, humlad_lvlshift | xschem/ | HV transmission-gate pair (PMOS 16 um, NMOS 5 um), 2.87 kOhm through six levels at tt; 1.2 V to VDD level shifter |
-| humlad_mux4 to humlad_mux64 | spice/humlad_mux.spice | tree mux, SEL0 at the tap side |
+| humlad_tgate | xschem/ | HV transmission gate with its own enable (PMOS 16 um, NMOS 5 um, both 0.45 um long): the tree's last level (ENLOW, ENHIGH) and the share switch from COL to CSH (479 Ohm at 1.5 V at tt) |
+| humlad_mux4 to humlad_mux64 | spice/humlad_mux.spice | tree mux, SEL0 at the tap side, its last level two humlad_tgate on the enables of the two halves |
 | humlad_core | spice/humlad_core.spice | buffers, dividers, string and bias, each buffer's inverting input a port |
-| humlad | spice/humlad.spice | the macro: core with its loops closed, level shifters and one channel |
-| humlad_ctrl | rtl/humlad_ctrl.sv, flow/humlad_ctrl/ | code and range register in the 1.2 V domain, and its OpenROAD flow at 50 MHz |
+| humlad | spice/humlad.spice | the macro: core with its loops closed, level shifters, one channel and its share switch |
+| humlad_ctrl | rtl/humlad_ctrl.sv, flow/humlad_ctrl/ | code, range and share register in the 1.2 V domain with the share sequence, and its OpenROAD flow at 50 MHz |
 | humlad_model | model/humlad_model.sv | real-number model of the taps and of a row's settling: the string with its 13 drive points' closed loops and the column, solved every 10 ns |
 
 The leaf cells are drawn in xschem, and doc/schematics.rst records how they are drawn and the device-for-device comparison of their netlists with those of the first circuit.

@@ -129,6 +129,53 @@ The string's unit sets how much of the row is the column's own time constant, an
 
 ![Fast-range settling and quiescent current against string current](datasheet_string.png)
 
+## Charge sharing
+
+Before a row is driven, the columns can share their charge on CSH, a line common to the CSH pins of every channel, so that the buffers move each column only the rest of the way. Sharing saves charge only on a row where each column's polarity flips and neighbouring columns have opposite sense, as in dot inversion, or on the first row of a frame in column inversion. Two equal groups then meet at their mean, and the buffers supply only half the swing. On a row where no polarity flips, sharing takes each column to the mean and the buffers must drive it back, which costs charge. SHARE is therefore a field loaded with every row: set it only on the rows where the polarity flips.
+
+The control register humlad_ctrl runs the share break-before-make. On a load with SHARE set it parts the channel from the string by turning off both gates of the tree's last level (ENLOW and ENHIGH), closes the share switch a clock later for N_SHARE clocks, and connects the new code a clock after the switch opens. The channel therefore connects N_SHARE + 2 clocks after the load edge, and the row's settling time counts from that edge. With SHARE clear in the load, SEL, FAST and the enable of the code's half change on the load edge, as they do without sharing.
+
+| Field | Port | Bits | Function |
+|---|---|---|---|
+| code | code[5:0] | 6 | tap code of the next row, 0 selects T0 (the highest level) |
+| FAST | fast_in | 1 | 1 selects the fast range, 0 the low-power range, taken on the load edge |
+| SHARE | share_in | 1 | 1 shares the column's charge on CSH before the row |
+| N_SHARE | n_share_in[5:0] | 6 | share time in clocks, 0 to 63 (0 parts the channel for two clocks without closing the switch) |
+
+The fields are taken on a rising clk edge with load high. N_SHARE is ignored when SHARE is clear. The enables are never high together, and neither is high while SHARE is high. A low rst_n acts at once, also in the middle of a sequence, and sets sel = 63 with ENHIGH high, ENLOW low, SHARE low and FAST high, so that the channel is connected to T63 and sharing is off. A load during a sequence starts it again with the new fields while the channel stays parted, and a load with SHARE clear connects its code on its own edge unless the SHARE output is high, in which case the channel connects a clock later.
+
+The timing diagram and the table give the outputs just after each rising clk edge for a row that moves from code 20 to code 45 with N_SHARE = 3.
+
+```
+clk edge          0       1       2       3       4       5             
+clk         --|___|---|___|---|___|---|___|---|___|---|___|---|___|---|_
+load        ___|------|_________________________________________________
+SHARE       _______________|-----------------------|____________________
+ENLOW       -------|____________________________________________________
+ENHIGH      _______________________________________________|------------
+SEL         20                                             45
+```
+
+| Clock edge | load | SHARE output | ENLOW / ENHIGH | SEL |
+|---|---|---|---|---|
+| before 0 | 0 | 0 | 1 / 0 | 20 |
+| 0 | 1 (code 45, SHARE 1, N_SHARE 3) | 0 | 0 / 0 | 20 |
+| 1 | 0 | 1 | 0 / 0 | 20 |
+| 2 | 0 | 1 | 0 / 0 | 20 |
+| 3 | 0 | 1 | 0 / 0 | 20 |
+| 4 | 0 | 0 | 0 / 0 | 20 |
+| 5 | 0 | 0 | 0 / 1 | 45 |
+
+The share time comes out of the row, as the settling budget of section 3.2 of "Two-Stage Driving Circuit for One-Chip TFT-LCD Driver IC" (equation 1) sets it: the buffers have the row less the share time. Choose N_SHARE from the column line's equalisation time. Through its share switch (479 Ohm at tt, 839 Ohm at ss_hot) each 15 kOhm, 20 pF column's slowest mode has a time constant of about 130 ns at tt and 150 ns at ss_hot, so 800 ns (N_SHARE = 8 at a 10 MHz clock) is about six time constants, and the far ends meet within a few mV. The part and the gaps add two clocks, so a shared row gives 1.0 us of its time to the share sequence.
+
+The share bench runs the worst load split in two groups of opposite sense: the drawn channel with 65 lumped columns (group A) and 66 lumped columns (group B) on the mirror code 63 - code, each column with its own share switch on CSH (2 pF of wire), all from one power-up through eight rows in the fast range and then eight in the low-power range. Each shared row uses N_SHARE = 8 at a 100 ns clock. The plot shows both groups at tt: the steps from 63 to T26 and from 0 to T37 (and group B's mirror steps) with a share, the rows without one between them, a row that shares with no flip, and the full-swing flip without and with a share.
+
+![Both column groups and CSH through the share bench at tt](datasheet_share.png)
+
+SHARE_TABLE
+
+share_settle is the settle bench's figure with the share phase counted in: from the clk edge that starts the row to the last exit from 0.2 % of the step at the far end of the drawn column, the worse of the specification's two steps. share_saving is the supply charge that VDD gives above its quiescent current over a full-swing flip (group A from code 63 to 0, group B from 0 to 63) with a share, against the same flip without one. share_cost is the charge of a row on which no polarity flips (group A stays on code 63, group B on 0) with a share; the same row without a share moves no column and draws nothing above the quiescent current. share_level is the worst column level at the end of every row of both patterns. At the end of each share phase both groups' far ends lie within 5 mV of the groups' mean.
+
 ## Static accuracy
 
 The tap error is the largest difference between any of the 64 taps and its design voltage, untrimmed, over 20 fixed-seed mismatch samples at each corner. The references are ideal, so the error comes from the buffers' offsets and finite gain, the dividers and the string.
