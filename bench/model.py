@@ -49,10 +49,10 @@ RANGES = {1: "fast", 0: "low_power"}
 
 # Rows of the share deck's fast range: group A (the drawn channel and 65 columns) takes
 # these codes, group B (66 columns) the mirror code 63 - code, with a share where SHARE_ON
-# says; rows 3 and 7 are the specification's two steps
-SHARE_CODES = [63, 63, 0, 37, 63, 0, 63, 26]
-SHARE_ON = [0, 1, 0, 1, 0, 1, 0, 1]
-SHARE_STEPS = (7, 3)
+# says; rows 6 and 3 are the specification's two steps
+SHARE_CODES = [63, 63, 0, 37, 0, 63, 26]
+SHARE_ON = [0, 1, 0, 1, 0, 1, 1]
+SHARE_STEPS = (6, 3)
 SHARE_OTHER = 66
 
 # Dips of the output-stage deck: the step's currents, and the two times after it

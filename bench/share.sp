@@ -1,12 +1,11 @@
 * Humlad share bench: two column groups of opposite sense, rows with and without sharing,
 * in the fast range and then in the low-power range, from one power-up
 
-.param nshare=8 ncol=132 rows=14
+.param nshare=8 ncol=132 rows=12
 .param rowf=22u rowl=30u clock=100n
 .param t1={rowf} t2={t1+rowf} t3={t2+rowf} t4={t3+rowf} t5={t4+rowf} t6={t5+rowf} t7={t6+rowf}
-+ t8={t7+rowf} t9={t8+rowl} t10={t9+rowl} t11={t10+rowl} t12={t11+rowl} t13={t12+rowl}
-+ t14={t13+rowl}
-.param tend={rows < 8 ? t1 + rows*rowf : t8 + (rows - 7)*rowl}
++ t8={t7+rowl} t9={t8+rowl} t10={t9+rowl} t11={t10+rowl} t12={t11+rowl}
+.param tend={rows < 7 ? t1 + rows*rowf : t7 + (rows - 6)*rowl}
 
 .include $ROOT/spice/humlad_mux.spice
 .include $ROOT/spice/humlad_core.spice
@@ -21,31 +20,32 @@ vddl vddl 0 {vddl}
 .include $ROOT/bench/references.spice
 
 * Rows of group A, each loaded 200 ns ahead of its clock edge; group B takes 63 - code
-* Row 0 is code 63 from reset. Rows 1 to 7 run in the fast range, 8 to 14 in the
+* Row 0 is code 63 from reset. Rows 1 to 6 run in the fast range, 7 to 12 in the
 * low-power range, whose first row takes the range with a step of no share.
-* row    0  1  2  3  4  5  6  7 |  8  9 10 11 12 13 14
-* code  63 63  0 37 63  0 63 26 | 63  0 37 63  0 63 26
-* SHARE  -  1  0  1  0  1  0  1 |  0  0  1  0  1  0  1
-* FAST   1  1  1  1  1  1  1  1 |  0  0  0  0  0  0  0
-* Rows 3 and 7 (10 and 14) are the specification's two steps with a share. Row 1
-* keeps the code with a share (the cost of sharing where no polarity flips), and rows
-* 2 and 5 (9 and 12) flip at full swing from 63 to 0 without and with a share (the
-* saving). The model bench compares its model with rows 0 to 7.
+* row    0  1  2  3  4  5  6 |  7  8  9 10 11 12
+* code  63 63  0 37  0 63 26 | 63  0 37  0 63 26
+* SHARE  -  1  0  1  0  1  1 |  0  0  1  0  1  1
+* FAST   1  1  1  1  1  1  1 |  0  0  0  0  0  0
+* Rows 6 and 3 (12 and 9) are the specification's two steps with a share. Row 1 keeps
+* the code with a share (the cost of sharing where no polarity flips). Rows 2 and 5
+* (8 and 11) are the two rows of a full-swing flip of dot inversion, 63 to 0 without a
+* share and 0 to 63 with one (the saving): the two groups have 66 columns each, so the
+* two directions draw the same charge (4.4703 and 4.4705 nC without a share at tt in
+* the fast range, 5.9772 and 5.9748 nC in the low-power range, in a run of both).
+* The model bench compares its model with rows 0 to 6.
 * Codes 26 and 37 split into bits 4, 3, 1 (bitx: 1 for 26) and bits 5, 2, 0 (bity: 1 for 37).
 vrst rst 0 pwl(0 {vddl} 100n {vddl} 102n 0 300n 0 302n {vddl})
-vbitx bitx 0 pwl(0 {vddl} {t2-200n} {vddl} {t2-198n} 0 {t4-200n} 0 {t4-198n} {vddl}
-+ {t5-200n} {vddl} {t5-198n} 0 {t6-200n} 0 {t6-198n} {vddl} {t9-200n} {vddl} {t9-198n} 0
-+ {t11-200n} 0 {t11-198n} {vddl} {t12-200n} {vddl} {t12-198n} 0 {t13-200n} 0 {t13-198n} {vddl})
+vbitx bitx 0 pwl(0 {vddl} {t2-200n} {vddl} {t2-198n} 0 {t5-200n} 0 {t5-198n} {vddl}
++ {t8-200n} {vddl} {t8-198n} 0 {t11-200n} 0 {t11-198n} {vddl})
 vbity bity 0 pwl(0 {vddl} {t2-200n} {vddl} {t2-198n} 0 {t3-200n} 0 {t3-198n} {vddl}
-+ {t5-200n} {vddl} {t5-198n} 0 {t6-200n} 0 {t6-198n} {vddl} {t7-200n} {vddl} {t7-198n} 0
-+ {t8-200n} 0 {t8-198n} {vddl} {t9-200n} {vddl} {t9-198n} 0 {t10-200n} 0 {t10-198n} {vddl}
-+ {t12-200n} {vddl} {t12-198n} 0 {t13-200n} 0 {t13-198n} {vddl} {t14-200n} {vddl} {t14-198n} 0)
++ {t4-200n} {vddl} {t4-198n} 0 {t5-200n} 0 {t5-198n} {vddl} {t6-200n} {vddl} {t6-198n} 0
++ {t7-200n} 0 {t7-198n} {vddl} {t8-200n} {vddl} {t8-198n} 0 {t9-200n} 0 {t9-198n} {vddl}
++ {t10-200n} {vddl} {t10-198n} 0 {t11-200n} 0 {t11-198n} {vddl} {t12-200n} {vddl} {t12-198n} 0)
 vsharein sharein 0 pwl(0 0 {t1-200n} 0 {t1-198n} {vddl} {t2-200n} {vddl} {t2-198n} 0
 + {t3-200n} 0 {t3-198n} {vddl} {t4-200n} {vddl} {t4-198n} 0 {t5-200n} 0 {t5-198n} {vddl}
-+ {t6-200n} {vddl} {t6-198n} 0 {t7-200n} 0 {t7-198n} {vddl} {t8-200n} {vddl} {t8-198n} 0
-+ {t10-200n} 0 {t10-198n} {vddl} {t11-200n} {vddl} {t11-198n} 0 {t12-200n} 0 {t12-198n} {vddl}
-+ {t13-200n} {vddl} {t13-198n} 0 {t14-200n} 0 {t14-198n} {vddl})
-vfastin fastin 0 pwl(0 {vddl} {t8-200n} {vddl} {t8-198n} 0)
++ {t7-200n} {vddl} {t7-198n} 0 {t9-200n} 0 {t9-198n} {vddl} {t10-200n} {vddl} {t10-198n} 0
++ {t11-200n} 0 {t11-198n} {vddl})
+vfastin fastin 0 pwl(0 {vddl} {t7-200n} {vddl} {t7-198n} 0)
 
 * Share length in clocks
 * Eight clocks of 100 ns are about six time constants of a column's slowest mode
@@ -74,23 +74,19 @@ vload load 0 pwl(0 0 {t1-40n} 0 {t1-38n} {vddl} {t1+40n} {vddl} {t1+42n} 0
 + {t9-40n} 0 {t9-38n} {vddl} {t9+40n} {vddl} {t9+42n} 0
 + {t10-40n} 0 {t10-38n} {vddl} {t10+40n} {vddl} {t10+42n} 0
 + {t11-40n} 0 {t11-38n} {vddl} {t11+40n} {vddl} {t11+42n} 0
-+ {t12-40n} 0 {t12-38n} {vddl} {t12+40n} {vddl} {t12+42n} 0
-+ {t13-40n} 0 {t13-38n} {vddl} {t13+40n} {vddl} {t13+42n} 0
-+ {t14-40n} 0 {t14-38n} {vddl} {t14+40n} {vddl} {t14+42n} 0)
++ {t12-40n} 0 {t12-38n} {vddl} {t12+40n} {vddl} {t12+42n} 0)
 vclk1 clk c2 pulse(0 {vddl} {t1} 4n 4n {clock/2-4n} {clock} {nshare+3})
 vclk2 c2 c3 pulse(0 {vddl} {t2} 4n 4n {clock/2-4n} {clock} 1)
 vclk3 c3 c4 pulse(0 {vddl} {t3} 4n 4n {clock/2-4n} {clock} {nshare+3})
 vclk4 c4 c5 pulse(0 {vddl} {t4} 4n 4n {clock/2-4n} {clock} 1)
 vclk5 c5 c6 pulse(0 {vddl} {t5} 4n 4n {clock/2-4n} {clock} {nshare+3})
-vclk6 c6 c7 pulse(0 {vddl} {t6} 4n 4n {clock/2-4n} {clock} 1)
-vclk7 c7 c8 pulse(0 {vddl} {t7} 4n 4n {clock/2-4n} {clock} {nshare+3})
+vclk6 c6 c7 pulse(0 {vddl} {t6} 4n 4n {clock/2-4n} {clock} {nshare+3})
+vclk7 c7 c8 pulse(0 {vddl} {t7} 4n 4n {clock/2-4n} {clock} 1)
 vclk8 c8 c9 pulse(0 {vddl} {t8} 4n 4n {clock/2-4n} {clock} 1)
-vclk9 c9 c10 pulse(0 {vddl} {t9} 4n 4n {clock/2-4n} {clock} 1)
-vclk10 c10 c11 pulse(0 {vddl} {t10} 4n 4n {clock/2-4n} {clock} {nshare+3})
-vclk11 c11 c12 pulse(0 {vddl} {t11} 4n 4n {clock/2-4n} {clock} 1)
-vclk12 c12 c13 pulse(0 {vddl} {t12} 4n 4n {clock/2-4n} {clock} {nshare+3})
-vclk13 c13 c14 pulse(0 {vddl} {t13} 4n 4n {clock/2-4n} {clock} 1)
-vclk14 c14 0 pulse(0 {vddl} {t14} 4n 4n {clock/2-4n} {clock} {nshare+3})
+vclk9 c9 c10 pulse(0 {vddl} {t9} 4n 4n {clock/2-4n} {clock} {nshare+3})
+vclk10 c10 c11 pulse(0 {vddl} {t10} 4n 4n {clock/2-4n} {clock} 1)
+vclk11 c11 c12 pulse(0 {vddl} {t11} 4n 4n {clock/2-4n} {clock} {nshare+3})
+vclk12 c12 0 pulse(0 {vddl} {t12} 4n 4n {clock/2-4n} {clock} {nshare+3})
 
 * Control register in Icarus
 .model tologic adc_bridge(in_low={0.3*vddl} in_high={0.7*vddl})

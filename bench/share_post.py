@@ -8,16 +8,17 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import humlad_measure as measure
 
 # Group A's code and the share bit of each row, as the deck loads them; row 0 is
-# the state from reset. Rows 0 to 7 run in the fast range, rows 8 to 14 in the
+# the state from reset. Rows 0 to 6 run in the fast range, rows 7 to 12 in the
 # low-power range.
-CODES = [63, 63, 0, 37, 63, 0, 63, 26, 63, 0, 37, 63, 0, 63, 26]
-SHARED = [False, True, False, True, False, True, False, True,
-          False, False, True, False, True, False, True]
+CODES = [63, 63, 0, 37, 0, 63, 26, 63, 0, 37, 0, 63, 26]
+SHARED = [False, True, False, True, False, True, True,
+          False, False, True, False, True, True]
 RANGES = {
-    # the specification's two steps, the flipping row with and without sharing, the
+    # the specification's two steps; the two rows of a full-swing flip, with and without
+    # a share (0 to 63 and 63 to 0, which draw the same charge, see bench/share.sp); the
     # first measured row
-    "fast": {"steps": (7, 3), "saving": (5, 2), "first": 1},
-    "lp": {"steps": (14, 10), "saving": (12, 9), "first": 9},
+    "fast": {"steps": (6, 3), "saving": (5, 2), "first": 1},
+    "lp": {"steps": (12, 9), "saving": (11, 8), "first": 8},
 }
 # The row on which no polarity flips, shared, in the fast range. The same row
 # without a share moves no column and draws nothing above the quiescent current.

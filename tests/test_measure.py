@@ -576,12 +576,12 @@ class Integral(unittest.TestCase):
             measure.integral([0.0, 1.0], [1.0, 1.0], 0.5, 2.0)
 
 
-SHARE_ROWS = [22e-6] * 8 + [30e-6] * 7
+SHARE_ROWS = [22e-6] * 7 + [30e-6] * 6
 SHARE_CLOCK = 100e-9
 SHARE_CLOCKS = 8
-SHARE_CODES = [63, 63, 0, 37, 63, 0, 63, 26, 63, 0, 37, 63, 0, 63, 26]
-SHARE_ON = [False, True, False, True, False, True, False, True,
-            False, False, True, False, True, False, True]
+SHARE_CODES = [63, 63, 0, 37, 0, 63, 26, 63, 0, 37, 0, 63, 26]
+SHARE_ON = [False, True, False, True, False, True, True,
+            False, False, True, False, True, True]
 SHARE_TAU = 0.1e-6
 QUIESCENT = 1e-3
 
@@ -655,10 +655,10 @@ def share_settling(taus, row):
 
 class SharePost(unittest.TestCase):
     # Row charges: row 1 shares with no flip (cost), rows 2 and 5 flip without and with a
-    # share in the fast range, rows 9 and 12 in the low-power range
-    CHARGES = [0.0, 1.6e-9, 3.0e-9, 1.0e-9, 1.0e-9, 1.5e-9, 1.0e-9, 1.0e-9,
-               1.0e-9, 3.0e-9, 1.0e-9, 1.0e-9, 2.1e-9, 1.0e-9, 1.0e-9]
-    STEPS = {"fast": (7, 3), "lp": (14, 10)}
+    # share in the fast range, rows 8 and 11 in the low-power range
+    CHARGES = [0.0, 1.6e-9, 3.0e-9, 1.0e-9, 1.0e-9, 1.5e-9, 1.0e-9,
+               1.0e-9, 3.0e-9, 1.0e-9, 1.0e-9, 2.1e-9, 1.0e-9]
+    STEPS = {"fast": (6, 3), "lp": (12, 9)}
 
     def test_known_figures_with_steps_in_both_orders(self):
         for order in (0, 1):
@@ -680,8 +680,8 @@ class SharePost(unittest.TestCase):
 
     def test_worse_saving_in_either_range(self):
         charges = list(self.CHARGES)
-        charges[5], charges[12] = 2.1e-9, 1.5e-9
-        code, figures = run_post("share_post.py", {"share.txt": lambda path: write_share(path, [0.5e-6] * 15, charges)})
+        charges[5], charges[11] = 2.1e-9, 1.5e-9
+        code, figures = run_post("share_post.py", {"share.txt": lambda path: write_share(path, [0.5e-6] * 13, charges)})
         self.assertEqual(code, 0)
         self.assertAlmostEqual(figures["saving_fast_pct"], 30.0, delta=1.0)
         self.assertAlmostEqual(figures["saving_lp_pct"], 50.0, delta=1.0)
@@ -691,18 +691,18 @@ class SharePost(unittest.TestCase):
         # Sharing that draws more than the row without it saves a negative share
         charges = list(self.CHARGES)
         charges[5] = 4.5e-9
-        code, figures = run_post("share_post.py", {"share.txt": lambda path: write_share(path, [0.5e-6] * 15, charges)})
+        code, figures = run_post("share_post.py", {"share.txt": lambda path: write_share(path, [0.5e-6] * 13, charges)})
         self.assertEqual(code, 0)
         self.assertAlmostEqual(figures["saving_fast_pct"], -50.0, delta=1.0)
         self.assertAlmostEqual(figures["saving_pct"], -50.0, delta=1.0)
 
     def test_dead_column_fails(self):
-        code, figures = run_post("share_post.py", {"share.txt": lambda path: write_share(path, [0.5e-6] * 15, self.CHARGES, dead=True)})
+        code, figures = run_post("share_post.py", {"share.txt": lambda path: write_share(path, [0.5e-6] * 13, self.CHARGES, dead=True)})
         self.assertNotEqual(code, 0)
         self.assertNotIn("ts_fast_us", figures)
 
     def test_missing_row_fails(self):
-        code, figures = run_post("share_post.py", {"share.txt": lambda path: write_share(path, [0.5e-6] * 15, self.CHARGES, rows=14)})
+        code, figures = run_post("share_post.py", {"share.txt": lambda path: write_share(path, [0.5e-6] * 13, self.CHARGES, rows=12)})
         self.assertNotEqual(code, 0)
         self.assertNotIn("saving_pct", figures)
 

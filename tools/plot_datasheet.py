@@ -91,10 +91,10 @@ def share(spec, png):
     threshold = 0.5 * max(table["v(load)"])
     starts = [edge for edge in measure.rising_edges(table["time"], table["v(clk)"], threshold)
               if measure.value_at(table["time"], table["v(load)"], edge) > threshold]
-    if len(starts) != 14:
-        raise measure.MeasurementError(f"share run: {len(starts)} loading clock edges, not 14")
-    # Rows 1 to 7 run in the fast range, rows 8 to 14 in the low-power range
-    spans = [(0.0, starts[7], "fast range, rows 0 to 7"), (starts[7], table["time"][-1], "low-power range, rows 8 to 14")]
+    if len(starts) != 12:
+        raise measure.MeasurementError(f"share run: {len(starts)} loading clock edges, not 12")
+    # Rows 1 to 6 run in the fast range, rows 7 to 12 in the low-power range
+    spans = [(0.0, starts[6], "fast range, rows 0 to 6"), (starts[6], table["time"][-1], "low-power range, rows 7 to 12")]
     figure, axes = plt.subplots(2, 1, figsize=(9, 5.6), dpi=100, sharey=True)
     for axis, (begin, end, title) in zip(axes, spans):
         inside = [k for k, t in enumerate(table["time"]) if begin <= t <= end]
