@@ -61,8 +61,8 @@ vn0 n0 0 {vddl*(floor(nshare/1) - 2*floor(nshare/2))}
 * Load pulses, and a burst of clocks from each load through its share sequence
 * The clock stops once the channel has connected, because the register does
 * nothing more in a row and each edge costs the run its breakpoints. Its edges
-* take 4 ns, because with 2 ns edges every run stopped with "timestep too
-* small" 7.4 ns after the first shared load.
+* take 20 ns: with 2 ns edges every run stopped with "timestep too small" 7.4 ns
+* after the first shared load, and 20 ns edges take 4 % fewer steps than 4 ns edges.
 vload load 0 pwl(0 0 {t1-40n} 0 {t1-38n} {vddl} {t1+40n} {vddl} {t1+42n} 0
 + {t2-40n} 0 {t2-38n} {vddl} {t2+40n} {vddl} {t2+42n} 0
 + {t3-40n} 0 {t3-38n} {vddl} {t3+40n} {vddl} {t3+42n} 0
@@ -75,18 +75,18 @@ vload load 0 pwl(0 0 {t1-40n} 0 {t1-38n} {vddl} {t1+40n} {vddl} {t1+42n} 0
 + {t10-40n} 0 {t10-38n} {vddl} {t10+40n} {vddl} {t10+42n} 0
 + {t11-40n} 0 {t11-38n} {vddl} {t11+40n} {vddl} {t11+42n} 0
 + {t12-40n} 0 {t12-38n} {vddl} {t12+40n} {vddl} {t12+42n} 0)
-vclk1 clk c2 pulse(0 {vddl} {t1} 4n 4n {clock/2-4n} {clock} {nshare+3})
-vclk2 c2 c3 pulse(0 {vddl} {t2} 4n 4n {clock/2-4n} {clock} 1)
-vclk3 c3 c4 pulse(0 {vddl} {t3} 4n 4n {clock/2-4n} {clock} {nshare+3})
-vclk4 c4 c5 pulse(0 {vddl} {t4} 4n 4n {clock/2-4n} {clock} 1)
-vclk5 c5 c6 pulse(0 {vddl} {t5} 4n 4n {clock/2-4n} {clock} {nshare+3})
-vclk6 c6 c7 pulse(0 {vddl} {t6} 4n 4n {clock/2-4n} {clock} {nshare+3})
-vclk7 c7 c8 pulse(0 {vddl} {t7} 4n 4n {clock/2-4n} {clock} 1)
-vclk8 c8 c9 pulse(0 {vddl} {t8} 4n 4n {clock/2-4n} {clock} 1)
-vclk9 c9 c10 pulse(0 {vddl} {t9} 4n 4n {clock/2-4n} {clock} {nshare+3})
-vclk10 c10 c11 pulse(0 {vddl} {t10} 4n 4n {clock/2-4n} {clock} 1)
-vclk11 c11 c12 pulse(0 {vddl} {t11} 4n 4n {clock/2-4n} {clock} {nshare+3})
-vclk12 c12 0 pulse(0 {vddl} {t12} 4n 4n {clock/2-4n} {clock} {nshare+3})
+vclk1 clk c2 pulse(0 {vddl} {t1} 20n 20n {clock/2-20n} {clock} {nshare+3})
+vclk2 c2 c3 pulse(0 {vddl} {t2} 20n 20n {clock/2-20n} {clock} 1)
+vclk3 c3 c4 pulse(0 {vddl} {t3} 20n 20n {clock/2-20n} {clock} {nshare+3})
+vclk4 c4 c5 pulse(0 {vddl} {t4} 20n 20n {clock/2-20n} {clock} 1)
+vclk5 c5 c6 pulse(0 {vddl} {t5} 20n 20n {clock/2-20n} {clock} {nshare+3})
+vclk6 c6 c7 pulse(0 {vddl} {t6} 20n 20n {clock/2-20n} {clock} {nshare+3})
+vclk7 c7 c8 pulse(0 {vddl} {t7} 20n 20n {clock/2-20n} {clock} 1)
+vclk8 c8 c9 pulse(0 {vddl} {t8} 20n 20n {clock/2-20n} {clock} 1)
+vclk9 c9 c10 pulse(0 {vddl} {t9} 20n 20n {clock/2-20n} {clock} {nshare+3})
+vclk10 c10 c11 pulse(0 {vddl} {t10} 20n 20n {clock/2-20n} {clock} 1)
+vclk11 c11 c12 pulse(0 {vddl} {t11} 20n 20n {clock/2-20n} {clock} {nshare+3})
+vclk12 c12 0 pulse(0 {vddl} {t12} 20n 20n {clock/2-20n} {clock} {nshare+3})
 
 * Control register in Icarus
 .model tologic adc_bridge(in_low={0.3*vddl} in_high={0.7*vddl})
@@ -186,14 +186,14 @@ xbcol bcol bcolfar 0 others_line count=66
 xbshare bcol csh osh oshb vdd 0 others_tgate count=66
 
 * reltol 1e-3, ngspice's default, where the settle bench takes 1e-4, the trapezoidal
-* rule, and a largest step of 500 ns where the settle bench takes 200 ns: every row here
-* switches 132 columns through the register's sequence, and at the settle bench's settings
-* the deck took 12 minutes at tt for 22,158 steps, against 5.6 minutes for 8,967 steps
-* here. At tt against that run, ts_fast_us 3.5239 against
-* 3.5185, ts_lp_us 6.9815 against 6.9789, saving_pct 57.95 against 57.96, cost_nc 1.8067
-* against 1.8018, level_error_mv 0.4064 in both.
+* rule, and a largest step of 1 us where the settle bench takes 200 ns: every row here
+* switches 132 columns through the register's sequence. At the settle bench's settings an
+* earlier deck of sixteen rows took 12 minutes at tt for 22,158 steps; this one takes
+* about 5.6 CPU minutes for 7,003. Against that run at tt: ts_fast_us 3.5377 against
+* 3.5185, ts_lp_us 7.0144 against 6.9789, saving_fast_pct 57.94 against 57.96, cost_nc
+* 1.8067 against 1.8018, level_error_mv 0.4065 against 0.4064.
 .options reltol=1e-3 method=trap klu rshunt=1e12
-.tran 20n {tend} 0 500n
+.tran 20n {tend} 0 1u
 .control
 save v(clk) v(load) v(share) v(colfar) v(col) v(bcolfar) v(csh) i(vdd)
 

@@ -643,16 +643,22 @@ the clock that loads each row. Three things went wrong before it ran.
       reltol 1e-3 with Gear.
    c. The trapezoidal rule and a largest step of 500 ns at reltol 1e-3:
       5.6 minutes at tt (8,967 steps against 22,158 at the settle bench's
-      settings), with the figures within 0.4 % of those settings' run
-      (ts_fast_us 3.5239 against 3.5185, ts_lp_us 6.9815 against 6.9789,
-      saving_pct 57.95 against 57.96, cost_nc 1.8067 against 1.8018). Kept,
-      and the deck runs once a corner inside the model bench, whose share
+      settings). Then twelve rows in place of sixteen, because the flip's two
+      rows of dot inversion draw the same charge (4.4703 and 4.4705 nC
+      without a share at tt in the fast range), so the saving compares 0 to
+      63 with a share against 63 to 0 without one and two rows that only
+      brought the column back went; a largest step of 1 us; and 20 ns clock
+      edges: 5.6 CPU minutes at tt for 7,003 steps, on a machine with nothing
+      else running, the figures within 0.5 % of the settle bench's settings
+      (ts_fast_us 3.5377 against 3.5185, ts_lp_us 7.0144 against 6.9789,
+      saving_fast_pct 57.94 against 57.96, cost_nc 1.8067 against 1.8018).
+      Kept. The deck runs once a corner inside the model bench, whose share
       comparison it also serves, so that the model bench does not power up a
-      share deck of its own. The planted Miller fault's row, model_unity_gain,
-      moved to a loop bench of one deck, so that the fault no longer runs the
-      whole model bench. The share deck still costs about 22 CPU minutes over
-      the four corners against the 10 planned (doc/verification.rst gives the
-      run's figure).
+      share deck of its own, and the planted Miller fault's row,
+      model_unity_gain, moved to a loop bench of one deck, so that the fault
+      no longer runs the whole model bench. The share deck still costs over
+      20 CPU minutes over the four corners against the 10 planned
+      (doc/verification.rst gives the CI run's figure).
 
 Model bench's rows deck with the channel's enables
 ---------------------------------------------------

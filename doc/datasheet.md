@@ -168,13 +168,13 @@ SEL         20                                             45
 
 The share time comes out of the row, as the settling budget of section 3.2 of "Two-Stage Driving Circuit for One-Chip TFT-LCD Driver IC" (equation 1) sets it: the buffers have the row less the share time. Choose N_SHARE from the column line's equalisation time. Through its share switch (479 Ohm at tt, 839 Ohm at ss_hot) each 15 kOhm, 20 pF column's slowest mode has a time constant of about 130 ns at tt and 150 ns at ss_hot, so 800 ns (N_SHARE = 8 at a 10 MHz clock) is about six time constants, and the far ends meet within a few mV. The part and the gaps add two clocks, so a shared row gives 1.0 us of its time to the share sequence.
 
-The share bench runs the worst load split in two groups of opposite sense: the drawn channel with 65 lumped columns (group A) and 66 lumped columns (group B) on the mirror code 63 - code, each column with its own share switch on CSH (2 pF of wire), all from one power-up through eight rows in the fast range and then eight in the low-power range. Each shared row uses N_SHARE = 8 at a 100 ns clock. The plot shows both groups at tt: the steps from 63 to T26 and from 0 to T37 (and group B's mirror steps) with a share, the rows without one between them, a row that shares with no flip, and the full-swing flip without and with a share.
+The share bench runs the worst load split in two groups of opposite sense: the drawn channel with 65 lumped columns (group A) and 66 lumped columns (group B) on the mirror code 63 - code, each column with its own share switch on CSH (2 pF of wire), all from one power-up through six rows in the fast range and then six in the low-power range. Each shared row uses N_SHARE = 8 at a 100 ns clock. The plot shows both groups at tt: a row that shares with no flip, the full-swing flip without a share, the step from 0 to T37 with a share, the full-swing flip back with a share, and the step from 63 to T26 with a share, with group B on the mirror codes.
 
 ![Both column groups and CSH through the share bench at tt](datasheet_share.png)
 
 SHARE_TABLE
 
-share_settle is the settle bench's figure with the share phase counted in: from the clk edge that starts the row to the last exit from 0.2 % of the step at the far end of the drawn column, the worse of the specification's two steps. share_saving is the supply charge that VDD gives above its quiescent current over a full-swing flip (group A from code 63 to 0, group B from 0 to 63) with a share, against the same flip without one. share_cost is the charge of a row on which no polarity flips (group A stays on code 63, group B on 0) with a share; the same row without a share moves no column and draws nothing above the quiescent current. share_level is the worst column level at the end of every row of both patterns. At the end of each share phase both groups' far ends lie within 5 mV of the groups' mean.
+share_settle is the settle bench's figure with the share phase counted in: from the clk edge that starts the row to the last exit from 0.2 % of the step at the far end of the drawn column, the worse of the specification's two steps. share_saving is the supply charge that VDD gives above its quiescent current over a row of dot inversion at full swing with a share (group A from code 0 to 63, group B from 63 to 0), against a row of the same pattern without one (group A from 63 to 0, group B from 0 to 63). The two groups have 66 columns each, so the two rows of the pattern draw the same charge: 4.4703 and 4.4705 nC without a share at tt in the fast range in a run of both. share_cost is the charge of a row on which no polarity flips (group A stays on code 63, group B on 0) with a share; the same row without a share moves no column and draws nothing above the quiescent current. share_level is the worst column level at the end of every row of both patterns. At the end of each share phase both groups' far ends lie within 5 mV of the groups' mean.
 
 ## Static accuracy
 
@@ -273,9 +273,10 @@ The model bench measures the parameters at each corner from block decks: the str
 | BETA_N_LP, BETA_P_LP | its exponent | 0.388 / 0.376 | 0.382 / 0.376 | 0.394 / 0.382 | 0.382 / 0.370 |
 | IQ_N_LP, IQ_P_LP | its quiescent current | 9.4 / 6.7 uA | 6.3 / 4.0 uA | 8.4 / 6.3 uA | 15.8 / 11.9 uA |
 
-The model is held to the transistors at every corner in CI on five rows in each range (the settle bench's three, 37 to 63 and 63 to 32): within 1.5 % on the settle bench's steps (model_agree), and on the five rows within 7.2 % except the first-stage drive points in the fast range (26 to 0 and 37 to 63: +12 to +50 %, worst at ss_cold), and within 11 % except the drive points in the low-power range (37 to 63: -17 to -20 %, 26 to 0 up to -13 %, 63 to 32 -24.5 % at ss_hot).
+The model is held to the transistors at every corner in CI on five rows in each range (the settle bench's three, 37 to 63 and 63 to 32): within 1.5 % on the settle bench's steps (model_agree), and on the five rows within 7.2 % except the first-stage drive points in the fast range (26 to 0 and 37 to 63: +12 to +50 %, worst at ss_cold), and within 11 % except the drive points in the low-power range (37 to 63: -17 to -20 %, 26 to 0 up to -13 %, 63 to 32 -24.5 % at ss_hot). On the share bench's two steps in the fast range it is held to the same deck's transistors (model_share_agree): within MSHARE26 on the shared step from 63 to T26, but MSHARE37 on the shared step from 0 to T37 (see Known limitations).
 
 ## Known limitations
 
 - The model misses the transistors at the drive-point codes and the taps next to them, where the 132 columns hang on one buffer through the channel alone: by up to +84 % in the fast range and +89 % in the low-power range over the every-code sweep, and by up to 50 % (fast) and 24.5 % (low-power) on the CI rows. It is slower than the transistors at most of these codes and faster at the end codes in the low-power range (-23 to -28 %). The transistors' class-AB gates are pushed apart by the output's swing and come back over microseconds, which the model's output stage does not remember. The every-code curve above and doc/codes.rst give these codes on transistors.
 - At the mid-string taps the model lies within 10 % at 94 to 100 of 102 codes in each corner and range. Its settling time can still jump by several microseconds where the column's recovery just touches the 0.2 % band, as the transistors' can.
+- After a share the column has only about 0.15 V left to move, but the band stays 0.2 % of the design step between the two codes (2.7 mV for 0 to T37). On the shared step from 0 to T37 the column then falls 2.6 to 2.8 mV below T37 after it connects, on transistors and in the model alike, and comes back over microseconds. In the model it leaves the band, in the transistors at most corners it just stays inside, so the model's figure is up to MSHAREMAX longer there (5.27 against 3.37 us at tt). Take shared settling times from the share bench's table above, not from the model.
