@@ -55,7 +55,7 @@ vcol col colnear 0
 xcol colnear colfar 0 column_line
 
 * Share switches, off
-xshare col csh 0 s5b vdd 0 humlad_tgate
+xshare col csh 0 vdd vdd 0 humlad_tgate
 xcsh csh 0 cparasitic c=2p
 
 * Other columns
@@ -66,7 +66,7 @@ xothers t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t2
 + s4b s5b s5 s5 s5b vdd 0 others_mux64
 vothercol ocol ocolnear 0
 xothercol ocolnear ocolfar 0 others_line
-xothershare ocol csh 0 s5b vdd 0 others_tgate
+xothershare ocol csh 0 vdd vdd 0 others_tgate
 .else
 vothercol ocolnear 0 0
 .endif

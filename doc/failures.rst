@@ -687,3 +687,17 @@ from 3.35 us. The small step that remains after a share (0.15 V) leaves the
 figure to the drive points' small-signal recovery, which the model misses
 at the drive-point codes for the same reason (Model at every code).
 model_share_agree stays pending with its figures.
+
+Stability bench with the share switches
+---------------------------------------
+
+In the first CI run with charge sharing the stability bench took 706 to 982 s
+a corner against 172 to 227 s before, with the same phase margins to the
+third decimal. Its share switches had their PMOS gate on select bit 5's
+complement instead of VDD, so at the seven drive points of codes 32 and above
+the switch's PMOS joined the column to CSH. The settled state that the loops
+start from had the switch off, and Newton failed for each of those loops,
+which then powered up again through the 60 us transient. Fix: both switches'
+PMOS gates at VDD, so that they are off at every code; a run at tt in the fast
+range with 132 columns then took 41 s with one power-up and gave 53.324 deg
+against 53.279 deg.

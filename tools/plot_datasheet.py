@@ -36,6 +36,13 @@ def read_values(path):
     return rows
 
 
+def save(figure, png):
+    """Write a finished figure."""
+    figure.tight_layout()
+    figure.savefig(png)
+    print(f"plot_datasheet: wrote {png}")
+
+
 def corner_curves(rows, row, key, count, limit, xlabel, ylabel, ylim, png, log_x=False):
     """One figure of a row against a setting, a curve for each corner, a panel for each range."""
     figure, axes = plt.subplots(1, 2, figsize=(9, 3.4), dpi=100, sharey=True)
@@ -57,9 +64,7 @@ def corner_curves(rows, row, key, count, limit, xlabel, ylabel, ylim, png, log_x
     axes[0].set_ylabel(ylabel)
     axes[0].set_ylim(*ylim)
     axes[1].legend(fontsize=8, ncol=2)
-    figure.tight_layout()
-    figure.savefig(png)
-    print(f"plot_datasheet: wrote {png}")
+    save(figure, png)
 
 
 def settle(spec, png):
@@ -79,9 +84,7 @@ def settle(spec, png):
         axis.grid(True, linewidth=0.3)
     axes[0].set_ylabel("voltage (V)")
     axes[1].legend(fontsize=8, loc="upper right")
-    figure.tight_layout()
-    figure.savefig(png)
-    print(f"plot_datasheet: wrote {png}")
+    save(figure, png)
 
 
 def share(spec, png):
@@ -111,9 +114,7 @@ def share(spec, png):
         axis.grid(True, linewidth=0.3)
     axes[1].set_xlabel("time (us); solid lines start rows with a share, dotted lines rows without")
     axes[0].legend(fontsize=8, loc="upper right")
-    figure.tight_layout()
-    figure.savefig(png)
-    print(f"plot_datasheet: wrote {png}")
+    save(figure, png)
 
 
 def main():

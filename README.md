@@ -45,6 +45,12 @@ These figures come from the CI run of commit e5c9461 on 2026-12-23 (`.ci/run` on
 | Model against transistors, five fast-range rows (model_agree_codes, the project's own) | 10 % | 19.9 | 20.3 | 49.8 | 18.8 | model and extracted + schematic | pending: missed at the first-stage drive points |
 | Model against transistors, five low-power rows (model_agree_lp, the project's own) | 10 % | 19.8 | 24.5 | 17.4 | 19.2 | model and extracted + schematic | pending: missed at the drive points |
 | Smallest buffer unity-gain frequency, fast range, the model's block figure (model_unity_gain, the project's own) | at least 100 kHz |  | 122.4 |  |  | extracted | met |
+| Fast-range settling with a share, worse of both steps (share_settle, the project's own) | 20 us | 3.54 | 4.31 | 3.55 | 2.97 | extracted + schematic | met |
+| Low-power-range settling with a share (share_settle_lp, the project's own) | 45 us | 7.01 | 9.13 | 6.57 | 5.49 | extracted + schematic | met |
+| Supply charge saved by a share on a full-swing flip, worse range (share_saving, the project's own) | at least 40 % | 57.9 | 56.6 | 57.5 | 57.6 | extracted + schematic | met |
+| Column level error at every row end with and without a share, both ranges (share_level, the project's own) | 20 mV | 0.41 | 0.47 | 0.41 | 0.31 | extracted + schematic | met |
+| Supply charge of a share on a row with no flip, fast range (share_cost, a figure) |  | 1.807 nC | 1.812 nC | 1.829 nC | 1.803 nC | extracted + schematic |  |
+| Model against transistors on the share bench's two steps (model_share_agree, the project's own) | 10 % | 55.7 | 65.0 | 4.1 | 46.0 | model and extracted + schematic | pending: the shared step to T37 at the edge of the band |
 | Failures of the logic bench (logic_bench) | 0 | 0 |  |  |  | RTL and model | met |
 | Unknown outputs after reset (logic_reset) | 0 | 0 |  |  |  | RTL | met |
 | Worst setup slack of humlad_ctrl, slow and fast Liberty, 5 % derate (flow_setup) | 0 ns | 8.95 |  |  |  | routed | met |

@@ -172,9 +172,21 @@ The share bench runs the worst load split in two groups of opposite sense: the d
 
 ![Both column groups and CSH through the share bench at tt](datasheet_share.png)
 
-SHARE_TABLE
+| Parameter | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
+|---|---|---|---|---|---|---|
+| Settling to 0.2 % with a share, fast range, worse of both steps (share_settle) | 20 us | 3.54 | 4.31 | 3.55 | 2.97 | extracted + schematic |
+| Settling to 0.2 % with a share, low-power range (share_settle_lp) | 45 us | 7.01 | 9.13 | 6.57 | 5.49 | extracted + schematic |
+| Supply charge of a full-swing flip, without a share, fast range | | 4.471 nC | 4.324 nC | 4.472 nC | 4.446 nC | extracted + schematic |
+| The same with a share, fast range | | 1.881 nC | 1.877 nC | 1.900 nC | 1.885 nC | extracted + schematic |
+| Saving, fast range | 40 % at least | 57.9 | 56.6 | 57.5 | 57.6 | extracted + schematic |
+| Supply charge of a full-swing flip, without / with a share, low-power range | | 5.981 / 2.216 nC | 5.670 / 2.189 nC | 6.056 / 2.281 nC | 5.972 / 2.234 nC | extracted + schematic |
+| Saving, low-power range | 40 % at least | 63.0 | 61.4 | 62.3 | 62.6 | extracted + schematic |
+| Cost of a share on a row with no flip (share_cost), fast range | | 1.807 nC | 1.812 nC | 1.829 nC | 1.803 nC | extracted + schematic |
+| Column level error at the end of every row of both patterns, both ranges (share_level) | 20 mV | 0.41 | 0.47 | 0.41 | 0.31 | extracted + schematic |
 
-share_settle is the settle bench's figure with the share phase counted in: from the clk edge that starts the row to the last exit from 0.2 % of the step at the far end of the drawn column, the worse of the specification's two steps. share_saving is the supply charge that VDD gives above its quiescent current over a row of dot inversion at full swing with a share (group A from code 0 to 63, group B from 63 to 0), against a row of the same pattern without one (group A from 63 to 0, group B from 0 to 63). The two groups have 66 columns each, so the two rows of the pattern draw the same charge: 4.4703 and 4.4705 nC without a share at tt in the fast range in a run of both. share_cost is the charge of a row on which no polarity flips (group A stays on code 63, group B on 0) with a share; the same row without a share moves no column and draws nothing above the quiescent current. share_level is the worst column level at the end of every row of both patterns. At the end of each share phase both groups' far ends lie within 5 mV of the groups' mean.
+A share on a row where no polarity flips costs about 1.8 nC, 40 % of what a flip without a share draws, or 82 uA at 22 us rows: set SHARE only on the rows where the polarity flips.
+
+share_settle is the settle bench's figure with the share phase counted in: from the clk edge that starts the row to the last exit from 0.2 % of the step at the far end of the drawn column, the worse of the specification's two steps. share_saving is the supply charge that VDD gives above its quiescent current over a row of dot inversion at full swing with a share (group A from code 0 to 63, group B from 63 to 0), against a row of the same pattern without one (group A from 63 to 0, group B from 0 to 63). The two groups have 66 columns each, so the two rows of the pattern draw the same charge: 4.4703 and 4.4705 nC without a share at tt in the fast range in a run of both. share_cost is the charge of a row on which no polarity flips (group A stays on code 63, group B on 0) with a share; the same row without a share moves no column and draws nothing above the quiescent current. share_level is the worst column level at the end of every row of both patterns. At the end of each share phase both groups' far ends lie within 8.1 mV of the groups' mean and CSH within 1.9 mV of it, at every corner.
 
 ## Static accuracy
 
@@ -273,10 +285,10 @@ The model bench measures the parameters at each corner from block decks: the str
 | BETA_N_LP, BETA_P_LP | its exponent | 0.388 / 0.376 | 0.382 / 0.376 | 0.394 / 0.382 | 0.382 / 0.370 |
 | IQ_N_LP, IQ_P_LP | its quiescent current | 9.4 / 6.7 uA | 6.3 / 4.0 uA | 8.4 / 6.3 uA | 15.8 / 11.9 uA |
 
-The model is held to the transistors at every corner in CI on five rows in each range (the settle bench's three, 37 to 63 and 63 to 32): within 1.5 % on the settle bench's steps (model_agree), and on the five rows within 7.2 % except the first-stage drive points in the fast range (26 to 0 and 37 to 63: +12 to +50 %, worst at ss_cold), and within 11 % except the drive points in the low-power range (37 to 63: -17 to -20 %, 26 to 0 up to -13 %, 63 to 32 -24.5 % at ss_hot). On the share bench's two steps in the fast range it is held to the same deck's transistors (model_share_agree): within MSHARE26 on the shared step from 63 to T26, but MSHARE37 on the shared step from 0 to T37 (see Known limitations).
+The model is held to the transistors at every corner in CI on five rows in each range (the settle bench's three, 37 to 63 and 63 to 32): within 1.5 % on the settle bench's steps (model_agree), and on the five rows within 7.2 % except the first-stage drive points in the fast range (26 to 0 and 37 to 63: +12 to +50 %, worst at ss_cold), and within 11 % except the drive points in the low-power range (37 to 63: -17 to -20 %, 26 to 0 up to -13 %, 63 to 32 -24.5 % at ss_hot). On the share bench's two steps in the fast range it is held to the same deck's transistors (model_share_agree): within 5.1 % on the shared step from 63 to T26 at every corner, and within 4.1 % on the shared step from 0 to T37 at ss_cold but +46 to +65 % on it at the other three corners (see Known limitations).
 
 ## Known limitations
 
 - The model misses the transistors at the drive-point codes and the taps next to them, where the 132 columns hang on one buffer through the channel alone: by up to +84 % in the fast range and +89 % in the low-power range over the every-code sweep, and by up to 50 % (fast) and 24.5 % (low-power) on the CI rows. It is slower than the transistors at most of these codes and faster at the end codes in the low-power range (-23 to -28 %). The transistors' class-AB gates are pushed apart by the output's swing and come back over microseconds, which the model's output stage does not remember. The every-code curve above and doc/codes.rst give these codes on transistors.
 - At the mid-string taps the model lies within 10 % at 94 to 100 of 102 codes in each corner and range. Its settling time can still jump by several microseconds where the column's recovery just touches the 0.2 % band, as the transistors' can.
-- After a share the column has only about 0.15 V left to move, but the band stays 0.2 % of the design step between the two codes (2.7 mV for 0 to T37). On the shared step from 0 to T37 the column then falls 2.6 to 2.8 mV below T37 after it connects, on transistors and in the model alike, and comes back over microseconds. In the model it leaves the band, in the transistors at most corners it just stays inside, so the model's figure is up to MSHAREMAX longer there (5.27 against 3.37 us at tt). Take shared settling times from the share bench's table above, not from the model.
+- After a share the column has only about 0.15 V left to move, but the band stays 0.2 % of the design step between the two codes (2.7 mV for 0 to T37). On the shared step from 0 to T37 the column then falls 2.6 to 2.8 mV below T37 after it connects, on transistors and in the model alike, and comes back over microseconds. In the model it leaves the band, in the transistors at most corners it just stays inside, so the model's figure is up to 65 % longer there (5.27 against 3.39 us at tt, 6.78 against 4.11 us at ss_hot). Take shared settling times from the share bench's table above, not from the model.
