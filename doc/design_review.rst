@@ -229,9 +229,10 @@ the plan beyond the specification also set a CPU budget for each later step
        bench's operating point and the follower's second power-up (R21).
        The later steps keep their own budgets.
      - The CPU total that ``.ci/run`` prints: 78.2 CPU minutes in the CI run
-       of commit e5c9461, with the model bench at 5.4 to 7.6 minutes a corner
-       (over its 6 at ss_cold, doc/verification.rst). Open for the later
-       steps.
+       of commit e5c9461, and 124.4 in the CI run of commit 357fad4 with charge
+       sharing, whose share deck took 299 to 332 s a corner against the 10
+       minutes planned for all four (doc/verification.rst). Open: the budget
+       is missed.
    * - R20
      - The stretch row was missed at ss_hot (16.27 us), although its third
        recorded attempt met it. That attempt was set aside because the settle

@@ -110,7 +110,7 @@ fault counts as caught when that row fails on the copy and passes without it.
      - startup, 60 to 254 us at every corner and ramp
    * - ctrl_range_without_load
      - humlad_ctrl copies fast_in at every clock edge, load or not
-     - logic_bench, 97,234 failures
+     - logic_bench, 95,121 failures
    * - share_overlap
      - humlad_ctrl leaves the enables alone on a load with share_in, so a
        connected channel stays on its old code through the share pulse (no
@@ -133,30 +133,36 @@ CI run
 ------
 
 The figures of the README and the datasheet come from ``.ci/run`` on a clean
-clone of commit e5c9461 on 2026-12-23, with an empty HOME, on a machine with
+clone of commit 357fad4 on 2026-12-24, with an empty HOME, on a machine with
 8 cores. signoff/humlad.toml ended SIGNOFF OPEN: every row of the
-specification was met, and the two rows that failed, the project's own
-model_agree_codes and model_agree_lp, are listed in signoff/pending.
-signoff/humlad_drawn.toml ended SIGNOFF PASS, and all four planted faults were
-caught (miller_cap_4x by model_unity_gain, 31.25 kHz at ss_hot). The run took
-20 minutes and 78.2 CPU minutes in all, the total that ``.ci/run`` prints
-last. signoff/humlad.toml took 757 s for its rows and 353 s for its three
-faults. The rows of the specification came out identical to those of the run
-of commit b72f6af, before the model changed. The commits after it change only
-the docs, the text of model_unity_gain's corner reason and the header of the
-miller_cap_4x patch.
+specification was met, and the three rows that failed, the project's own
+model_agree_codes, model_agree_lp and model_share_agree, are listed in
+signoff/pending. signoff/humlad_drawn.toml ended SIGNOFF PASS, and all five
+planted faults were caught (miller_cap_4x by model_unity_gain of the loop
+bench, 31.25 kHz at ss_hot; share_overlap by logic_bench, 5,844 failures).
+Every row of the specification came out with the figures that the README
+gave for the CI run of commit e5c9461, before charge sharing was added, to
+the digits given there (values.csv of that run was not kept, so no finer
+comparison was made).
 
-The model bench took 5.4 to 5.9 CPU minutes at tt, ss_hot and ff_cold and 7.6
-at ss_cold, over the 6 minutes that the plan gives it: each of its two rows
-decks powers up at the slow corners through ngspice's 60 us transient
-fallback. A single deck for both ranges would save one power-up a corner and
-is not yet built. An earlier run of commit 2e181f1 took 107.4 CPU minutes,
-because model_unity_gain stood at every corner and its planted fault ran the
-model bench four times; the row now stands at ss_hot alone.
+The run took 124.4 CPU minutes in all, the total that ``.ci/run`` prints last,
+over the project's budget of 100 CPU minutes, and the share deck alone took
+299 to 332 s a corner (1,254 s, 20.9 minutes, in all) against the 10 minutes
+that the plan gives charge sharing. The design failures record the three
+attempts that brought it down from an estimated hour (Share bench on the
+co-simulated register). The rest of the growth since the run of commit e5c9461
+(78.2 CPU minutes) is the larger macro: the taps bench took 194 to 217 s a
+corner against 104 to 111 s, and the settle bench 317 to 345 s against 207
+to 342 s. The planted Miller fault, which ran the whole model bench at ss_hot
+(322 s), now runs the loop bench's one deck (9 s). An earlier CI run of commit
+9fb7617 took 172.3 CPU minutes, because the stability bench's share switches
+were half on at the upper codes (design failures, Stability bench with the
+share switches).
 
 The table gives the ngspice time of each bench at each corner, summed over its
 runs. Each ngspice run has one thread, so its time is CPU time. The model
-bench's time is that of its command, which runs its decks one after another.
+bench's time is that of its command, which runs its decks one after another,
+the share deck among them.
 
 .. list-table::
    :header-rows: 1
@@ -167,65 +173,71 @@ bench's time is that of its command, which runs its decks one after another.
      - ss_cold
      - ff_cold
    * - taps (40 runs a corner)
-     - 104 s
-     - 111 s
-     - 105 s
-     - 110 s
+     - 203 s
+     - 194 s
+     - 217 s
+     - 206 s
    * - settle (2 runs)
-     - 228 s
-     - 207 s
-     - 342 s
-     - 240 s
+     - 317 s
+     - 317 s
+     - 332 s
+     - 345 s
    * - stability (6 runs)
-     - 172 s
-     - 187 s
-     - 227 s
-     - 173 s
+     - 236 s
+     - 274 s
+     - 311 s
+     - 229 s
    * - model (1 command)
-     - 339 s
-     - 322 s
-     - 453 s
-     - 355 s
+     - 756 s
+     - 720 s
+     - 1,085 s
+     - 827 s
+   * - of which the share deck
+     - 318 s
+     - 305 s
+     - 299 s
+     - 332 s
    * - startup (2 runs)
-     - 46 s
-     - 47 s
-     - 50 s
-     - 45 s
+     - 69 s
+     - 63 s
+     - 70 s
+     - 69 s
+   * - loop (1 command, ss_hot only)
+     - 
+     - 9 s
+     - 
+     - 
    * - iq (2 runs, tt only)
-     - 26 s
+     - 44 s
      - 
      - 
      - 
    * - logic (1 command, no corner)
-     - 21 s
+     - 35 s
      - 
      - 
      - 
    * - flow (1 command, no corner)
-     - 46 s
+     - 76 s
      - 
      - 
      - 
    * - follower (4 runs, humlad_drawn)
-     - 21 s
-     - 24 s
-     - 27 s
-     - 27 s
+     - 26 s
+     - 39 s
+     - 33 s
+     - 25 s
 
-The benches came to 3,996 s in signoff/humlad.toml and 87 s in
-signoff/humlad_drawn.toml. The rest of the 65.1 minutes went to the three
-faults, the build, the layouts and their checks, the unit tests and the plots.
-Spread over 2 cores, the same 65.1 CPU minutes would need about 33 of CI's
-120 minutes, an estimate that this run did not measure.
+The benches came to 7,005 s in signoff/humlad.toml and 123 s in
+signoff/humlad_drawn.toml. The rest of the 124.4 minutes went to the five
+faults (103 s), the build, the layouts and their checks, the unit tests and
+the plots. Spread over 2 cores, the same 124.4 CPU minutes would need about 62
+of CI's 120 minutes, an estimate that this run did not measure.
 
 The times in this table are the wall times of single-threaded runs, taken
-from their files. In this run up to four other simulations shared the 8 cores
-with CI's 8 jobs, so each run's wall time lies above its CPU time, by up to
-about half. The settle bench's 1,467 s against 781 s in the run of commit
-008bd5c is mostly that. The whole run's 65.1 CPU minutes come from the shell's
-own accounting and are not inflated. The run of commit 008bd5c took 70.2 CPU
-minutes where it landed and 76.4 on a fresh clone elsewhere. The taps bench and
-the follower bench below make up most of the cut.
+from their files, with CI's 8 jobs on the 8 cores and nothing else running.
+The share deck's times come from the model bench's own count of its child's
+CPU time.
 
 Taps and follower benches
 -------------------------

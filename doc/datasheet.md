@@ -64,7 +64,7 @@ The design voltages of the taps follow from the references. T4, T14, T32, T49 an
 
 ## Characteristics
 
-Every figure in this table comes from one CI run: `.ci/run` on a clean clone of commit e5c9461 on 2026-12-23, which ran `signoff run signoff/humlad.toml` (verdict SIGNOFF OPEN, with every row of the specification met and only the project's own model rows pending) and `signoff run signoff/humlad_drawn.toml` (SIGNOFF PASS) at the four corners below. In the transistor rows humlad_buf_n, humlad_buf_p and humlad_bias are simulated from their extracted layouts (capacitance only) and the rest of the macro from its schematics, which the Source column gives as "extracted + schematic". The worst load is 132 columns on the measured tap.
+Every figure in this table comes from one CI run: `.ci/run` on a clean clone of commit 357fad4 on 2026-12-24, which ran `signoff run signoff/humlad.toml` (verdict SIGNOFF OPEN, with every row of the specification met and only the project's own model rows model_agree_codes, model_agree_lp and model_share_agree pending) and `signoff run signoff/humlad_drawn.toml` (SIGNOFF PASS) at the four corners below. In the transistor rows humlad_buf_n, humlad_buf_p and humlad_bias are simulated from their extracted layouts (capacitance only) and the rest of the macro from its schematics, which the Source column gives as "extracted + schematic". The worst load is 132 columns on the measured tap.
 
 | Corner | Process | VDD | Temperature | Passives | VDDL |
 |---|---|---|---|---|---|
@@ -101,12 +101,12 @@ The control register humlad_ctrl was run through the kit's OpenROAD flow in the 
 
 | Parameter | Limit | Value |
 |---|---|---|
-| Worst setup slack, slow and fast corners | 0 ns at least | 8.95 ns |
-| Worst hold slack, slow and fast corners | 0 ns at least | 0.187 ns |
+| Worst setup slack, slow and fast corners | 0 ns at least | 8.34 ns |
+| Worst hold slack, slow and fast corners | 0 ns at least | 0.181 ns |
 | Violations after routing (DRC, antenna, slew, capacitance, fanout) | 0 | 0 |
-| Failures of the logic testbench around the model (442 rows) | 0 | 0 |
+| Failures of the logic testbench around the model (462 rows, shared and unshared) | 0 | 0 |
 | Unknown outputs after reset with every input unknown | 0 | 0 |
-| Cells and their area | | 49 cells besides fill (7 registers), 695 um2, in a 141 x 145 um block with its power ring |
+| Cells and their area | | 158 cells besides fill (25 registers), 2,460 um2, in a 141 x 145 um block with its power ring |
 
 ## Settling
 
@@ -272,6 +272,7 @@ The model bench measures the parameters at each corner from block decks: the str
 | R_ON_21 | channel through six levels at 2.1 V (nine points from 0.3 to 2.7 V) | 3.19 kOhm | 4.92 kOhm | 4.16 kOhm | 1.86 kOhm |
 | R_ON_27 | channel through six levels at 2.7 V (nine points from 0.3 to 2.7 V) | 2.65 kOhm | 3.35 kOhm | 2.79 kOhm | 2.19 kOhm |
 | T_DELAY | level shifter and mux delay | 5.1 ns | 7.3 ns | 6.2 ns | 3.5 ns |
+| R_SHARE | share switch at 1.5 V | 479 Ohm | 838 Ohm | 591 Ohm | 307 Ohm |
 | FU_N_FAST, FU_P_FAST | unity-gain frequency, NMOS- / PMOS-input, fast range | 164 / 162 kHz | 123 / 122 kHz | 155 / 157 kHz | 215 / 211 kHz |
 | PM_N_FAST, PM_P_FAST | phase margin unloaded | 85.3 / 83.4 deg | 85.8 / 84.2 deg | 85.8 / 84.0 deg | 84.8 / 82.3 deg |
 | SR_N_FAST, SR_P_FAST | slew rate | 0.47 / 0.44 V/us | 0.39 / 0.37 V/us | 0.42 / 0.40 V/us | 0.57 / 0.52 V/us |
