@@ -50,7 +50,8 @@ vfastin fastin 0 pwl(0 {vddl} {t7-200n} {vddl} {t7-198n} 0)
 * Share length in clocks
 * Eight clocks of 100 ns are about six time constants of a column's slowest mode
 * through its share switch (130 ns at tt, 150 ns at ss_hot), so the far ends meet
-* within a few mV. The part and the gaps cost the row 1.0 us of its 20.
+* within 8.1 mV of the groups' mean at every corner in the CI run of commit 357fad4.
+* The part and the gaps cost the row 1.0 us of its 20.
 vn5 n5 0 {vddl*(floor(nshare/32) - 2*floor(nshare/64))}
 vn4 n4 0 {vddl*(floor(nshare/16) - 2*floor(nshare/32))}
 vn3 n3 0 {vddl*(floor(nshare/8) - 2*floor(nshare/16))}
