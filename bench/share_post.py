@@ -13,6 +13,8 @@ import humlad_measure as measure
 CODES = [63, 63, 0, 37, 0, 63, 26, 63, 0, 37, 0, 63, 26]
 SHARED = [False, True, False, True, False, True, True,
           False, False, True, False, True, True]
+# The first row in the low-power range
+LOW_POWER_FROM = 7
 RANGES = {
     # the specification's two steps; the two rows of a full-swing flip, with and without
     # a share (0 to 63 and 63 to 0, which draw the same charge, see bench/share.sp); the

@@ -16,6 +16,9 @@ from matplotlib.ticker import MaxNLocator  # noqa: E402
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import humlad_measure as measure  # noqa: E402
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "bench"))
+import share_post  # noqa: E402
+
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 RANGES = [(1, "fast range"), (0, "low-power range")]
 
@@ -41,6 +44,16 @@ def save(figure, png):
     figure.tight_layout()
     figure.savefig(png)
     print(f"plot_datasheet: wrote {png}")
+
+
+def panel(axis, title, xlabel=None, ylabel=None):
+    """Title, axis labels and grid of one panel of a waveform plot."""
+    axis.set_title(title)
+    if xlabel:
+        axis.set_xlabel(xlabel)
+    if ylabel:
+        axis.set_ylabel(ylabel)
+    axis.grid(True, linewidth=0.3)
 
 
 def corner_curves(rows, row, key, count, limit, xlabel, ylabel, ylim, png, log_x=False):
@@ -79,9 +92,7 @@ def settle(spec, png):
         axis.plot(time, table["v(t37)"], linewidth=0.7, label="T37")
         for edge in measure.rising_edges(table["time"], table["v(clk)"], 0.5):
             axis.axvline(edge * 1e6, color="grey", linewidth=0.5, linestyle=":")
-        axis.set_title(title)
-        axis.set_xlabel("time (us)")
-        axis.grid(True, linewidth=0.3)
+        panel(axis, title, xlabel="time (us)")
     axes[0].set_ylabel("voltage (V)")
     axes[1].legend(fontsize=8, loc="upper right")
     save(figure, png)
@@ -90,14 +101,12 @@ def settle(spec, png):
 def share(spec, png):
     """Both column groups and the share line through the share bench's rows at tt, a panel for each range."""
     table = measure.read_table(os.path.join(spec, "model", "tt", "share", "share.txt"),
-                               ["time", "v(clk)", "v(load)", "v(share)", "v(colfar)", "v(bcolfar)", "v(csh)"])
-    threshold = 0.5 * max(table["v(load)"])
-    starts = [edge for edge in measure.rising_edges(table["time"], table["v(clk)"], threshold)
-              if measure.value_at(table["time"], table["v(load)"], edge) > threshold]
-    if len(starts) != 12:
-        raise measure.MeasurementError(f"share run: {len(starts)} loading clock edges, not 12")
-    # Rows 1 to 6 run in the fast range, rows 7 to 12 in the low-power range
-    spans = [(0.0, starts[6], "fast range, rows 0 to 6"), (starts[6], table["time"][-1], "low-power range, rows 7 to 12")]
+                               ["time", "v(clk)", "v(load)", "v(colfar)", "v(bcolfar)", "v(csh)"])
+    # The share run's own row starts, rows and ranges, as its figures take them
+    starts = share_post.row_starts(table["time"], table["v(clk)"], table["v(load)"], max(table["v(load)"]))
+    split = starts[share_post.LOW_POWER_FROM]
+    spans = [(0.0, split, f"fast range, rows 0 to {share_post.LOW_POWER_FROM - 1}"),
+             (split, table["time"][-1], f"low-power range, rows {share_post.LOW_POWER_FROM} to {len(starts) - 1}")]
     figure, axes = plt.subplots(2, 1, figsize=(9, 5.6), dpi=100, sharey=True)
     for axis, (begin, end, title) in zip(axes, spans):
         inside = [k for k, t in enumerate(table["time"]) if begin <= t <= end]
@@ -105,13 +114,10 @@ def share(spec, png):
         axis.plot(time, [table["v(colfar)"][k] for k in inside], linewidth=1.2, label="group A, drawn column's far end")
         axis.plot(time, [table["v(bcolfar)"][k] for k in inside], linewidth=1.0, label="group B, far end")
         axis.plot(time, [table["v(csh)"][k] for k in inside], linewidth=0.6, label="CSH")
-        for edge in starts:
+        for edge, shared in zip(starts[1:], share_post.SHARED[1:]):
             if begin <= edge <= end:
-                shared = measure.value_at(table["time"], table["v(share)"], edge + 0.5e-6) > threshold
                 axis.axvline(edge * 1e6, color="grey", linewidth=0.6, linestyle="-" if shared else ":")
-        axis.set_title(title)
-        axis.set_ylabel("voltage (V)")
-        axis.grid(True, linewidth=0.3)
+        panel(axis, title, ylabel="voltage (V)")
     axes[1].set_xlabel("time (us); solid lines start rows with a share, dotted lines rows without")
     axes[0].legend(fontsize=8, loc="upper right")
     save(figure, png)
