@@ -202,6 +202,13 @@ showed and the run that shows each repair.
        then how to run it and the blocks. The CI times, the CPU table and the
        fault table are in doc/verification.rst.
      - README and doc/verification.rst.
+   * - R37
+     - The quiescent-current rows name no references; their figures hold
+       only for the nominal set, and another falling curve draws more.
+     - minor
+     - Both rows name the nominal references; the datasheet says why others
+       draw more.
+     - The datasheet and README.
 
 Review of humlad_buf_p drawn and the halved sign-off
 ----------------------------------------------------

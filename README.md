@@ -36,8 +36,8 @@ These figures come from the CI run of commit 357fad4 on 2026-12-24 (`.ci/run` on
 | Tap error over 20 mismatch samples, low-power range (tap_error) | 15 mV | 5.88 | 5.93 | 5.81 | 5.75 | extracted + schematic | met |
 | Smallest phase margin, fast range, 1/12/132 columns (phase_margin) | 45 deg | 53.3 | 53.9 | 54.4 | 53.0 | extracted + schematic | met |
 | Smallest phase margin, low-power range, 1/12/132 columns (phase_margin) | 45 deg | 59.1 | 59.7 | 59.9 | 58.6 | extracted + schematic | met |
-| Quiescent current, fast range (iq_fast) | 1.0 mA | 0.952 |  |  |  | extracted + schematic | met |
-| Quiescent current, low-power range (iq_lp) | 0.6 mA | 0.565 |  |  |  | extracted + schematic | met |
+| Quiescent current, fast range, nominal references (iq_fast) | 1.0 mA | 0.952 |  |  |  | extracted + schematic | met |
+| Quiescent current, low-power range, nominal references (iq_lp) | 0.6 mA | 0.565 |  |  |  | extracted + schematic | met |
 | Bias start-up, 1 us ramp (startup) | 20 us | 1.79 | 2.14 | 1.61 | 1.55 | extracted + schematic | met |
 | Bias start-up, 1 ms ramp (startup) | 20 us | 0 | 0 | 0 | 0 | extracted + schematic | met |
 | Model against transistors, fast-range settling (model_agree) | 10 % | 0.9 | 1.4 | 1.0 | 0.3 | model and extracted + schematic | met |

@@ -84,8 +84,8 @@ Every figure in this table comes from one CI run: `.ci/run` on a clean clone of 
 | Largest tap error over 20 mismatch samples, low-power range | 15 mV | 5.88 | 5.93 | 5.81 | 5.75 | extracted + schematic |
 | Smallest phase margin of the 13 buffers, fast range, 1 / 12 / 132 columns | 45 deg | 79.4 / 76.3 / 53.3 | 80.3 / 77.2 / 53.9 | 79.1 / 76.3 / 54.4 | 78.5 / 75.5 / 53.0 | extracted + schematic |
 | Smallest phase margin of the 13 buffers, low-power range, 1 / 12 / 132 columns | 45 deg | 81.5 / 79.2 / 59.1 | 82.4 / 80.0 / 59.7 | 81.2 / 79.0 / 59.9 | 80.5 / 78.2 / 58.6 | extracted + schematic |
-| Quiescent supply current, fast range | 1.0 mA | 0.952 |  |  |  | extracted + schematic |
-| Quiescent supply current, low-power range | 0.6 mA | 0.565 |  |  |  | extracted + schematic |
+| Quiescent supply current, fast range, nominal references | 1.0 mA | 0.952 |  |  |  | extracted + schematic |
+| Quiescent supply current, low-power range, nominal references | 0.6 mA | 0.565 |  |  |  | extracted + schematic |
 | Bias start-up from VDD crossing 2.7 V, 1 us ramp | 20 us | 1.79 | 2.14 | 1.61 | 1.55 | extracted + schematic |
 | Bias start-up from VDD crossing 2.7 V, 1 ms ramp | 20 us | 0 | 0 | 0 | 0 | extracted + schematic |
 | Buffer on T0 with its bias alone, 132 columns, phase margin, fast / low-power | 45 deg | 68.0 / 74.1 | 71.1 / 76.8 | 70.0 / 75.9 | 65.0 / 71.3 | extracted |
@@ -211,6 +211,8 @@ The block currents come from the model bench's former buffer deck in the CI run 
 | PMOS-input buffer, with its IB leg | 7 | 55.8 uA | 26.1 uA |
 | String, 2.4 V across 192 units | 1 | 202 uA | 202 uA |
 | Whole macro, measured (iq bench) | | 952 uA | 565 uA |
+
+These currents hold with the nominal references. Other references draw more, because the middle buffers then source or sink the difference between the currents of the string segments on their two sides.
 
 The dividers were not measured on their own. The level shifters and the channel draw no static current.
 
